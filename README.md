@@ -10,9 +10,10 @@ The machine needs IHP SG13G2 under $PDK_ROOT, and KLayout, xschem, ngspice, Magi
 on PATH. Two commands set up the Python side:
 
     python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]"
-    build/venv/bin/pip install --target build/klayout-py laygo2==0.6.9 pyyaml
+    build/venv/bin/pip install --no-deps --target build/klayout-py laygo2==0.6.9
 
-The second gives KLayout's own Python the laygo2 grids that the layout generators use.
+The second gives KLayout's own Python (which has numpy and PyYAML) the laygo2 grids that
+the layout generators use; run KLayout with KLAYOUT_PYTHONPATH=build/klayout-py.
 
 ## Build and test
 - `make` builds every layout, netlist and view from source into build/.
