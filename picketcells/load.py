@@ -489,7 +489,7 @@ def _fmt_f(c_f: float) -> str:
     return f"{c_f * 1e15:.4g}f"
 
 
-def render(loads: list[CornerLoad], sizes: Sizes, vpre_note: str, sizes_label: str) -> str:
+def render(loads: list[CornerLoad], sizes: Sizes, vpre_note: str) -> str:
     by_name = {load.corner.name: load for load in loads}
     least, most = pick_corners({name: load.cbl_f for name, load in by_name.items()})
     rbl = max(load.rbl_ohm for load in loads)
@@ -563,7 +563,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         sizes = read_sizes(args.sizes)
         loads, vpre_note = compute(sizes, args.build, args.kit)
-        text = render(loads, sizes, vpre_note, _label(args.sizes))
+        text = render(loads, sizes, vpre_note)
     except LoadError as err:
         print(f"picketcells.load: FAILED: {err}", file=sys.stderr)
         print(f"picketcells.load: nothing written to {args.out}", file=sys.stderr)
