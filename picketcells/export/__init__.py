@@ -1,0 +1,1 @@
+"""Export of picketcells drawings to GDS through KLayout."""

@@ -1,0 +1,153 @@
+"""pk_sense_amp layout: interface geometry of the built GDS and LEF, and refusals of bad sizes."""
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from picketcells.cells.sense_amp import PIN_X, SizesError, load_sizes
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SIZES = os.path.join(ROOT, "sizes.toml")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_KLAYOUT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
+needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None or not os.path.isdir(KIT_KLAYOUT),
+                                   reason="the klayout program or the IHP SG13G2 kit is missing")
+
+
+def run_klayout(script, **env):
+    e = dict(os.environ, KLAYOUT_PATH=KIT_KLAYOUT, **{k: str(v) for k, v in env.items()})
+    return subprocess.run(["klayout", "-zz", "-r", script], cwd=ROOT, env=e, capture_output=True,
+                          text=True, timeout=300)
+
+
+def sizes_with(tmp_path, **devices):
+    """sizes.toml with some devices resized: NAME=(w_um, l_um, ng)."""
+    text = open(SIZES, encoding="utf-8").read()
+    for name, (w_um, l_um, ng) in devices.items():
+        text = re.sub(r"(\[pk_sense_amp\.%s\]\n(?:kind = \"\w+\"\n)?)w_um = .*\nl_um = .*\nng = .*" % name,
+                      r"\g<1>w_um = %s\nl_um = %s\nng = %s" % (w_um, l_um, ng), text)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    if shutil.which("klayout") is None or not os.path.isdir(KIT_KLAYOUT):
+        pytest.skip("the klayout program or the IHP SG13G2 kit is missing")
+    d = tmp_path_factory.mktemp("layout")
+    gds, lef = d / "pk_sense_amp.gds", d / "pk_sense_amp.lef"
+    run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=SIZES, PK_GDS=gds)
+    assert run.returncode == 0, run.stderr
+    run = run_klayout("picketcells/cells/lef.py", PK_GDS=gds, PK_LEF=lef)
+    assert run.returncode == 0, run.stderr
+    return gds, lef
+
+
+def test_missing_sizes_file_is_refused(tmp_path):
+    with pytest.raises(SizesError, match="not found"):
+        load_sizes(str(tmp_path / "sizes.toml"))
+
+
+def test_garbled_sizes_file_is_refused(tmp_path):
+    bad = tmp_path / "sizes.toml"
+    bad.write_text("[pk_sense_amp.MTAIL\nw_um = = 4\n")
+    with pytest.raises(SizesError, match="not valid TOML"):
+        load_sizes(str(bad))
+
+
+def test_sizes_file_without_a_device_is_refused(tmp_path):
+    text = open(SIZES, encoding="utf-8").read().replace("[pk_sense_amp.MEQ]", "[pk_sense_amp.OTHER]")
+    bad = tmp_path / "sizes.toml"
+    bad.write_text(text)
+    with pytest.raises(SizesError, match="no size for MEQ"):
+        load_sizes(str(bad))
+
+
+def test_sizes_in_um():
+    sizes = load_sizes(SIZES)
+    assert all(w > 0 and l >= 130 and ng >= 1 for w, l, ng in sizes.values())
+
+
+@needs_klayout
+def test_devices_wider_than_the_cell_are_refused_with_the_overflow(tmp_path):
+    path = sizes_with(tmp_path, MI_BL=(2, 7.0, 1), MI_BLB=(2, 7.0, 1))
+    gds = tmp_path / "x.gds"
+    run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=path, PK_GDS=gds)
+    assert run.returncode == 2
+    assert re.search(r"[0-9.]+ um over the [0-9.]+ um", run.stderr), run.stderr
+    assert not gds.exists()
+
+
+@needs_klayout
+def test_finger_off_the_10nm_step_is_refused(tmp_path):
+    # SG13_dev draws a finger under 0.3 um off the 10 nm step without contacts.
+    path = sizes_with(tmp_path, MON_1=(0.255, 0.13, 1))
+    run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=path, PK_GDS=tmp_path / "x.gds")
+    assert run.returncode == 2 and "10 nm" in run.stderr, run.stderr
+
+
+@needs_klayout
+def test_mismatched_pair_is_refused(tmp_path):
+    path = sizes_with(tmp_path, MLN_1=(3, 0.3, 3))
+    run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=path, PK_GDS=tmp_path / "x.gds")
+    assert run.returncode == 2 and "equal sizes" in run.stderr
+
+
+def test_gds_interface(built):
+    import klayout.db as db
+    gds, _ = built
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("pk_sense_amp")
+    dbu = ly.dbu
+
+    def region(layer, datatype, flat=True):
+        li = ly.find_layer(layer, datatype)
+        if li is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(li)) if flat else db.Region(top.shapes(li))
+
+    boundary = region(189, 4).bbox()
+    assert (boundary.left, boundary.bottom, boundary.width()) == (0, 0, round(8.0 / dbu))
+    height = boundary.height()
+    m3 = region(30, 0).merged()
+    m3_pins = region(30, 2, flat=False)
+    labels = {s.text_string: s.text_pos for s in top.shapes(ly.find_layer(30, 25)).each() if s.is_text()}
+    for net, x_um in PIN_X.items():
+        x = round(x_um / dbu)
+        if net == "ISVALID":
+            for cx in (x, x + 4000):
+                probe = db.Region(db.Box(cx - 100, 0, cx + 100, height))
+                assert (m3 & probe).is_empty(), "column %s at %.2f um holds Metal3" % (net, cx * dbu)
+            continue
+        edge_y = 0 if net in ("BL", "BLB") else height
+        pin = [p.bbox() for p in m3_pins.each() if p.bbox().contains(labels[net])][0]
+        assert pin.center().x == x and edge_y in (pin.bottom, pin.top)
+        twin = [p.bbox() for p in m3_pins.each() if p.bbox().contains(labels["X_" + net])][0]
+        assert (twin.center().x, twin.bottom, twin.top) == (x + 4000, 0, height)
+    m2_pins = region(10, 2, flat=False)
+    rails = [p.bbox() for p in m2_pins.each()]
+    assert len(rails) == 3 and all(r.left == 0 and r.right == 8000 for r in rails)
+    rings = [c.name for c in ly.each_cell() if "_ring_" in c.name]
+    assert sorted(rings) == ["pk_sense_amp_ring_canceller", "pk_sense_amp_ring_input",
+                             "pk_sense_amp_ring_latch_n", "pk_sense_amp_ring_latch_p"]
+
+
+def test_lef_matches_the_interface(built):
+    _, lef = built
+    text = lef.read_text()
+    assert re.search(r"SIZE 8\.000 BY [0-9.]+ ;", text)
+    pins = set(re.findall(r"^  PIN (\S+)", text, re.M))
+    assert pins == {"BL", "BLB", "SE", "VDD", "VSS", "DOUT", "DOUTB", "X_BL", "X_BLB", "X_DOUT", "X_DOUTB"}
+
+
+@needs_klayout
+def test_gds_is_rebuilt_identically(built, tmp_path):
+    gds, _ = built
+    again = tmp_path / "again.gds"
+    run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=SIZES, PK_GDS=again)
+    assert run.returncode == 0, run.stderr
+    assert again.read_bytes() == gds.read_bytes()

@@ -10,10 +10,11 @@ The machine needs IHP SG13G2 under $PDK_ROOT, and KLayout, xschem, ngspice, Magi
 on PATH. Two commands set up the Python side:
 
     python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]"
-    build/venv/bin/pip install --no-deps --target build/klayout-py laygo2==0.6.9
+    /usr/bin/python3 -m pip install --target build/klayout-py laygo2==0.6.9 matplotlib
 
-The second gives KLayout's own Python (which has numpy and PyYAML) the laygo2 grids that
-the layout generators use; run KLayout with KLAYOUT_PYTHONPATH=build/klayout-py.
+The second gives KLayout's own Python (the system's Python 3.13) the laygo2 grids that the
+layout generators use; laygo2 imports matplotlib without declaring it. Run make with
+KLAYOUT_PYTHONPATH=$PWD/build/klayout-py.
 
 ## Build and test
 - `make` builds every layout, netlist and view from source into build/.
