@@ -51,8 +51,10 @@ views: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Two signoff jobs: the CI budget is measured on two cores (docs/ci-time.md).
+JOBS ?= 2
 signoff:
-	signoff run signoff/readpath.toml
+	signoff run signoff/readpath.toml -j $(JOBS)
 
 test: all pytest signoff
 
