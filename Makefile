@@ -37,6 +37,8 @@ load: $(VIEWS)/bitline_load.spice
 $(VIEWS)/bitline_load.spice: picketcells/load.py $(VIEWS)/sizes.toml
 	$(PYTHON) -m picketcells.load --sizes $(VIEWS)/sizes.toml --out $@
 
+# The layout reads the sizes just generated, as the netlist does.
+SIZES := $(VIEWS)/sizes.toml
 -include mk/layout.mk
 
 # Copy the generated views to their committed places.

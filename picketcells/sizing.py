@@ -30,7 +30,7 @@ AVT_PMOS_MV_UM = 2.2
 ION_MA_PER_UM = 0.40  # on-current at VGS = VDS = 1.2 V, L = 0.13 um
 CG_FF_PER_UM2 = 13.0  # gate capacitance in inversion, overlaps included
 CD_FF_PER_UM = 0.55  # drain capacitance of an off device, per um of width
-# The skewed output inverter (PMOS 2.0 um, NMOS 0.3 um) switches about here at 1.2 V.
+# The skewed output inverter (PMOS 3.0 um, NMOS 1.0 um) switches about here at 1.2 V.
 V_SWITCH_OUT_V = 0.75
 VDD_TT_V = 1.2
 
@@ -50,28 +50,25 @@ class Device:
 
 # pk_sense_amp: inputs in parallel with the latch NMOS on one tail fired by SE (docs/sizing.md).
 SENSE_AMP = [
-    Device("MTAIL", "nmos", 4.0, 0.13, 4, "tail current sets the delay at ss_cold"),
-    Device("MI_BL", "nmos", 2.0, 0.4, 2, "input area 0.8 um2 for offset; kick grows with it"),
-    Device("MI_BLB", "nmos", 2.0, 0.4, 2, "twin of MI_BL"),
-    Device("MD_1", "nmos", 1.0, 0.4, 1, "dummy at the input pair's end, one finger"),
-    Device("MD_2", "nmos", 1.0, 0.4, 1, "dummy at the input pair's other end"),
-    Device("MLN_1", "nmos", 2.0, 0.3, 2, "NMOS latch: regeneration with the inputs"),
-    Device("MLN_2", "nmos", 2.0, 0.3, 2, "twin of MLN_1"),
-    Device("MLP_1", "pmos", 8.0, 0.2, 8, "PMOS latch holds the high side against the input"),
-    Device("MLP_2", "pmos", 8.0, 0.2, 8, "twin of MLP_1"),
-    Device("MPRE_1", "pmos", 0.5, 0.13, 1, "precharge of sn while SE is low"),
-    Device("MPRE_2", "pmos", 0.5, 0.13, 1, "precharge of snb while SE is low"),
+    Device("MTAIL", "nmos", 3.0, 0.13, 3, "tail current sets the delay at ss_hot, the slowest corner"),
+    Device("MI_BL", "nmos", 1.6, 0.4, 2, "input area 0.64 um2: offset against kick"),
+    Device("MI_BLB", "nmos", 1.6, 0.4, 2, "twin of MI_BL"),
+    Device("MD_1", "nmos", 0.8, 0.4, 1, "dummy at the input pair's end, one input finger"),
+    Device("MD_2", "nmos", 0.8, 0.4, 1, "dummy at the input pair's other end"),
+    Device("MLN_1", "nmos", 1.0, 0.3, 1, "NMOS latch: regeneration with the inputs"),
+    Device("MLN_2", "nmos", 1.0, 0.3, 1, "twin of MLN_1"),
+    Device("MLP_1", "pmos", 10.0, 0.15, 10, "PMOS latch restores the high side against the input"),
+    Device("MLP_2", "pmos", 10.0, 0.15, 10, "twin of MLP_1"),
+    Device("MPRE_1", "pmos", 1.5, 0.13, 2, "precharge of sn while SE is low; sets the SE-low time"),
+    Device("MPRE_2", "pmos", 1.5, 0.13, 2, "precharge of snb while SE is low"),
     Device("MEQ", "pmos", 0.5, 0.13, 1, "equalises sn and snb between reads"),
-    Device("MOP_1", "pmos", 2.0, 0.13, 2, "skewed inverter: switches early on a falling sn"),
-    Device("MON_1", "nmos", 0.3, 0.13, 1, "weak pull-down keeps the switching point high"),
-    Device("MOP_2", "pmos", 2.0, 0.13, 2, "twin of MOP_1"),
-    Device("MON_2", "nmos", 0.3, 0.13, 1, "twin of MON_1"),
-    Device("MBP_1", "pmos", 1.0, 0.13, 1, "SE buffer, first stage"),
-    Device("MBN_1", "nmos", 0.5, 0.13, 1, "SE buffer, first stage"),
-    Device("MBP_2", "pmos", 2.0, 0.13, 2, "SE buffer drives the cancellers"),
-    Device("MBN_2", "nmos", 1.0, 0.13, 1, "SE buffer drives the cancellers"),
-    Device("MK_BL", "nmos", 2.0, 0.4, 2, "kickback canceller on BL"),
-    Device("MK_BLB", "nmos", 2.0, 0.4, 2, "kickback canceller on BLB"),
+    Device("MOP_1", "pmos", 3.0, 0.13, 3, "skewed inverter: switches early on a falling sn"),
+    Device("MON_1", "nmos", 1.0, 0.13, 1, "pull-down holds the losing output under 10 %"),
+    Device("MOP_2", "pmos", 3.0, 0.13, 3, "twin of MOP_1"),
+    Device("MON_2", "nmos", 1.0, 0.13, 1, "twin of MON_1"),
+    Device("MKPASS", "nmos", 1.5, 0.4, 2, "passes SE to the cancellers; its edge tracks the tail's fall"),
+    Device("MK_BL", "nmos", 1.1, 0.4, 1, "kickback canceller on BL"),
+    Device("MK_BLB", "nmos", 1.1, 0.4, 1, "kickback canceller on BLB"),
 ]
 
 # The project's 6T bitcell, as far as the bitline load needs it.

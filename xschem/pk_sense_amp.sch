@@ -8,9 +8,9 @@ T {pk_sense_amp: latch-type voltage sense amplifier, inputs in parallel with the
 T {Sizes are stamped by python -m picketcells.sizing from its table; sizes.toml holds the same.} -400 -480 0 0 0.3 0.3 {}
 T {X_ ports are pass-through tracks: wires from the south to the north edge, no devices.} -400 -450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MLP_1
-l=0.2u
-w=8u
-ng=8
+l=0.15u
+w=10u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -20,9 +20,9 @@ C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MLP_2
-l=0.2u
-w=8u
-ng=8
+l=0.15u
+w=10u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -33,8 +33,8 @@ C {lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPRE_1
 l=0.13u
-w=0.5u
-ng=1
+w=1.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -45,8 +45,8 @@ C {lab_pin.sym} 540 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPRE_2
 l=0.13u
-w=0.5u
-ng=1
+w=1.5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -69,8 +69,8 @@ C {lab_pin.sym} 1060 -30 0 0 {name=l19 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MLN_1
 l=0.3u
-w=2u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -81,8 +81,8 @@ C {lab_pin.sym} 20 230 0 0 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 200 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=MLN_2
 l=0.3u
-w=2u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -93,7 +93,7 @@ C {lab_pin.sym} 280 230 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MI_BL
 l=0.4u
-w=2u
+w=1.6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -105,7 +105,7 @@ C {lab_pin.sym} 540 230 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MI_BLB
 l=0.4u
-w=2u
+w=1.6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -117,7 +117,7 @@ C {lab_pin.sym} 800 230 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 800 200 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MD_1
 l=0.4u
-w=1u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1060 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MD_2
 l=0.4u
-w=1u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -141,8 +141,8 @@ C {lab_pin.sym} 1320 230 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MTAIL
 l=0.13u
-w=4u
-ng=4
+w=3u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -153,8 +153,8 @@ C {lab_pin.sym} 540 430 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 400 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MK_BL
 l=0.4u
-w=2u
-ng=2
+w=1.1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -165,8 +165,8 @@ C {lab_pin.sym} 800 430 0 0 {name=l51 sig_type=std_logic lab=sek}
 C {lab_pin.sym} 800 400 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MK_BLB
 l=0.4u
-w=2u
-ng=2
+w=1.1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -177,8 +177,8 @@ C {lab_pin.sym} 1060 430 0 0 {name=l55 sig_type=std_logic lab=sek}
 C {lab_pin.sym} 1060 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOP_1
 l=0.13u
-w=2u
-ng=2
+w=3u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MON_1
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -201,8 +201,8 @@ C {lab_pin.sym} 20 830 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=MOP_2
 l=0.13u
-w=2u
-ng=2
+w=3u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -213,7 +213,7 @@ C {lab_pin.sym} 280 570 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 600 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MON_2
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -223,54 +223,18 @@ C {lab_pin.sym} 280 770 0 0 {name=l69 sig_type=std_logic lab=DOUTB}
 C {lab_pin.sym} 240 800 2 0 {name=l70 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 280 830 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 800 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MBP_1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 630 0 0 {name=l73 sig_type=std_logic lab=seb}
-C {lab_pin.sym} 500 600 2 0 {name=l74 sig_type=std_logic lab=SE}
-C {lab_pin.sym} 540 570 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 540 600 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MBN_1
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 770 0 0 {name=l77 sig_type=std_logic lab=seb}
-C {lab_pin.sym} 500 800 2 0 {name=l78 sig_type=std_logic lab=SE}
-C {lab_pin.sym} 540 830 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 800 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 600 0 0 {name=MBP_2
-l=0.13u
-w=2u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MKPASS
+l=0.4u
+w=1.5u
 ng=2
 m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 630 0 0 {name=l81 sig_type=std_logic lab=sek}
-C {lab_pin.sym} 760 600 2 0 {name=l82 sig_type=std_logic lab=seb}
-C {lab_pin.sym} 800 570 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 600 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=MBN_2
-l=0.13u
-w=1u
-ng=1
-m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 800 770 0 0 {name=l85 sig_type=std_logic lab=sek}
-C {lab_pin.sym} 760 800 2 0 {name=l86 sig_type=std_logic lab=seb}
-C {lab_pin.sym} 800 830 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 800 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 370 0 0 {name=l73 sig_type=std_logic lab=sek}
+C {lab_pin.sym} 1280 400 2 0 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 430 0 0 {name=l75 sig_type=std_logic lab=SE}
+C {lab_pin.sym} 1320 400 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=BL}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=SE}

@@ -30,7 +30,7 @@ PIN_X = {"BL": 1.16, "DOUT": 1.58, "ISVALID": 2.00, "DOUTB": 2.42, "BLB": 2.84}
 COLUMNS = [("sn", [3.68], False, False), ("snb", [4.32], False, False),
            ("VSS", [3.26, 7.26], True, False), ("VDD", [0.74, 4.74], True, False),
            ("tail", [1.58, 2.42], False, True), ("sek", [0.32], False, False),
-           ("SE", [7.68], False, False), ("seb", [1.16, 2.84], False, True)]
+           ("SE", [7.68], False, False)]
 SOUTH, NORTH = ("BL", "BLB"), ("DOUT", "DOUTB")
 # Rails, bottom edge of each from the cell's south edge (um); VPRE's slot stays empty for the detector.
 RAILS = {"VSS": 0.0, "VPRE": 0.80, "SE": 1.60}
@@ -53,10 +53,7 @@ TOPOLOGY = {
     "MON_1": ("nmos", "DOUT", "sn", "VSS"),
     "MOP_2": ("pmos", "DOUTB", "snb", "VDD"),
     "MON_2": ("nmos", "DOUTB", "snb", "VSS"),
-    "MBP_1": ("pmos", "seb", "SE", "VDD"),
-    "MBN_1": ("nmos", "seb", "SE", "VSS"),
-    "MBP_2": ("pmos", "sek", "seb", "VDD"),
-    "MBN_2": ("nmos", "sek", "seb", "VSS"),
+    "MKPASS": ("nmos", "sek", "VDD", "SE"),
     "MK_BL": ("nmos", "sek", "BL", "sek"),
     "MK_BLB": ("nmos", "sek", "BLB", "sek"),
 }
@@ -153,10 +150,10 @@ def build(sizes, tech):
                                  what="input pair")),
         ("latch_n", "p", pair_rows(tech, dev["MLN_1"], dev["MLN_2"], ring_inner, what="nmos latch pair")),
         ("nmos", None, device_rows(tech, [[dev["MON_1"], dev["MTAIL"], dev["MON_2"]],
-                                          [dev["MBN_1"], dev["MBN_2"]]], row_width, what="nmos rows",
+                                          [dev["MKPASS"]]], row_width, what="nmos rows",
                                     low=("tail",))),
-        ("pmos", None, device_rows(tech, [[dev["MOP_1"], dev["MPRE_1"], dev["MEQ"], dev["MPRE_2"], dev["MOP_2"]],
-                                          [dev["MBP_1"], dev["MBP_2"]]], row_width, what="pmos rows")),
+        ("pmos", None, device_rows(tech, [[dev["MOP_1"], dev["MPRE_1"], dev["MEQ"], dev["MPRE_2"], dev["MOP_2"]]],
+                                   row_width, what="pmos rows")),
         ("latch_p", "n", pair_rows(tech, dev["MLP_1"], dev["MLP_2"], ring_inner, what="pmos latch pair")),
     ]
 

@@ -1,0 +1,152 @@
+"""Schematic study of pk_sense_amp: runs benches/read.sp on a generated netlist, as signoff would.
+
+The deck is assembled the way signoff assembles it: a title, the kit's models for the corner
+(the _mismatch section with .option seed=N for a sample), .temp, .param vdd, the cell, then the
+bench without its title, then any overriding .param lines (dir, dvin, ...), which win.
+Each run has its own folder under RUNS with the kit's .spiceinit and one ngspice thread.
+"""
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "read.sp"
+LIMITS = ROOT / "signoff" / "readpath.limits.toml"
+RUNS = Path(os.environ.get("SA_RUNS", Path(__file__).resolve().parents[2] / "build" / "study"))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+# Until picketcells.load writes benches/bitline_load.spice, the brief's stand-in values.
+SCRATCH_LOAD = ".param rbl=500 cbl_min=150f cbl_max=250f\n"
+
+CORNERS = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+
+# Instance: (type, drain, gate, source, body). Sizes: w total um, l um, ng.
+PINS = "BL BLB SE VDD VSS DOUT DOUTB X_BL X_BLB X_DOUT X_DOUTB"
+# In the order of netlist/pk_sense_amp.spice (xschem), so that a seed draws the same mismatch
+# sample for each device as signoff's run of the committed netlist does.
+DEVICES = {
+    "MLP_1": ("p", "sn", "snb", "VDD", "VDD"),
+    "MLP_2": ("p", "snb", "sn", "VDD", "VDD"),
+    "MPRE_1": ("p", "sn", "SE", "VDD", "VDD"),
+    "MPRE_2": ("p", "snb", "SE", "VDD", "VDD"),
+    "MEQ": ("p", "sn", "SE", "snb", "VDD"),
+    "MLN_1": ("n", "sn", "snb", "tail", "VSS"),
+    "MLN_2": ("n", "snb", "sn", "tail", "VSS"),
+    "MI_BL": ("n", "sn", "BL", "tail", "VSS"),
+    "MI_BLB": ("n", "snb", "BLB", "tail", "VSS"),
+    "MD_1": ("n", "VSS", "VSS", "VSS", "VSS"),
+    "MD_2": ("n", "VSS", "VSS", "VSS", "VSS"),
+    "MTAIL": ("n", "tail", "SE", "VSS", "VSS"),
+    "MK_BL": ("n", "sek", "BL", "sek", "VSS"),
+    "MK_BLB": ("n", "sek", "BLB", "sek", "VSS"),
+    "MOP_1": ("p", "DOUT", "sn", "VDD", "VDD"),
+    "MON_1": ("n", "DOUT", "sn", "VSS", "VSS"),
+    "MOP_2": ("p", "DOUTB", "snb", "VDD", "VDD"),
+    "MON_2": ("n", "DOUTB", "snb", "VSS", "VSS"),
+    "MBP_1": ("p", "seb", "SE", "VDD", "VDD"),
+    "MBN_1": ("n", "seb", "SE", "VSS", "VSS"),
+    "MBP_2": ("p", "sek", "seb", "VDD", "VDD"),
+    "MBN_2": ("n", "sek", "seb", "VSS", "VSS"),
+}
+
+# The first study's sizes (the draft of docs/sizing.md, section 1).
+DRAFT = {
+    "MTAIL": (4, 0.13, 4), "MI_BL": (2, 0.4, 2), "MI_BLB": (2, 0.4, 2),
+    "MD_1": (1, 0.4, 1), "MD_2": (1, 0.4, 1),
+    "MLN_1": (2, 0.3, 2), "MLN_2": (2, 0.3, 2), "MLP_1": (8, 0.2, 8), "MLP_2": (8, 0.2, 8),
+    "MPRE_1": (0.5, 0.13, 1), "MPRE_2": (0.5, 0.13, 1), "MEQ": (0.5, 0.13, 1),
+    "MOP_1": (2, 0.13, 2), "MON_1": (0.3, 0.13, 1), "MOP_2": (2, 0.13, 2), "MON_2": (0.3, 0.13, 1),
+    "MBP_1": (1, 0.13, 1), "MBN_1": (0.5, 0.13, 1), "MBP_2": (2, 0.13, 2), "MBN_2": (1, 0.13, 1),
+    "MK_BL": (2, 0.4, 2), "MK_BLB": (2, 0.4, 2),
+}
+
+# Pairs that share a size: setting the first name of a pair sets both.
+PAIRS = {"MI": ("MI_BL", "MI_BLB"), "MLN": ("MLN_1", "MLN_2"), "MLP": ("MLP_1", "MLP_2"),
+         "MPRE": ("MPRE_1", "MPRE_2"), "MOP": ("MOP_1", "MOP_2"), "MON": ("MON_1", "MON_2"),
+         "MK": ("MK_BL", "MK_BLB"), "MD": ("MD_1", "MD_2")}
+
+
+def sizes(base=None, **change):
+    """A full size table: base (default DRAFT) with changes; a pair name (MI, MLP, ...) sets both."""
+    table = dict(base or DRAFT)
+    for name, value in change.items():
+        for inst in PAIRS.get(name, (name,)):
+            table[inst] = tuple(value)
+    return table
+
+
+def cell(table, mm_off=(), extra="", drop=(), conn=None):
+    """pk_sense_amp as a subcircuit. mm_off: instances whose mismatch is turned off (mm_ok=0).
+    drop: instances left out (the study replaces them with ideal sources in extra).
+    conn: changed or added instances, {name: (type, d, g, s, b)}, for topology candidates."""
+    lines = [f".subckt pk_sense_amp {PINS}"]
+    for name, (kind, d, g, s, b) in (DEVICES | (conn or {})).items():
+        if name in drop:
+            continue
+        w, l, ng = table[name]
+        off = " mm_ok=0" if name in mm_off else ""
+        lines.append(f"X{name} {d} {g} {s} {b} sg13_lv_{'nmos' if kind == 'n' else 'pmos'} "
+                     f"w={w:g}u l={l:g}u ng={ng}{off}")
+    lines.append(extra)
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, seed=None):
+    c = CORNERS[corner]
+    section = f"mos_{c['process']}" + ("_mismatch" if seed else "")
+    return (f".lib cornerMOSlv.lib {section}\n.option seed={seed or 1} reltol=1e-4\n"
+            f".temp {c['temp']}\n.param vdd={c['vdd']}\n")
+
+
+def bench_body(bench=BENCH):
+    """The bench less its title and .end, as signoff reads it."""
+    lines = Path(bench).read_text().split("\n")[1:]
+    return "\n".join(l for l in lines if l.strip().lower() != ".end")
+
+
+def folder(tag="run"):
+    RUNS.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix=tag + "_", dir=RUNS))
+    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+    with open(d / ".spiceinit", "a") as f:
+        f.write("set num_threads=1\n")
+    load = ROOT / "benches" / "bitline_load.spice"
+    (d / "bitline_load.spice").write_text(load.read_text() if load.exists() else SCRATCH_LOAD)
+    return d
+
+
+def parse(text):
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return out
+
+
+def run_deck(text, where=None, keep=False):
+    d = Path(where) if where else folder()
+    (d / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=d, env=env)
+    (d / "run.log").write_text(r.stdout + r.stderr)
+    out = parse(r.stdout)
+    out["_dir"] = str(d)
+    if not keep and where is None:
+        shutil.rmtree(d, ignore_errors=True)
+    return out
+
+
+def read(table, corner="tt", dir=1, seed=None, params=None, mm_off=(), bench=BENCH, keep=False, where=None,
+         extra="", drop=(), conn=None):
+    """One run of the read bench. Returns its printed figures."""
+    # signoff appends vdd and the parameters after the deck, so they win over its defaults.
+    over = "".join(f".param {k}={v}\n" for k, v in {"vdd": CORNERS[corner]["vdd"], "dir": dir, **(params or {})}.items())
+    text = (f"* read study {corner} dir={dir} seed={seed}\n" + header(corner, seed) + cell(table, mm_off, extra, drop, conn)
+            + bench_body(bench) + "\n" + over + ".end\n")
+    return run_deck(text, where, keep)

@@ -1,0 +1,42 @@
+"""Least SE-low time between two reads of opposite data (review issue 4, case 4).
+
+python3 benches/study/se_low.py CANDIDATE [corner ...]
+Runs benches/study/se_low.sp (benches/backtoback.sp with bitlines held at both ends; first read of the opposite value with 200 mV, SE low for t_low,
+second read of 50 mV judged as the read bench judges it) and bisects t_low between 5 ps and
+405 ps in 8 steps (1.6 ps resolution) for each polarity. Prints the least t_low at which the
+second read is ok; the larger of the two polarities is the figure.
+"""
+import sys
+from multiprocessing import Pool
+
+import sa
+from candidates import CANDIDATES
+
+BENCH = sa.ROOT / "benches" / "study" / "se_low.sp"
+
+
+def least(job):
+    name, corner, d = job
+    c = CANDIDATES[name]
+    lo, hi = 5.0, 405.0
+    ok_hi = sa.read(c["sizes"], corner, d, params={"t_low": f"{hi}p"}, conn=c["conn"], drop=c["drop"],
+                    bench=BENCH).get("ok")
+    if ok_hi != 1:
+        return job, None
+    for _ in range(8):
+        mid = (lo + hi) / 2
+        r = sa.read(c["sizes"], corner, d, params={"t_low": f"{mid}p"}, conn=c["conn"], drop=c["drop"], bench=BENCH)
+        if r.get("ok") == 1:
+            hi = mid
+        else:
+            lo = mid
+    return job, hi
+
+
+if __name__ == "__main__":
+    name = sys.argv[1]
+    corners = sys.argv[2:] or ["ss_cold"]
+    with Pool(4) as p:
+        res = p.map(least, [(name, c, d) for c in corners for d in (1, -1)])
+    for (nm, corner, d), t in res:
+        print(f"{nm} {corner} dir {d:+d}: least SE-low time {t if t is None else round(t, 1)} ps")

@@ -1,0 +1,70 @@
+"""The read bench (benches/read.sp) measures what signoff/readpath.limits.toml says it measures.
+
+Runs the deck as signoff assembles it (benches/study/sa.py) on the draft pk_sense_amp at tt:
+three ngspice runs of about 1 s each, one thread each.
+"""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "study"))
+import sa  # noqa: E402
+
+FIGURES = ("ok", "margin_mv", "kick_bl_mv", "kick_blb_mv", "dv_se_mv", "energy_fj")
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@pytest.fixture(scope="module")
+def runs():
+    return {d: sa.read(sa.DRAFT, "tt", d) for d in (1, -1, 0)}
+
+
+def test_deck_has_title_and_control():
+    text = sa.BENCH.read_text().split("\n")
+    assert text[0].startswith("*")
+    assert any(line.strip() == ".control" for line in text)
+    assert not any(line.lower().startswith(".lib") for line in text), "signoff supplies the models"
+    assert not any(line.lower().startswith(".temp") for line in text), "signoff supplies the temperature"
+
+
+@pytest.mark.parametrize("d", (1, -1, 0))
+def test_prints_every_figure(runs, d):
+    for name in FIGURES:
+        assert name in runs[d], f"dir {d}: {name} not printed"
+
+
+def test_delay_only_where_an_output_must_rise(runs):
+    assert 0 < runs[1]["delay_ps"] < 1000
+    assert 0 < runs[-1]["delay_ps"] < 1000
+    assert "delay_ps" not in runs[0]
+
+
+def test_differential_at_se_is_50_mv(runs):
+    for d in (1, -1):
+        assert abs(runs[d]["dv_se_mv"] - 50.0) <= 0.5
+    assert abs(runs[0]["dv_se_mv"]) <= 0.5
+
+
+def test_each_polarity_reads_its_data(runs):
+    # dir +1: BLB fell, DOUT reads 1; dir -1: BL fell, DOUT reads 0.
+    assert runs[1]["ok"] == 1 and runs[1]["dout_rd"] > runs[1]["doutb_rd"]
+    assert runs[-1]["ok"] == 1 and runs[-1]["dout_rd"] < runs[-1]["doutb_rd"]
+
+
+def test_kick_is_measured_from_the_level_before_se(runs):
+    # The level just before SE rises is the precharge level less the set fall, within 1 mV.
+    r = runs[1]
+    assert abs(r["bl_pre"] - (1.2 - 0.05)) < 1e-3
+    assert abs(r["blb_pre"] - (1.2 - 0.10)) < 1e-3
+    expect = 1e3 * max(abs(r["bl_max"] - r["bl_pre"]), abs(r["bl_min"] - r["bl_pre"]))
+    assert abs(r["kick_bl_mv"] - expect) < 1e-3
+
+
+def test_energy_is_positive_and_bounded(runs):
+    # One sense and precharge of a few-fF latch and 20 fF of outputs: tens of fJ to a few pJ.
+    for d in (1, -1):
+        assert 10 < runs[d]["energy_fj"] < 5000
