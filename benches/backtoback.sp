@@ -2,6 +2,8 @@
 * A first read resolves the opposite value with a 200 mV differential. SE then stays low for
 * t_low while the bitlines are precharged again and develop the second read's 50 mV. The
 * second read must be correct: a latch node left short of VDD favours the old data.
+* Ideal switches hold both ends of each bitline, which settle within a few ps, and float 10 ps
+* before SE rises: only the amplifier limits t_low, not the bitline's 422 ohm.
 * Parameter dir: the second read's polarity, +1 = BLB falls (DOUT must read 1), -1 = BL falls.
 * Prints ok (the second read, judged as the read bench judges it), margin_mv and dv_se_mv.
 
@@ -12,7 +14,7 @@
 .param dir=1
 .param vpre={vdd-0.05}
 * The least SE-low time that the interface states (docs/sizing.md, minimum SE-low time).
-.param t_low=300p
+.param t_low=400p
 .param dv_first=0.2
 .param dvin=0.05
 .param t_edge=20p
@@ -36,14 +38,16 @@ VSE se 0 pwl(0 0 {t_se1} 0 {t_se1+t_edge} {vdd} {t_fall1} {vdd} {t_fall1+t_edge}
 + {t_se2} 0 {t_se2+t_edge} {vdd})
 Vdir dirn 0 {dir}
 
-* Ideal bitline drive through switches: on while the column precharges and develops its
-* differential, off (floating) from 100 ps before each SE rise until SE falls.
-Vpbl pbl 0 pwl(0 {vpre-d1bl} {t_fall1} {vpre-d1bl} {t_fall1+t_edge} {vpre-d2bl})
-Vpblb pblb 0 pwl(0 {vpre-d1blb} {t_fall1} {vpre-d1blb} {t_fall1+t_edge} {vpre-d2blb})
-Vfloat fl 0 pwl(0 1 {t_se1-0.1n} 1 {t_se1-0.09n} 0 {t_fall1} 0 {t_fall1+10p} 1
-+ {t_se2-0.1n} 1 {t_se2-0.09n} 0)
+* Ideal bitline drive through switches at both ends: on while the column precharges and
+* develops its differential, off (floating) before each SE rise until SE falls.
+Vpbl pbl 0 pwl(0 {vpre-d1bl} {t_fall1} {vpre-d1bl} {t_fall1+5p} {vpre-d2bl})
+Vpblb pblb 0 pwl(0 {vpre-d1blb} {t_fall1} {vpre-d1blb} {t_fall1+5p} {vpre-d2blb})
+Vfloat fl 0 pwl(0 1 {t_se1-0.1n} 1 {t_se1-0.09n} 0 {t_fall1} 0 {t_fall1+5p} 1
++ {t_se2-10p} 1 {t_se2-5p} 0)
 Sbl pbl bl fl 0 sw_bitline
 Sblb pblb blb fl 0 sw_bitline
+Sbl_far pbl bl_far fl 0 sw_bitline
+Sblb_far pblb blb_far fl 0 sw_bitline
 .model sw_bitline sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 Cbl_near bl 0 {cbl_min/2}

@@ -12,8 +12,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZES = os.path.join(ROOT, "sizes.toml")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_KLAYOUT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
-needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None or not os.path.isdir(KIT_KLAYOUT),
-                                   reason="the klayout program or the IHP SG13G2 kit is missing")
+# A missing klayout or kit fails these tests (tests/conftest.py); it never skips them.
+needs_klayout = pytest.mark.usefixtures("klayout_and_kit")
 
 
 def run_klayout(script, **env):
@@ -36,7 +36,7 @@ def sizes_with(tmp_path, **devices):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     if shutil.which("klayout") is None or not os.path.isdir(KIT_KLAYOUT):
-        pytest.skip("the klayout program or the IHP SG13G2 kit is missing")
+        pytest.fail("the klayout program or the IHP SG13G2 kit is missing")
     d = tmp_path_factory.mktemp("layout")
     gds, lef = d / "pk_sense_amp.gds", d / "pk_sense_amp.lef"
     run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=SIZES, PK_GDS=gds)

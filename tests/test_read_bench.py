@@ -3,7 +3,6 @@
 Runs the deck as signoff assembles it (benches/study/sa.py) on the draft pk_sense_amp at tt:
 three ngspice runs of about 1 s each, one thread each.
 """
-import shutil
 import sys
 from pathlib import Path
 
@@ -15,7 +14,8 @@ import sa  # noqa: E402
 
 FIGURES = ("ok", "margin_mv", "kick_bl_mv", "kick_blb_mv", "dv_se_mv", "energy_fj")
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+# A missing ngspice fails these tests (tests/conftest.py); it never skips them.
+pytestmark = pytest.mark.usefixtures("ngspice")
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,5 @@
 """picketcells/tech: sg13g2.yaml is derived from the kit, and derive.py fails clearly without it."""
 import os
-import shutil
 import subprocess
 
 import pytest
@@ -10,8 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 YAML = os.path.join(ROOT, "picketcells", "tech", "sg13g2.yaml")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_KLAYOUT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
-needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None or not os.path.isdir(KIT_KLAYOUT),
-                                   reason="the klayout program or the IHP SG13G2 kit is missing")
+# A missing klayout or kit fails these tests (tests/conftest.py); it never skips them.
+needs_klayout = pytest.mark.usefixtures("klayout_and_kit")
 
 
 def derive(tmp_path, pdk_root):

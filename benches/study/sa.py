@@ -19,7 +19,6 @@ LIMITS = ROOT / "signoff" / "readpath.limits.toml"
 RUNS = Path(os.environ.get("SA_RUNS", Path(__file__).resolve().parents[2] / "build" / "study"))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 # Until picketcells.load writes benches/bitline_load.spice, the brief's stand-in values.
-SCRATCH_LOAD = ".param rbl=500 cbl_min=150f cbl_max=250f\n"
 
 CORNERS = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
 
@@ -115,7 +114,9 @@ def folder(tag="run"):
     with open(d / ".spiceinit", "a") as f:
         f.write("set num_threads=1\n")
     load = ROOT / "benches" / "bitline_load.spice"
-    (d / "bitline_load.spice").write_text(load.read_text() if load.exists() else SCRATCH_LOAD)
+    if not load.is_file():
+        raise FileNotFoundError(f"{load} is missing: run `make load` (python -m picketcells.load)")
+    (d / "bitline_load.spice").write_text(load.read_text())
     return d
 
 

@@ -1,7 +1,7 @@
 """Least SE-low time between two reads of opposite data (review issue 4, case 4).
 
 python3 benches/study/se_low.py CANDIDATE [corner ...]
-Runs benches/study/se_low.sp (benches/backtoback.sp with bitlines held at both ends; first read of the opposite value with 200 mV, SE low for t_low,
+Runs benches/backtoback.sp (bitlines held at both ends; first read of the opposite value with 200 mV, SE low for t_low,
 second read of 50 mV judged as the read bench judges it) and bisects t_low between 5 ps and
 405 ps in 8 steps (1.6 ps resolution) for each polarity. Prints the least t_low at which the
 second read is ok; the larger of the two polarities is the figure.
@@ -12,7 +12,7 @@ from multiprocessing import Pool
 import sa
 from candidates import CANDIDATES
 
-BENCH = sa.ROOT / "benches" / "study" / "se_low.sp"
+BENCH = sa.ROOT / "benches" / "backtoback.sp"
 
 
 def least(job):

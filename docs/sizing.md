@@ -204,9 +204,10 @@ Mismatch, 40 samples x dir +1/-1 at each corner, `python3 mc_read.py e1 40`:
   ss_cold 194 ps, ss_hot 225 ps, tt 149 ps, ff_cold 97 ps. Both polarities give the same figure.
   - Wider precharge devices (e1_pre3, MPRE 3 um, MEQ 1 um) bring ss_cold to 108 ps, for +9 ps of
     delay at ss_hot and +0.4 mV of kick at ff_cold.
-  - se_low.sp holds both ends of each bitline. benches/backtoback.sp drives the near end only,
-    through the pi's 422 ohm (tau about 55 ps). At t_low 210 ps at ss_cold it had only 36 mV of
+  - The bench holds both ends of each bitline. Its first version drove the near end only,
+    through the pi's 422 ohm (tau about 55 ps); at t_low 210 ps at ss_cold it had only 36 mV of
     differential at SE, so it measured the bitline's settling, not the amplifier.
+    benches/backtoback.sp now holds both ends; the study deck that showed this was merged into it.
 - Acceptance faults on e1 (`python3 corners.py e1_tail_quarter all`, `... e1_input_half all`):
   - tail at a quarter width: delay 401 ps at ss_hot and 362 ps at ss_cold. It fails delay.
   - MI_BL at half width: ok = 0 at dir +1 at every corner. It fails read_50mv.
