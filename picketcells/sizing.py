@@ -26,13 +26,9 @@ GRID_UM = 0.005
 AVT_NMOS_MV_UM = 3.9
 AVT_PMOS_MV_UM = 2.2
 
-# Device figures of sg13_lv_nmos at tt, 27 C, from benches/study/hand_constants.sp.
-ION_MA_PER_UM = 0.40  # on-current at VGS = VDS = 1.2 V, L = 0.13 um
-CG_FF_PER_UM2 = 13.0  # gate capacitance in inversion, overlaps included
-CD_FF_PER_UM = 0.55  # drain capacitance of an off device, per um of width
-# The skewed output inverter (PMOS 3.0 um, NMOS 1.0 um) switches about here at 1.2 V.
-V_SWITCH_OUT_V = 0.75
-VDD_TT_V = 1.2
+# Tail current of sg13_lv_nmos at tt, 27 C, VGS = 1.2 V, VDS = 0.6 V, L = 0.13 um, per um of width:
+# 1.06 mA from 3 um (benches/study/hand.sp). The delay's hand model is in docs/sizing.md, section 6.
+ITAIL_MA_PER_UM = 1.06 / 3.0
 
 # The precharge level sits this far below VDD at every corner (one expression: vdd - step).
 VPRE_BELOW_VDD_V = 0.05
@@ -178,25 +174,15 @@ def stamp(schematic: str, devices: list[Device]) -> str:
 
 
 def hand_predictions(devices: list[Device]) -> dict[str, float]:
-    """Offset sigma from the kit's mismatch coefficients (mV), tail current (mA), delay at tt (ps)."""
+    """Offset sigma from the kit's mismatch coefficients (mV) and the tail current at tt (mA)."""
     by = {d.name: d for d in devices}
     a_in = by["MI_BL"].w_um * by["MI_BL"].l_um
     a_lp = by["MLP_1"].w_um * by["MLP_1"].l_um
     a_ln = by["MLN_1"].w_um * by["MLN_1"].l_um
-    # The latch node sn: drains on it, and the gates it drives (MLN_2, MLP_2, the inverter).
-    drains = ["MI_BL", "MLN_1", "MLP_1", "MPRE_1", "MEQ"]
-    gates = ["MLN_2", "MLP_2", "MOP_1", "MON_1"]
-    c_sn_ff = sum(by[n].w_um for n in drains) * CD_FF_PER_UM + sum(
-        by[n].w_um * by[n].l_um for n in gates
-    ) * CG_FF_PER_UM2
-    i_tail_ma = ION_MA_PER_UM * by["MTAIL"].w_um * 0.13 / by["MTAIL"].l_um
-    # Half the tail current takes sn from VDD to the inverter's switching point; the latch
-    # then regenerates for about as long again (a first-order estimate, tt).
-    t_fall_ps = c_sn_ff * (VDD_TT_V - V_SWITCH_OUT_V) / (i_tail_ma / 2)
+    # The tail saturates at VGS = VDD; scaled from its per-um current at L = 0.13 um.
+    i_tail_ma = ITAIL_MA_PER_UM * by["MTAIL"].w_um * 0.13 / by["MTAIL"].l_um
     return {
         "tail_current_ma": i_tail_ma,
-        "c_sn_ff": c_sn_ff,
-        "delay_tt_ps": 2 * t_fall_ps,
         "input_pair_sigma_mv": math.sqrt(2) * AVT_NMOS_MV_UM / math.sqrt(a_in),
         "pmos_latch_pair_sigma_vt_mv": math.sqrt(2) * AVT_PMOS_MV_UM / math.sqrt(a_lp),
         "nmos_latch_pair_sigma_vt_mv": math.sqrt(2) * AVT_NMOS_MV_UM / math.sqrt(a_ln),

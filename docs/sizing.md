@@ -216,6 +216,8 @@ Mismatch, 40 samples x dir +1/-1 at each corner, `python3 mc_read.py e1 40`:
 ## 6. Hand predictions beside the simulated figures
 Device figures: `ngspice -b benches/study/hand.sp` (tt):
 MTAIL drain current 1.06 mA; one input 189 uA with gm 0.50 mS.
+`python -m picketcells.sizing` prints the offset sigmas of the pairs and the tail current of the
+table from the same coefficients and this per-um tail current.
 
 Offset (Pelgrom, sigma(dVt) = A / sqrt(W L) x sqrt(2) for a pair):
 - Inputs 1.6/0.4 (0.64 um2), A = 3.9 mV um:
