@@ -1,0 +1,36 @@
+# pk_sense_amp: the interface
+
+These facts do not drift between releases. Positions come from docs/layout.md, built by `make gds`.
+
+## Cell
+- Name: pk_sense_amp.
+- Width: 8.0 um, two 4.0 um columns. Height follows the sizes (docs/layout.md).
+- Ports: BL BLB SE VDD VSS DOUT DOUTB X_BL X_BLB X_DOUT X_DOUTB.
+
+## Pins and edges (x in um from the west edge, all on Metal3)
+- BL at 1.16 and BLB at 2.84 on the south edge.
+- DOUT at 1.58 and DOUTB at 2.42 on the north edge.
+- x 2.00 is kept free for ISVALID, which the fault detector adds in the slice.
+- X_BL at 5.16, X_DOUT at 5.58, X_DOUTB at 6.42 and X_BLB at 6.84: straight wires from the
+  south to the north edge, connected to no device.
+- x 6.00 is kept free for X_ISVALID.
+- SE, VDD and VSS: Metal2 rails over the full width, pins on the west and east edges.
+- A Metal2 slot for VPRE is kept empty (docs/layout.md, Rails).
+
+## Function
+- DOUT is 1 when BL is above BLB; DOUTB is its complement.
+- While SE is low, both outputs rest low and the latch precharges.
+- SE high senses; the outputs hold until SE falls.
+
+## Timing (stated; held by signoff rows)
+- The read time is 1.0 ns after SE crosses 50 % (locked read bench).
+- Least SE-low time between two reads: 400 ps.
+  The row read_after_opposite holds it: benches/backtoback.sp reads the opposite value first,
+  keeps SE low for 400 ps, then reads 50 mV at every corner, after extraction.
+- The amplifier alone needs 225 ps of SE low at ss_hot on schematic
+  (docs/sizing.md, `python3 se_low.py e1 ss_cold ss_hot tt ff_cold`); 400 ps leaves room for
+  the extracted wiring and for the bitline precharge of the array.
+
+## Bitlines
+- The precharge level VPRE is VDD less 50 mV at every corner (docs/sizing.md, Precharge level).
+- The amplifier's inputs are NMOS gates: no DC current from the bitlines.
