@@ -47,13 +47,34 @@ Sbl pbl bl fl 0 sw_bitline
 Sblb pblb blb fl 0 sw_bitline
 .model sw_bitline sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
-* Pi load of the 512-word column, slice pin (bl, blb) at the near end, least C (kickback).
-Cbl_near bl 0 {cbl_min/2}
-Rbl bl bl_far {rbl}
-Cbl_far bl_far 0 {cbl_min/2}
-Cblb_near blb 0 {cbl_min/2}
-Rblb blb blb_far {rbl}
-Cblb_far blb_far 0 {cbl_min/2}
+* Load of the 512-word column, slice pin (bl, blb) at the near end, least C (kickback).
+* ladder = 0 (default, the locked bench): the pi, C/2 at the pin, R, C/2 at the far end; the
+* three further sections then hold 1 mohm and no C. ladder = 1: a 4-section ladder of the same
+* R and C, which holds a 32-section ladder within 2 % where the pi reads a 20 ps kick about a
+* third low (docs/load.md, tests/test_pi_ladder.py); an own stretch row prints its kick.
+.param ladder=0
+.param r_first={ladder > 0.5 ? rbl/4 : rbl}
+.param r_rest={ladder > 0.5 ? rbl/4 : 1m}
+.param c_end={ladder > 0.5 ? cbl_min/8 : cbl_min/2}
+.param c_mid={ladder > 0.5 ? cbl_min/4 : 0}
+Cbl_near bl 0 {c_end}
+Rbl bl bl_1 {r_first}
+Cbl_1 bl_1 0 {c_mid}
+Rbl_2 bl_1 bl_2 {r_rest}
+Cbl_2 bl_2 0 {c_mid}
+Rbl_3 bl_2 bl_3 {r_rest}
+Cbl_3 bl_3 0 {c_mid}
+Rbl_far bl_3 bl_far {r_rest}
+Cbl_far bl_far 0 {c_end}
+Cblb_near blb 0 {c_end}
+Rblb blb blb_1 {r_first}
+Cblb_1 blb_1 0 {c_mid}
+Rblb_2 blb_1 blb_2 {r_rest}
+Cblb_2 blb_2 0 {c_mid}
+Rblb_3 blb_2 blb_3 {r_rest}
+Cblb_3 blb_3 0 {c_mid}
+Rblb_far blb_3 blb_far {r_rest}
+Cblb_far blb_far 0 {c_end}
 
 Xdut bl blb se vdd vss dout doutb x_bl x_blb x_dout x_doutb pk_sense_amp
 Cdout dout 0 10f

@@ -68,3 +68,28 @@ def test_energy_is_positive_and_bounded(runs):
     # One sense and precharge of a few-fF latch and 20 fF of outputs: tens of fJ to a few pJ.
     for d in (1, -1):
         assert 10 < runs[d]["energy_fj"] < 5000
+
+
+def _pi_only(tmp_path):
+    """The read bench with its load block replaced by the plain pi the locked header names."""
+    text = sa.BENCH.read_text()
+    start = text.index(".param ladder=0")
+    end = text.index("Cblb_far blb_far 0 {c_end}") + len("Cblb_far blb_far 0 {c_end}")
+    pi = ("Cbl_near bl 0 {cbl_min/2}\nRbl bl bl_far {rbl}\nCbl_far bl_far 0 {cbl_min/2}\n"
+          "Cblb_near blb 0 {cbl_min/2}\nRblb blb blb_far {rbl}\nCblb_far blb_far 0 {cbl_min/2}")
+    deck = tmp_path / "read_pi.sp"
+    deck.write_text(text[:start] + pi + text[end:])
+    return deck
+
+
+def test_default_load_is_the_pi(runs, tmp_path):
+    pi = sa.read(sa.DRAFT, "tt", 1, bench=_pi_only(tmp_path))
+    for name in ("kick_bl_mv", "kick_blb_mv", "delay_ps"):
+        assert abs(pi[name] - runs[1][name]) <= 0.01 * abs(pi[name]), name
+
+
+def test_ladder_reads_more_kick_than_the_pi(runs):
+    # The 4-section ladder puts C/8, not C/2, at the pin: a fast kick meets less capacitance.
+    ladder = sa.read(sa.DRAFT, "tt", 1, params={"ladder": 1})
+    assert ladder["kick_bl_mv"] > 1.1 * runs[1]["kick_bl_mv"]
+    assert ladder["kick_bl_mv"] < 2.5 * runs[1]["kick_bl_mv"]
