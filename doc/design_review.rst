@@ -20,12 +20,18 @@ Case 2: the kick budget leaves out the detector's inputs
 ---------------------------------------------------------
 
 - The detector's comparators put two more input gates on the same bitlines.
-- Run: the read bench with two stand-in comparators (pk_sense_amp instances, BL against VPRE and
-  VPRE against BLB) on the bitlines, 150 fF pi, first sizes.
-- The kick on BL rose from 52 mV to 90 mV at ff_cold and from 42 mV to 73 mV at tt.
+- Run: the read bench (benches/read.sp) on schematic with two stand-in comparators on the
+  bitlines: pk_sense_amp instances, BL against VPRE and VPRE against BLB, each with its own
+  cancellers. Bitline load from benches/bitline_load.spice (cbl_min 259.4 fF).
+- With the first sizes (no working cancellation) the kick on BL rose from 52 mV to 90 mV at
+  ff_cold; that run used a 150 fF stand-in load.
+- With the chosen sizing e1 (cancellers through MKPASS) the kick on BL rose from 9.9 mV to
+  18.8 mV at ff_cold and from 7.7 mV to 13.2 mV at tt: a detector of the same inputs doubles it.
 - The 15 mV row therefore needs a split now: 10 mV for the amplifier, 5 mV for the detector.
-- The kickback rows stay pending until the amplifier meets its share; the detector's share goes
-  into its threshold and kickback study (step 4).
+- The amplifier's rows read 7.5 to 11.6 mV after extraction (signoff sim, ss_hot, tt and
+  ff_cold, 40 samples): its share is met at tt and ss_hot, not at ff_cold.
+- The detector's share goes into its threshold and kickback study (step 4), with the
+  amplifier attached, as the pending row of pk_fault_detector says.
 
 Case 3: coupling between staggered slices is never simulated
 -------------------------------------------------------------
