@@ -6,14 +6,14 @@ MACRO pk_sense_amp
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN pk_sense_amp 0 0 ;
-  SIZE 8.000 BY 43.080 ;
+  SIZE 8.000 BY 37.040 ;
   SYMMETRY X Y ;
   PIN BL
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 1.060 0.000 1.260 13.175 ;
+        RECT 1.060 0.000 1.260 17.285 ;
     END
   END BL
   PIN BLB
@@ -21,7 +21,7 @@ MACRO pk_sense_amp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.740 0.000 2.940 12.755 ;
+        RECT 2.740 0.000 2.940 16.865 ;
     END
   END BLB
   PIN DOUT
@@ -29,7 +29,7 @@ MACRO pk_sense_amp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 1.480 19.445 1.680 43.080 ;
+        RECT 1.480 23.355 1.680 37.040 ;
     END
   END DOUT
   PIN DOUTB
@@ -37,7 +37,7 @@ MACRO pk_sense_amp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.320 19.025 2.520 43.080 ;
+        RECT 2.320 22.295 2.520 37.040 ;
     END
   END DOUTB
   PIN SE
@@ -54,7 +54,7 @@ MACRO pk_sense_amp
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 42.700 8.000 43.080 ;
+        RECT 0.000 36.660 8.000 37.040 ;
     END
   END VDD
   PIN VSS
@@ -71,7 +71,7 @@ MACRO pk_sense_amp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 5.060 0.000 5.260 43.080 ;
+        RECT 5.060 0.000 5.260 37.040 ;
     END
   END X_BL
   PIN X_BLB
@@ -79,7 +79,7 @@ MACRO pk_sense_amp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.740 0.000 6.940 43.080 ;
+        RECT 6.740 0.000 6.940 37.040 ;
     END
   END X_BLB
   PIN X_DOUT
@@ -87,7 +87,7 @@ MACRO pk_sense_amp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 5.480 0.000 5.680 43.080 ;
+        RECT 5.480 0.000 5.680 37.040 ;
     END
   END X_DOUT
   PIN X_DOUTB
@@ -95,7 +95,7 @@ MACRO pk_sense_amp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.320 0.000 6.520 43.080 ;
+        RECT 6.320 0.000 6.520 37.040 ;
     END
   END X_DOUTB
   OBS
@@ -103,371 +103,331 @@ MACRO pk_sense_amp
       RECT 0.320 2.380 7.680 2.680 ;
       RECT 0.320 2.680 0.620 5.600 ;
       RECT 0.320 5.600 7.680 5.900 ;
-      RECT 0.320 6.300 7.680 6.600 ;
-      RECT 0.320 6.600 0.620 13.480 ;
-      RECT 0.320 13.480 7.680 13.780 ;
-      RECT 0.320 14.180 7.680 14.480 ;
-      RECT 0.320 14.480 0.620 17.480 ;
-      RECT 0.320 17.480 7.680 17.780 ;
-      RECT 0.320 28.300 7.680 28.600 ;
-      RECT 0.320 28.600 0.620 42.000 ;
-      RECT 0.320 42.000 7.680 42.300 ;
-      RECT 0.935 20.085 1.145 20.375 ;
-      RECT 0.955 24.145 1.165 24.435 ;
-      RECT 0.960 19.940 1.120 20.085 ;
-      RECT 0.960 20.375 1.120 20.940 ;
-      RECT 0.980 24.000 1.140 24.145 ;
-      RECT 0.980 24.435 1.140 25.000 ;
-      RECT 1.135 21.120 1.455 21.420 ;
-      RECT 1.155 25.180 2.495 25.480 ;
-      RECT 1.435 7.865 1.645 8.155 ;
-      RECT 1.435 11.105 1.645 11.395 ;
-      RECT 1.445 19.445 1.655 19.735 ;
-      RECT 1.460 7.820 1.620 7.865 ;
-      RECT 1.460 8.155 1.620 8.620 ;
-      RECT 1.460 11.060 1.620 11.105 ;
-      RECT 1.460 11.395 1.620 11.860 ;
-      RECT 1.465 24.565 1.675 24.855 ;
-      RECT 1.470 19.735 1.630 20.940 ;
-      RECT 1.490 24.000 1.650 24.565 ;
-      RECT 1.490 24.855 1.650 25.000 ;
-      RECT 1.770 8.800 2.090 9.100 ;
-      RECT 1.770 12.040 2.090 12.340 ;
-      RECT 1.975 24.145 2.185 24.435 ;
-      RECT 2.000 24.000 2.160 24.145 ;
-      RECT 2.000 24.435 2.160 25.000 ;
-      RECT 2.045 20.085 2.255 20.375 ;
-      RECT 2.070 19.940 2.230 20.085 ;
-      RECT 2.070 20.375 2.230 20.940 ;
-      RECT 2.215 7.865 2.425 8.155 ;
-      RECT 2.215 11.105 2.425 11.395 ;
-      RECT 2.240 7.820 2.400 7.865 ;
-      RECT 2.240 8.155 2.400 8.620 ;
-      RECT 2.240 11.060 2.400 11.105 ;
-      RECT 2.240 11.395 2.400 11.860 ;
-      RECT 2.245 21.120 3.585 21.420 ;
-      RECT 2.485 24.565 2.695 24.855 ;
-      RECT 2.510 24.000 2.670 24.565 ;
-      RECT 2.510 24.855 2.670 25.000 ;
-      RECT 2.535 29.545 2.745 29.835 ;
-      RECT 2.535 32.145 2.745 32.435 ;
-      RECT 2.535 34.745 2.745 35.035 ;
-      RECT 2.535 37.345 2.745 37.635 ;
-      RECT 2.535 39.945 2.745 40.235 ;
-      RECT 2.555 18.185 2.765 18.475 ;
-      RECT 2.560 29.400 2.720 29.545 ;
-      RECT 2.560 29.835 2.720 30.400 ;
-      RECT 2.560 32.000 2.720 32.145 ;
-      RECT 2.560 32.435 2.720 33.000 ;
-      RECT 2.560 34.600 2.720 34.745 ;
-      RECT 2.560 35.035 2.720 35.600 ;
-      RECT 2.560 37.200 2.720 37.345 ;
-      RECT 2.560 37.635 2.720 38.200 ;
-      RECT 2.560 39.800 2.720 39.945 ;
-      RECT 2.560 40.235 2.720 40.800 ;
-      RECT 2.580 18.475 2.740 20.940 ;
-      RECT 2.745 30.580 3.595 30.880 ;
-      RECT 2.745 33.180 3.595 33.480 ;
-      RECT 2.745 35.780 3.595 36.080 ;
-      RECT 2.745 38.380 3.595 38.680 ;
-      RECT 2.745 40.980 3.595 41.280 ;
-      RECT 2.810 21.420 3.020 21.835 ;
+      RECT 0.320 10.450 7.680 10.750 ;
+      RECT 0.320 10.750 0.620 17.590 ;
+      RECT 0.320 17.590 7.680 17.890 ;
+      RECT 0.320 18.290 7.680 18.590 ;
+      RECT 0.320 18.590 0.620 21.590 ;
+      RECT 0.320 21.590 7.680 21.890 ;
+      RECT 0.320 29.910 7.680 30.210 ;
+      RECT 0.320 30.210 0.620 35.950 ;
+      RECT 0.320 35.950 7.680 36.250 ;
+      RECT 0.955 26.055 1.165 26.345 ;
+      RECT 0.980 26.010 1.140 26.055 ;
+      RECT 0.980 26.345 1.140 26.810 ;
+      RECT 1.155 26.990 2.495 27.290 ;
+      RECT 1.465 26.475 1.675 26.765 ;
+      RECT 1.475 30.890 1.685 31.180 ;
+      RECT 1.475 33.560 1.685 33.850 ;
+      RECT 1.490 26.010 1.650 26.475 ;
+      RECT 1.490 26.765 1.650 26.810 ;
+      RECT 1.500 30.830 1.660 30.890 ;
+      RECT 1.500 31.180 1.660 32.080 ;
+      RECT 1.500 33.500 1.660 33.560 ;
+      RECT 1.500 33.850 1.660 34.750 ;
+      RECT 1.685 32.260 3.595 32.560 ;
+      RECT 1.685 34.930 3.595 35.230 ;
+      RECT 1.735 11.585 1.945 11.875 ;
+      RECT 1.735 14.805 1.945 15.095 ;
+      RECT 1.760 11.550 1.920 11.585 ;
+      RECT 1.760 11.875 1.920 12.750 ;
+      RECT 1.760 14.770 1.920 14.805 ;
+      RECT 1.760 15.095 1.920 15.970 ;
+      RECT 1.975 26.055 2.185 26.345 ;
+      RECT 1.995 12.930 2.315 13.230 ;
+      RECT 1.995 16.150 2.315 16.450 ;
+      RECT 2.000 26.010 2.160 26.055 ;
+      RECT 2.000 26.345 2.160 26.810 ;
+      RECT 2.005 31.310 2.215 31.600 ;
+      RECT 2.005 33.980 2.215 34.270 ;
+      RECT 2.030 30.830 2.190 31.310 ;
+      RECT 2.030 31.600 2.190 32.080 ;
+      RECT 2.030 33.500 2.190 33.980 ;
+      RECT 2.030 34.270 2.190 34.750 ;
+      RECT 2.365 11.585 2.575 11.875 ;
+      RECT 2.365 14.805 2.575 15.095 ;
+      RECT 2.390 11.550 2.550 11.585 ;
+      RECT 2.390 11.875 2.550 12.750 ;
+      RECT 2.390 14.770 2.550 14.805 ;
+      RECT 2.390 15.095 2.550 15.970 ;
+      RECT 2.485 26.475 2.695 26.765 ;
+      RECT 2.510 26.010 2.670 26.475 ;
+      RECT 2.510 26.765 2.670 26.810 ;
+      RECT 2.535 30.890 2.745 31.180 ;
+      RECT 2.535 33.560 2.745 33.850 ;
+      RECT 2.560 30.830 2.720 30.890 ;
+      RECT 2.560 31.180 2.720 32.080 ;
+      RECT 2.560 33.500 2.720 33.560 ;
+      RECT 2.560 33.850 2.720 34.750 ;
       RECT 2.815 3.705 3.025 3.995 ;
-      RECT 2.815 8.285 3.025 8.575 ;
-      RECT 2.815 11.525 3.025 11.815 ;
       RECT 2.840 3.300 3.000 3.705 ;
       RECT 2.840 3.995 3.000 4.400 ;
-      RECT 2.840 7.820 3.000 8.285 ;
-      RECT 2.840 8.575 3.000 8.620 ;
-      RECT 2.840 11.060 3.000 11.525 ;
-      RECT 2.840 11.815 3.000 11.860 ;
-      RECT 2.915 15.425 3.125 15.715 ;
-      RECT 2.940 15.280 3.100 15.425 ;
-      RECT 2.940 15.715 3.100 16.280 ;
-      RECT 3.065 20.085 3.275 20.375 ;
-      RECT 3.065 29.965 3.275 30.255 ;
-      RECT 3.065 32.565 3.275 32.855 ;
-      RECT 3.065 35.165 3.275 35.455 ;
-      RECT 3.065 37.765 3.275 38.055 ;
-      RECT 3.065 40.365 3.275 40.655 ;
-      RECT 3.085 24.145 3.295 24.435 ;
-      RECT 3.090 19.940 3.250 20.085 ;
-      RECT 3.090 20.375 3.250 20.940 ;
-      RECT 3.090 29.400 3.250 29.965 ;
-      RECT 3.090 30.255 3.250 30.400 ;
-      RECT 3.090 32.000 3.250 32.565 ;
-      RECT 3.090 32.855 3.250 33.000 ;
-      RECT 3.090 34.600 3.250 35.165 ;
-      RECT 3.090 35.455 3.250 35.600 ;
-      RECT 3.090 37.200 3.250 37.765 ;
-      RECT 3.090 38.055 3.250 38.200 ;
-      RECT 3.090 39.800 3.250 40.365 ;
-      RECT 3.090 40.655 3.250 40.800 ;
-      RECT 3.110 24.000 3.270 24.145 ;
-      RECT 3.110 24.435 3.270 24.750 ;
-      RECT 3.125 26.565 3.335 26.855 ;
+      RECT 2.875 8.715 3.085 9.005 ;
+      RECT 2.900 8.570 3.060 8.715 ;
+      RECT 2.900 9.005 3.060 9.570 ;
+      RECT 2.915 19.535 3.125 19.825 ;
+      RECT 2.940 19.390 3.100 19.535 ;
+      RECT 2.940 19.825 3.100 20.390 ;
+      RECT 2.965 12.005 3.175 12.295 ;
+      RECT 2.965 15.225 3.175 15.515 ;
+      RECT 2.990 11.550 3.150 12.005 ;
+      RECT 2.990 12.295 3.150 12.750 ;
+      RECT 2.990 14.770 3.150 15.225 ;
+      RECT 2.990 15.515 3.150 15.970 ;
+      RECT 3.065 31.310 3.275 31.600 ;
+      RECT 3.065 33.980 3.275 34.270 ;
+      RECT 3.075 9.750 4.925 10.050 ;
+      RECT 3.085 22.935 3.295 23.225 ;
+      RECT 3.085 26.055 3.295 26.345 ;
+      RECT 3.090 30.830 3.250 31.310 ;
+      RECT 3.090 31.600 3.250 32.080 ;
+      RECT 3.090 33.500 3.250 33.980 ;
+      RECT 3.090 34.270 3.250 34.750 ;
+      RECT 3.110 22.790 3.270 22.935 ;
+      RECT 3.110 23.225 3.270 23.790 ;
+      RECT 3.110 26.010 3.270 26.055 ;
+      RECT 3.110 26.345 3.270 26.760 ;
+      RECT 3.115 6.640 3.325 6.930 ;
+      RECT 3.125 28.275 3.335 28.565 ;
+      RECT 3.140 6.620 3.300 6.640 ;
+      RECT 3.140 6.930 3.300 7.370 ;
       RECT 3.150 4.580 3.470 4.880 ;
-      RECT 3.150 8.800 3.470 9.100 ;
-      RECT 3.150 12.040 3.470 12.340 ;
-      RECT 3.150 26.420 3.310 26.565 ;
-      RECT 3.150 26.855 3.310 27.420 ;
-      RECT 3.200 16.460 3.520 16.760 ;
-      RECT 3.205 9.100 3.415 9.515 ;
-      RECT 3.205 12.340 3.415 12.755 ;
-      RECT 3.285 25.180 4.115 25.480 ;
-      RECT 3.325 27.600 4.665 27.900 ;
-      RECT 3.575 18.185 3.785 18.475 ;
+      RECT 3.150 28.230 3.310 28.275 ;
+      RECT 3.150 28.565 3.310 29.030 ;
+      RECT 3.200 20.570 3.520 20.870 ;
+      RECT 3.225 12.930 3.545 13.230 ;
+      RECT 3.225 16.150 3.545 16.450 ;
+      RECT 3.280 13.230 3.490 13.645 ;
+      RECT 3.280 16.450 3.490 16.865 ;
+      RECT 3.285 23.970 3.605 24.270 ;
+      RECT 3.285 26.990 4.115 27.290 ;
+      RECT 3.325 29.210 4.665 29.510 ;
+      RECT 3.385 9.135 3.595 9.425 ;
+      RECT 3.410 8.570 3.570 9.135 ;
+      RECT 3.410 9.425 3.570 9.570 ;
+      RECT 3.450 7.550 4.550 7.850 ;
       RECT 3.595 3.705 3.805 3.995 ;
-      RECT 3.595 7.325 3.805 7.615 ;
-      RECT 3.595 10.565 3.805 10.855 ;
-      RECT 3.595 15.845 3.805 16.135 ;
-      RECT 3.595 23.505 3.805 23.795 ;
-      RECT 3.595 25.480 3.805 25.895 ;
-      RECT 3.595 29.545 3.805 29.835 ;
-      RECT 3.595 32.145 3.805 32.435 ;
-      RECT 3.595 34.745 3.805 35.035 ;
-      RECT 3.595 37.345 3.805 37.635 ;
-      RECT 3.595 39.945 3.805 40.235 ;
-      RECT 3.600 18.475 3.760 20.940 ;
+      RECT 3.595 12.425 3.805 12.715 ;
+      RECT 3.595 15.645 3.805 15.935 ;
+      RECT 3.595 19.955 3.805 20.245 ;
+      RECT 3.595 23.355 3.805 23.645 ;
+      RECT 3.595 25.515 3.805 25.805 ;
+      RECT 3.595 27.290 3.805 27.705 ;
+      RECT 3.595 30.890 3.805 31.180 ;
+      RECT 3.595 33.560 3.805 33.850 ;
       RECT 3.620 3.300 3.780 3.705 ;
       RECT 3.620 3.995 3.780 4.400 ;
-      RECT 3.620 7.615 3.780 8.620 ;
-      RECT 3.620 10.855 3.780 11.860 ;
-      RECT 3.620 15.280 3.780 15.845 ;
-      RECT 3.620 16.135 3.780 16.280 ;
-      RECT 3.620 23.795 3.780 24.750 ;
-      RECT 3.620 29.400 3.780 29.545 ;
-      RECT 3.620 29.835 3.780 30.400 ;
-      RECT 3.620 32.000 3.780 32.145 ;
-      RECT 3.620 32.435 3.780 33.000 ;
-      RECT 3.620 34.600 3.780 34.745 ;
-      RECT 3.620 35.035 3.780 35.600 ;
-      RECT 3.620 37.200 3.780 37.345 ;
-      RECT 3.620 37.635 3.780 38.200 ;
-      RECT 3.620 39.800 3.780 39.945 ;
-      RECT 3.620 40.235 3.780 40.800 ;
-      RECT 3.635 26.985 3.845 27.275 ;
-      RECT 3.660 26.420 3.820 26.985 ;
-      RECT 3.660 27.275 3.820 27.420 ;
-      RECT 4.105 24.145 4.315 24.435 ;
-      RECT 4.130 24.000 4.290 24.145 ;
-      RECT 4.130 24.435 4.290 24.750 ;
-      RECT 4.145 26.565 4.355 26.855 ;
-      RECT 4.170 26.420 4.330 26.565 ;
-      RECT 4.170 26.855 4.330 27.420 ;
-      RECT 4.175 20.085 4.385 20.375 ;
+      RECT 3.620 11.550 3.780 12.425 ;
+      RECT 3.620 12.715 3.780 12.750 ;
+      RECT 3.620 14.770 3.780 15.645 ;
+      RECT 3.620 15.935 3.780 15.970 ;
+      RECT 3.620 19.390 3.780 19.955 ;
+      RECT 3.620 20.245 3.780 20.390 ;
+      RECT 3.620 22.790 3.780 23.355 ;
+      RECT 3.620 23.645 3.780 23.790 ;
+      RECT 3.620 25.805 3.780 26.760 ;
+      RECT 3.620 30.830 3.780 30.890 ;
+      RECT 3.620 31.180 3.780 32.080 ;
+      RECT 3.620 33.500 3.780 33.560 ;
+      RECT 3.620 33.850 3.780 34.750 ;
+      RECT 3.635 28.695 3.845 28.985 ;
+      RECT 3.660 28.230 3.820 28.695 ;
+      RECT 3.660 28.985 3.820 29.030 ;
+      RECT 3.895 7.060 4.105 7.350 ;
+      RECT 3.895 8.715 4.105 9.005 ;
+      RECT 3.920 6.620 4.080 7.060 ;
+      RECT 3.920 7.350 4.080 7.370 ;
+      RECT 3.920 8.570 4.080 8.715 ;
+      RECT 3.920 9.005 4.080 9.570 ;
+      RECT 4.105 26.055 4.315 26.345 ;
+      RECT 4.130 26.010 4.290 26.055 ;
+      RECT 4.130 26.345 4.290 26.760 ;
+      RECT 4.145 28.275 4.355 28.565 ;
+      RECT 4.170 28.230 4.330 28.275 ;
+      RECT 4.170 28.565 4.330 29.030 ;
       RECT 4.195 3.705 4.405 3.995 ;
-      RECT 4.195 6.905 4.405 7.195 ;
-      RECT 4.195 10.145 4.405 10.435 ;
-      RECT 4.195 14.785 4.405 15.075 ;
-      RECT 4.195 29.545 4.405 29.835 ;
-      RECT 4.195 32.145 4.405 32.435 ;
-      RECT 4.195 34.745 4.405 35.035 ;
-      RECT 4.195 37.345 4.405 37.635 ;
-      RECT 4.195 39.945 4.405 40.235 ;
-      RECT 4.200 19.940 4.360 20.085 ;
-      RECT 4.200 20.375 4.360 20.940 ;
+      RECT 4.195 11.055 4.405 11.345 ;
+      RECT 4.195 14.275 4.405 14.565 ;
+      RECT 4.195 18.895 4.405 19.185 ;
+      RECT 4.195 22.935 4.405 23.225 ;
+      RECT 4.195 30.890 4.405 31.180 ;
+      RECT 4.195 33.560 4.405 33.850 ;
       RECT 4.220 3.300 4.380 3.705 ;
       RECT 4.220 3.995 4.380 4.400 ;
-      RECT 4.220 7.195 4.380 8.620 ;
-      RECT 4.220 10.435 4.380 11.860 ;
-      RECT 4.220 15.075 4.380 16.280 ;
-      RECT 4.220 29.400 4.380 29.545 ;
-      RECT 4.220 29.835 4.380 30.400 ;
-      RECT 4.220 32.000 4.380 32.145 ;
-      RECT 4.220 32.435 4.380 33.000 ;
-      RECT 4.220 34.600 4.380 34.745 ;
-      RECT 4.220 35.035 4.380 35.600 ;
-      RECT 4.220 37.200 4.380 37.345 ;
-      RECT 4.220 37.635 4.380 38.200 ;
-      RECT 4.220 39.800 4.380 39.945 ;
-      RECT 4.220 40.235 4.380 40.800 ;
-      RECT 4.375 21.120 4.695 21.420 ;
-      RECT 4.405 30.580 5.255 30.880 ;
-      RECT 4.405 33.180 5.255 33.480 ;
-      RECT 4.405 35.780 5.255 36.080 ;
-      RECT 4.405 38.380 5.255 38.680 ;
-      RECT 4.405 40.980 5.255 41.280 ;
-      RECT 4.430 21.420 4.640 22.255 ;
-      RECT 4.480 16.460 4.800 16.760 ;
+      RECT 4.220 11.345 4.380 12.750 ;
+      RECT 4.220 14.565 4.380 15.970 ;
+      RECT 4.220 19.185 4.380 20.390 ;
+      RECT 4.220 22.790 4.380 22.935 ;
+      RECT 4.220 23.225 4.380 23.790 ;
+      RECT 4.220 30.830 4.380 30.890 ;
+      RECT 4.220 31.180 4.380 32.080 ;
+      RECT 4.220 33.500 4.380 33.560 ;
+      RECT 4.220 33.850 4.380 34.750 ;
+      RECT 4.395 23.970 4.715 24.270 ;
+      RECT 4.405 9.135 4.615 9.425 ;
+      RECT 4.405 32.260 6.315 32.560 ;
+      RECT 4.405 34.930 6.315 35.230 ;
+      RECT 4.430 8.570 4.590 9.135 ;
+      RECT 4.430 9.425 4.590 9.570 ;
+      RECT 4.450 24.270 4.660 24.685 ;
+      RECT 4.455 12.930 4.775 13.230 ;
+      RECT 4.455 16.150 4.775 16.450 ;
+      RECT 4.480 20.570 4.800 20.870 ;
+      RECT 4.510 13.230 4.720 14.065 ;
+      RECT 4.510 16.450 4.720 17.285 ;
       RECT 4.530 4.580 4.850 4.880 ;
-      RECT 4.530 8.800 4.850 9.100 ;
-      RECT 4.530 12.040 4.850 12.340 ;
-      RECT 4.535 16.760 4.745 17.175 ;
+      RECT 4.535 20.870 4.745 21.285 ;
       RECT 4.585 4.880 4.795 5.295 ;
-      RECT 4.585 9.100 4.795 9.935 ;
-      RECT 4.585 12.340 4.795 13.175 ;
-      RECT 4.655 26.985 4.865 27.275 ;
-      RECT 4.680 26.420 4.840 26.985 ;
-      RECT 4.680 27.275 4.840 27.420 ;
-      RECT 4.685 19.025 4.895 19.315 ;
-      RECT 4.705 23.085 4.915 23.375 ;
-      RECT 4.710 19.315 4.870 20.940 ;
-      RECT 4.725 28.905 4.935 29.195 ;
-      RECT 4.725 30.880 4.935 31.295 ;
-      RECT 4.725 31.505 4.935 31.795 ;
-      RECT 4.725 33.480 4.935 33.895 ;
-      RECT 4.725 34.105 4.935 34.395 ;
-      RECT 4.725 36.080 4.935 36.495 ;
-      RECT 4.725 36.705 4.935 36.995 ;
-      RECT 4.725 38.680 4.935 39.095 ;
-      RECT 4.725 39.305 4.935 39.595 ;
-      RECT 4.725 41.280 4.935 41.695 ;
-      RECT 4.730 23.375 4.890 24.500 ;
-      RECT 4.750 29.195 4.910 30.400 ;
-      RECT 4.750 31.795 4.910 33.000 ;
-      RECT 4.750 34.395 4.910 35.600 ;
-      RECT 4.750 36.995 4.910 38.200 ;
-      RECT 4.750 39.595 4.910 40.800 ;
-      RECT 4.875 15.425 5.085 15.715 ;
-      RECT 4.900 15.280 5.060 15.425 ;
-      RECT 4.900 15.715 5.060 16.280 ;
-      RECT 4.905 25.180 5.225 25.480 ;
-      RECT 4.960 25.480 5.170 25.895 ;
+      RECT 4.655 28.695 4.865 28.985 ;
+      RECT 4.675 6.640 4.885 6.930 ;
+      RECT 4.680 28.230 4.840 28.695 ;
+      RECT 4.680 28.985 4.840 29.030 ;
+      RECT 4.700 6.620 4.860 6.640 ;
+      RECT 4.700 6.930 4.860 7.370 ;
+      RECT 4.705 22.295 4.915 22.585 ;
+      RECT 4.705 25.095 4.915 25.385 ;
+      RECT 4.725 31.730 4.935 32.020 ;
+      RECT 4.725 34.400 4.935 34.690 ;
+      RECT 4.730 22.585 4.890 23.790 ;
+      RECT 4.730 25.385 4.890 26.510 ;
+      RECT 4.750 30.830 4.910 31.730 ;
+      RECT 4.750 32.020 4.910 32.080 ;
+      RECT 4.750 33.500 4.910 34.400 ;
+      RECT 4.750 34.690 4.910 34.750 ;
+      RECT 4.825 12.005 5.035 12.295 ;
+      RECT 4.825 15.225 5.035 15.515 ;
+      RECT 4.850 11.550 5.010 12.005 ;
+      RECT 4.850 12.295 5.010 12.750 ;
+      RECT 4.850 14.770 5.010 15.225 ;
+      RECT 4.850 15.515 5.010 15.970 ;
+      RECT 4.875 19.535 5.085 19.825 ;
+      RECT 4.900 19.390 5.060 19.535 ;
+      RECT 4.900 19.825 5.060 20.390 ;
+      RECT 4.905 26.990 5.225 27.290 ;
+      RECT 4.915 8.715 5.125 9.005 ;
+      RECT 4.940 8.570 5.100 8.715 ;
+      RECT 4.940 9.005 5.100 9.570 ;
+      RECT 4.960 27.290 5.170 27.705 ;
       RECT 4.975 3.705 5.185 3.995 ;
-      RECT 4.975 8.285 5.185 8.575 ;
-      RECT 4.975 11.525 5.185 11.815 ;
       RECT 5.000 3.300 5.160 3.705 ;
       RECT 5.000 3.995 5.160 4.400 ;
-      RECT 5.000 7.820 5.160 8.285 ;
-      RECT 5.000 8.575 5.160 8.620 ;
-      RECT 5.000 11.060 5.160 11.525 ;
-      RECT 5.000 11.815 5.160 11.860 ;
-      RECT 5.215 23.505 5.425 23.795 ;
-      RECT 5.240 23.795 5.400 24.500 ;
-      RECT 5.255 29.545 5.465 29.835 ;
-      RECT 5.255 32.145 5.465 32.435 ;
-      RECT 5.255 34.745 5.465 35.035 ;
-      RECT 5.255 37.345 5.465 37.635 ;
-      RECT 5.255 39.945 5.465 40.235 ;
-      RECT 5.280 29.400 5.440 29.545 ;
-      RECT 5.280 29.835 5.440 30.400 ;
-      RECT 5.280 32.000 5.440 32.145 ;
-      RECT 5.280 32.435 5.440 33.000 ;
-      RECT 5.280 34.600 5.440 34.745 ;
-      RECT 5.280 35.035 5.440 35.600 ;
-      RECT 5.280 37.200 5.440 37.345 ;
-      RECT 5.280 37.635 5.440 38.200 ;
-      RECT 5.280 39.800 5.440 39.945 ;
-      RECT 5.280 40.235 5.440 40.800 ;
-      RECT 5.285 20.505 5.495 20.795 ;
-      RECT 5.310 19.940 5.470 20.505 ;
-      RECT 5.575 7.865 5.785 8.155 ;
-      RECT 5.575 11.105 5.785 11.395 ;
-      RECT 5.600 7.820 5.760 7.865 ;
-      RECT 5.600 8.155 5.760 8.620 ;
-      RECT 5.600 11.060 5.760 11.105 ;
-      RECT 5.600 11.395 5.760 11.860 ;
-      RECT 5.620 21.120 6.720 21.420 ;
-      RECT 5.815 24.145 6.025 24.435 ;
-      RECT 5.840 24.000 6.000 24.145 ;
-      RECT 5.840 24.435 6.000 24.750 ;
-      RECT 5.910 8.800 6.230 9.100 ;
-      RECT 5.910 12.040 6.230 12.340 ;
-      RECT 6.015 25.180 6.845 25.480 ;
-      RECT 6.065 18.605 6.275 18.895 ;
-      RECT 6.065 21.420 6.275 22.675 ;
-      RECT 6.090 18.895 6.250 20.690 ;
-      RECT 6.325 23.085 6.535 23.375 ;
-      RECT 6.325 25.480 6.535 25.895 ;
-      RECT 6.350 23.375 6.510 24.750 ;
-      RECT 6.355 7.865 6.565 8.155 ;
-      RECT 6.355 11.105 6.565 11.395 ;
-      RECT 6.380 7.820 6.540 7.865 ;
-      RECT 6.380 8.155 6.540 8.620 ;
-      RECT 6.380 11.060 6.540 11.105 ;
-      RECT 6.380 11.395 6.540 11.860 ;
-      RECT 6.835 24.145 7.045 24.435 ;
-      RECT 6.845 20.505 7.055 20.795 ;
-      RECT 6.860 24.000 7.020 24.145 ;
-      RECT 6.860 24.435 7.020 24.750 ;
-      RECT 6.870 19.940 7.030 20.505 ;
+      RECT 5.215 25.515 5.425 25.805 ;
+      RECT 5.240 25.805 5.400 26.510 ;
+      RECT 5.255 30.890 5.465 31.180 ;
+      RECT 5.255 32.560 5.465 32.975 ;
+      RECT 5.255 33.560 5.465 33.850 ;
+      RECT 5.255 35.230 5.465 35.645 ;
+      RECT 5.280 30.830 5.440 30.890 ;
+      RECT 5.280 31.180 5.440 32.080 ;
+      RECT 5.280 33.500 5.440 33.560 ;
+      RECT 5.280 33.850 5.440 34.750 ;
+      RECT 5.425 11.585 5.635 11.875 ;
+      RECT 5.425 14.805 5.635 15.095 ;
+      RECT 5.450 11.550 5.610 11.585 ;
+      RECT 5.450 11.875 5.610 12.750 ;
+      RECT 5.450 14.770 5.610 14.805 ;
+      RECT 5.450 15.095 5.610 15.970 ;
+      RECT 5.685 12.930 6.005 13.230 ;
+      RECT 5.685 16.150 6.005 16.450 ;
+      RECT 5.785 31.730 5.995 32.020 ;
+      RECT 5.785 34.400 5.995 34.690 ;
+      RECT 5.810 30.830 5.970 31.730 ;
+      RECT 5.810 32.020 5.970 32.080 ;
+      RECT 5.810 33.500 5.970 34.400 ;
+      RECT 5.810 34.690 5.970 34.750 ;
+      RECT 5.815 26.055 6.025 26.345 ;
+      RECT 5.840 26.010 6.000 26.055 ;
+      RECT 5.840 26.345 6.000 26.760 ;
+      RECT 6.015 26.990 6.845 27.290 ;
+      RECT 6.055 11.585 6.265 11.875 ;
+      RECT 6.055 14.805 6.265 15.095 ;
+      RECT 6.080 11.550 6.240 11.585 ;
+      RECT 6.080 11.875 6.240 12.750 ;
+      RECT 6.080 14.770 6.240 14.805 ;
+      RECT 6.080 15.095 6.240 15.970 ;
+      RECT 6.315 30.890 6.525 31.180 ;
+      RECT 6.315 33.560 6.525 33.850 ;
+      RECT 6.325 25.095 6.535 25.385 ;
+      RECT 6.325 27.290 6.535 27.705 ;
+      RECT 6.340 30.830 6.500 30.890 ;
+      RECT 6.340 31.180 6.500 32.080 ;
+      RECT 6.340 33.500 6.500 33.560 ;
+      RECT 6.340 33.850 6.500 34.750 ;
+      RECT 6.350 25.385 6.510 26.760 ;
+      RECT 6.835 26.055 7.045 26.345 ;
+      RECT 6.860 26.010 7.020 26.055 ;
+      RECT 6.860 26.345 7.020 26.760 ;
       RECT 7.380 2.680 7.680 5.600 ;
-      RECT 7.380 6.600 7.680 13.480 ;
-      RECT 7.380 14.480 7.680 17.480 ;
-      RECT 7.380 28.600 7.680 42.000 ;
+      RECT 7.380 10.750 7.680 17.590 ;
+      RECT 7.380 18.590 7.680 21.590 ;
+      RECT 7.380 30.210 7.680 35.950 ;
     LAYER Metal2 ;
       RECT 0.175 3.750 5.225 3.950 ;
-      RECT 0.175 18.650 6.315 18.850 ;
+      RECT 0.175 7.105 4.145 7.305 ;
+      RECT 0.175 9.180 4.655 9.380 ;
+      RECT 0.175 12.050 5.075 12.250 ;
+      RECT 0.175 15.270 5.075 15.470 ;
+      RECT 0.175 19.580 5.125 19.780 ;
       RECT 0.775 2.430 7.065 2.630 ;
-      RECT 0.775 6.350 7.065 6.550 ;
-      RECT 0.775 14.230 7.065 14.430 ;
-      RECT 0.775 28.350 7.065 28.550 ;
-      RECT 0.895 20.130 4.425 20.330 ;
-      RECT 0.915 24.190 7.085 24.390 ;
+      RECT 0.775 10.500 7.065 10.700 ;
+      RECT 0.775 18.340 7.065 18.540 ;
+      RECT 0.775 29.960 7.065 30.160 ;
+      RECT 0.915 26.100 7.085 26.300 ;
       RECT 1.015 4.630 3.455 4.830 ;
-      RECT 1.015 9.270 3.455 9.470 ;
-      RECT 1.015 12.930 4.835 13.130 ;
-      RECT 1.150 21.170 3.825 21.370 ;
-      RECT 1.205 19.490 1.925 19.690 ;
-      RECT 1.395 7.910 6.605 8.110 ;
-      RECT 1.395 11.150 6.605 11.350 ;
-      RECT 1.425 24.610 2.735 24.810 ;
-      RECT 1.435 8.330 5.225 8.530 ;
-      RECT 1.435 11.570 5.225 11.770 ;
-      RECT 1.435 15.470 5.125 15.670 ;
-      RECT 1.435 18.230 3.825 18.430 ;
-      RECT 1.680 25.230 3.825 25.430 ;
-      RECT 1.785 8.850 6.215 9.050 ;
-      RECT 1.785 12.090 6.215 12.290 ;
-      RECT 2.275 19.070 4.935 19.270 ;
-      RECT 2.275 27.030 4.905 27.230 ;
-      RECT 2.495 29.590 5.505 29.790 ;
-      RECT 2.495 32.190 5.505 32.390 ;
-      RECT 2.495 34.790 5.505 34.990 ;
-      RECT 2.495 37.390 5.505 37.590 ;
-      RECT 2.495 39.990 5.505 40.190 ;
+      RECT 1.015 13.400 3.530 13.600 ;
+      RECT 1.015 17.040 4.760 17.240 ;
+      RECT 1.425 26.520 2.735 26.720 ;
+      RECT 1.435 23.400 3.845 23.600 ;
+      RECT 1.435 30.935 6.565 31.135 ;
+      RECT 1.435 33.605 6.565 33.805 ;
+      RECT 1.680 27.040 3.825 27.240 ;
+      RECT 1.695 11.630 6.305 11.830 ;
+      RECT 1.695 14.850 6.305 15.050 ;
+      RECT 1.965 31.355 3.825 31.555 ;
+      RECT 1.965 34.025 4.465 34.225 ;
+      RECT 2.010 12.980 5.990 13.180 ;
+      RECT 2.010 16.200 5.990 16.400 ;
+      RECT 2.275 22.340 4.955 22.540 ;
+      RECT 2.275 28.740 4.905 28.940 ;
+      RECT 2.495 32.310 4.465 32.510 ;
+      RECT 2.495 34.980 3.825 35.180 ;
       RECT 2.695 5.050 4.835 5.250 ;
-      RECT 2.695 9.690 4.835 9.890 ;
-      RECT 2.695 12.510 3.455 12.710 ;
-      RECT 2.770 21.590 7.825 21.790 ;
-      RECT 3.025 30.010 3.825 30.210 ;
-      RECT 3.025 30.630 4.465 30.830 ;
-      RECT 3.025 32.610 4.465 32.810 ;
-      RECT 3.025 33.230 3.825 33.430 ;
-      RECT 3.025 35.210 3.825 35.410 ;
-      RECT 3.025 35.830 4.465 36.030 ;
-      RECT 3.025 37.810 4.465 38.010 ;
-      RECT 3.025 38.430 3.825 38.630 ;
-      RECT 3.025 40.410 3.825 40.610 ;
-      RECT 3.025 41.030 4.465 41.230 ;
-      RECT 3.085 26.610 4.885 26.810 ;
-      RECT 3.215 16.510 4.465 16.710 ;
-      RECT 3.330 7.370 4.050 7.570 ;
-      RECT 3.330 15.890 4.050 16.090 ;
-      RECT 3.535 10.190 4.445 10.390 ;
-      RECT 3.535 16.930 4.785 17.130 ;
-      RECT 3.535 23.550 5.465 23.750 ;
-      RECT 3.535 31.050 4.975 31.250 ;
-      RECT 3.535 31.550 4.975 31.750 ;
-      RECT 3.535 36.250 4.975 36.450 ;
-      RECT 3.535 36.750 4.975 36.950 ;
-      RECT 3.535 41.450 4.975 41.650 ;
-      RECT 3.555 10.610 4.465 10.810 ;
-      RECT 3.555 25.650 7.825 25.850 ;
-      RECT 3.795 27.650 4.520 27.850 ;
-      RECT 3.950 6.950 4.670 7.150 ;
-      RECT 3.950 14.830 4.670 15.030 ;
-      RECT 4.065 22.010 4.790 22.210 ;
-      RECT 4.175 23.130 6.575 23.330 ;
-      RECT 4.175 28.950 4.975 29.150 ;
-      RECT 4.175 33.650 4.975 33.850 ;
-      RECT 4.175 34.150 4.975 34.350 ;
-      RECT 4.175 38.850 4.975 39.050 ;
-      RECT 4.175 39.350 4.975 39.550 ;
-      RECT 4.595 22.430 6.315 22.630 ;
-      RECT 5.245 20.550 7.825 20.750 ;
+      RECT 2.695 13.820 4.760 14.020 ;
+      RECT 2.695 16.620 3.530 16.820 ;
+      RECT 2.835 8.760 5.165 8.960 ;
+      RECT 3.045 22.980 4.445 23.180 ;
+      RECT 3.075 6.685 7.825 6.885 ;
+      RECT 3.085 28.320 4.885 28.520 ;
+      RECT 3.200 24.020 3.925 24.220 ;
+      RECT 3.215 20.620 4.465 20.820 ;
+      RECT 3.330 12.470 4.050 12.670 ;
+      RECT 3.330 20.000 4.050 20.200 ;
+      RECT 3.535 14.320 4.445 14.520 ;
+      RECT 3.535 21.040 4.785 21.240 ;
+      RECT 3.535 25.560 5.465 25.760 ;
+      RECT 3.535 32.730 5.505 32.930 ;
+      RECT 3.535 34.445 6.035 34.645 ;
+      RECT 3.555 15.690 4.465 15.890 ;
+      RECT 3.555 27.460 7.825 27.660 ;
+      RECT 3.795 29.260 4.520 29.460 ;
+      RECT 3.855 7.600 4.885 7.800 ;
+      RECT 3.855 9.800 7.825 10.000 ;
+      RECT 3.950 11.100 4.670 11.300 ;
+      RECT 3.950 18.940 4.670 19.140 ;
+      RECT 4.075 24.440 4.800 24.640 ;
+      RECT 4.175 25.140 6.575 25.340 ;
+      RECT 4.175 31.775 6.035 31.975 ;
+      RECT 4.175 35.400 5.505 35.600 ;
     LAYER Metal3 ;
-      RECT 0.220 3.705 0.420 18.895 ;
-      RECT 0.640 0.200 0.840 43.035 ;
-      RECT 1.480 8.285 1.680 18.475 ;
-      RECT 2.320 8.285 2.520 18.475 ;
-      RECT 3.160 0.045 3.360 42.880 ;
-      RECT 3.580 7.325 3.780 41.695 ;
-      RECT 4.220 6.905 4.420 41.275 ;
-      RECT 4.640 0.200 4.840 43.035 ;
-      RECT 7.160 0.045 7.360 42.880 ;
-      RECT 7.580 1.645 7.780 25.895 ;
+      RECT 0.220 3.705 0.420 7.350 ;
+      RECT 0.220 9.135 0.420 19.825 ;
+      RECT 0.640 0.200 0.840 36.995 ;
+      RECT 3.160 0.045 3.360 36.840 ;
+      RECT 3.580 12.425 3.780 35.225 ;
+      RECT 4.220 11.055 4.420 35.645 ;
+      RECT 4.640 0.200 4.840 36.995 ;
+      RECT 7.160 0.045 7.360 36.840 ;
+      RECT 7.580 1.645 7.780 27.705 ;
   END
 END pk_sense_amp
 

@@ -45,29 +45,32 @@ class Device:
 
 
 # pk_sense_amp: inputs in parallel with the latch NMOS on one tail fired by SE (docs/sizing.md).
+# MTAIL, MI, MD, MLP's fingers and MOP changed after extraction (docs/postlayout.md, point g4).
 SENSE_AMP = [
-    Device("MTAIL", "nmos", 3.0, 0.13, 3, "tail current sets the delay at ss_hot, the slowest corner"),
-    Device("MI_BL", "nmos", 1.6, 0.4, 2, "input area 0.64 um2: offset against kick"),
-    Device("MI_BLB", "nmos", 1.6, 0.4, 2, "twin of MI_BL"),
-    Device("MD_1", "nmos", 0.8, 0.4, 1, "dummy at the input pair's end, one input finger"),
-    Device("MD_2", "nmos", 0.8, 0.4, 1, "dummy at the input pair's other end"),
+    Device("MTAIL", "nmos", 4.0, 0.13, 4, "tail current sets the delay at ss_hot, the slowest corner"),
+    Device("MI_BL", "nmos", 2.4, 0.25, 2, "0.6 um2 at L 0.25: gm per fF of sn, offset, kick"),
+    Device("MI_BLB", "nmos", 2.4, 0.25, 2, "twin of MI_BL"),
+    Device("MD_1", "nmos", 1.2, 0.25, 1, "dummy at the input pair's end, one input finger"),
+    Device("MD_2", "nmos", 1.2, 0.25, 1, "dummy at the input pair's other end"),
     Device("MLN_1", "nmos", 1.0, 0.3, 1, "NMOS latch: regeneration with the inputs"),
     Device("MLN_2", "nmos", 1.0, 0.3, 1, "twin of MLN_1"),
-    Device("MLP_1", "pmos", 10.0, 0.15, 10, "PMOS latch restores the high side against the input"),
-    Device("MLP_2", "pmos", 10.0, 0.15, 10, "twin of MLP_1"),
+    Device("MLP_1", "pmos", 10.0, 0.15, 8, "restores the high side; 8 fingers: two rows in its ring"),
+    Device("MLP_2", "pmos", 10.0, 0.15, 8, "twin of MLP_1"),
     Device("MPRE_1", "pmos", 1.5, 0.13, 2, "precharge of sn while SE is low; sets the SE-low time"),
     Device("MPRE_2", "pmos", 1.5, 0.13, 2, "precharge of snb while SE is low"),
     Device("MEQ", "pmos", 0.5, 0.13, 1, "equalises sn and snb between reads"),
-    Device("MOP_1", "pmos", 3.0, 0.13, 3, "skewed inverter: switches early on a falling sn"),
+    Device("MOP_1", "pmos", 2.4, 0.13, 3, "skewed inverter: switches early on a falling sn"),
     Device("MON_1", "nmos", 1.0, 0.13, 1, "pull-down holds the losing output under 10 %"),
-    Device("MOP_2", "pmos", 3.0, 0.13, 3, "twin of MOP_1"),
+    Device("MOP_2", "pmos", 2.4, 0.13, 3, "twin of MOP_1"),
     Device("MON_2", "nmos", 1.0, 0.13, 1, "twin of MON_1"),
     Device("MKPASS", "nmos", 1.5, 0.4, 2, "passes SE to the cancellers; its edge tracks the tail's fall"),
     Device("MK_BL", "nmos", 1.1, 0.4, 1, "kickback canceller on BL"),
     Device("MK_BLB", "nmos", 1.1, 0.4, 1, "kickback canceller on BLB"),
 ]
 
-# The project's 6T bitcell, as far as the bitline load needs it.
+# The project's 6T bitcell, as far as the bitline load needs it. The access device is sized
+# against a planned 0.6 um pull-down: a cell ratio of 2 keeps a read from flipping the cell.
+# The cell is planned 2.4 um tall on the 4.0 um pitch; step 5 draws it and extracts the load.
 BITCELL = {
     "access_w_um": 0.3,
     "access_l_um": 0.13,

@@ -10,7 +10,7 @@ T {X_ ports are pass-through tracks: wires from the south to the north edge, no 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MLP_1
 l=0.15u
 w=10u
-ng=10
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MLP_2
 l=0.15u
 w=10u
-ng=10
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -92,8 +92,8 @@ C {lab_pin.sym} 240 200 2 0 {name=l26 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 280 230 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MI_BL
-l=0.4u
-w=1.6u
+l=0.25u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -104,8 +104,8 @@ C {lab_pin.sym} 500 200 2 0 {name=l30 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 540 230 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 540 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MI_BLB
-l=0.4u
-w=1.6u
+l=0.25u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -116,8 +116,8 @@ C {lab_pin.sym} 760 200 2 0 {name=l34 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 800 230 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 800 200 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MD_1
-l=0.4u
-w=0.8u
+l=0.25u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -128,8 +128,8 @@ C {lab_pin.sym} 1020 200 2 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MD_2
-l=0.4u
-w=0.8u
+l=0.25u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -141,8 +141,8 @@ C {lab_pin.sym} 1320 230 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MTAIL
 l=0.13u
-w=3u
-ng=3
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1060 430 0 0 {name=l55 sig_type=std_logic lab=sek}
 C {lab_pin.sym} 1060 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MOP_1
 l=0.13u
-w=3u
+w=2.4u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -201,7 +201,7 @@ C {lab_pin.sym} 20 830 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 800 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=MOP_2
 l=0.13u
-w=3u
+w=2.4u
 ng=3
 m=1
 model=sg13_lv_pmos

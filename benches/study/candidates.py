@@ -62,3 +62,11 @@ CANDIDATES["f1"] = variant(F_BASE, MK=(1.3, 0.4, 2), MBN_2=(1.5, 0.4, 2), MPRE=(
 # Acceptance faults of the architecture, applied to e1 (each must fail its row).
 CANDIDATES["e1_tail_quarter"] = variant(CANDIDATES["e1"], MTAIL=(0.75, 0.13, 1))
 CANDIDATES["e1_input_half"] = variant(CANDIDATES["e1"], MI_BL=(0.8, 0.4, 1))
+# After extraction (docs/postlayout.md): the PMOS latch in 8 fingers (two rows in its ring), and
+# shorter inputs of about the same area for more gm per fF of latch node, with a larger tail.
+CANDIDATES["e1_p8"] = variant(CANDIDATES["e1"], MLP=(10, 0.15, 8))
+CANDIDATES["g1"] = variant(CANDIDATES["e1_p8"], MTAIL=(4, 0.13, 4), MI=(2, 0.3, 2), MD=(1, 0.3, 1))
+CANDIDATES["g2"] = variant(CANDIDATES["e1_p8"], MTAIL=(4, 0.13, 4), MI=(2.4, 0.25, 2), MD=(1.2, 0.25, 1))
+# g2 with a 2.4 um output PMOS (3 fingers, as before): the losing output's peak over mismatch at
+# ff_cold falls from 0.47 to about 0.4 x VDD for about 14 ps at ss_hot (extracted).
+CANDIDATES["g4"] = variant(CANDIDATES["g2"], MOP=(2.4, 0.13, 3))

@@ -25,11 +25,12 @@ EDGE_ROW = 300                    # free rows' Activ from the west and east edge
 # The pins fill the middle of the left half, so that the columns next to the cell's middle
 # (3.68, 4.32 um) carry sn and snb, shielded by VSS and VDD from BLB and X_BL.
 PIN_X = {"BL": 1.16, "DOUT": 1.58, "ISVALID": 2.00, "DOUTB": 2.42, "BLB": 2.84}
-# Internal columns (um). Shields run the cell's height beside every bitline wire; tail's two
-# columns sit mirrored under DOUT and DOUTB so that BL and BLB see it alike.
+# Internal columns (um). Shields run the cell's height beside every bitline wire. tail sits
+# behind the VDD shield at 0.32: beside BL and BLB it put about 4 mV of kick on them. sek shares
+# that column below tail.
 COLUMNS = [("sn", [3.68], False, False), ("snb", [4.32], False, False),
            ("VSS", [3.26, 7.26], True, False), ("VDD", [0.74, 4.74], True, False),
-           ("tail", [1.58, 2.42], False, True), ("sek", [0.32], False, False),
+           ("tail", [0.32], False, False), ("sek", [0.32], False, False),
            ("SE", [7.68], False, False)]
 SOUTH, NORTH = ("BL", "BLB"), ("DOUT", "DOUTB")
 # Rails, bottom edge of each from the cell's south edge (um); VPRE's slot stays empty for the detector.
@@ -144,14 +145,16 @@ def build(sizes, tech):
     top = Drawing(CELL)
     ring_inner = WIDTH - 2 * (EDGE_RING + RING_W + RING_GAP)
     row_width = WIDTH - 2 * EDGE_ROW
+    # sn and snb span every block that holds them, so the blocks without them (MKPASS, MTAIL)
+    # sit below the input pair; their wiring sets the delay at ss_hot (docs/postlayout.md).
     blocks = [
         ("canceller", "p", pair_rows(tech, dev["MK_BL"], dev["MK_BLB"], ring_inner, what="canceller pair")),
+        ("pass", None, device_rows(tech, [[dev["MKPASS"]]], row_width, what="canceller drive")),
+        ("tail", None, device_rows(tech, [[dev["MTAIL"]]], row_width, what="tail switch")),
         ("input", "p", pair_rows(tech, dev["MI_BL"], dev["MI_BLB"], ring_inner, (dev["MD_1"], dev["MD_2"]),
                                  what="input pair")),
         ("latch_n", "p", pair_rows(tech, dev["MLN_1"], dev["MLN_2"], ring_inner, what="nmos latch pair")),
-        ("nmos", None, device_rows(tech, [[dev["MON_1"], dev["MTAIL"], dev["MON_2"]],
-                                          [dev["MKPASS"]]], row_width, what="nmos rows",
-                                    low=("tail",))),
+        ("nmos", None, device_rows(tech, [[dev["MON_1"], dev["MON_2"]]], row_width, what="nmos rows")),
         ("pmos", None, device_rows(tech, [[dev["MOP_1"], dev["MPRE_1"], dev["MEQ"], dev["MPRE_2"], dev["MOP_2"]]],
                                    row_width, what="pmos rows")),
         ("latch_p", "n", pair_rows(tech, dev["MLP_1"], dev["MLP_2"], ring_inner, what="pmos latch pair")),

@@ -27,9 +27,9 @@ These facts do not drift between releases. Positions come from docs/layout.md, b
 - Least SE-low time between two reads: 400 ps.
   The row read_after_opposite holds it: benches/backtoback.sp reads the opposite value first,
   keeps SE low for 400 ps, then reads 50 mV at every corner, after extraction.
-- The amplifier alone needs 225 ps of SE low at ss_hot on schematic
-  (docs/sizing.md, `python3 se_low.py e1 ss_cold ss_hot tt ff_cold`); 400 ps leaves room for
-  the extracted wiring and for the bitline precharge of the array.
+- The amplifier alone needs 186 ps of SE low at ss_hot on schematic
+  (docs/postlayout.md, `python3 se_low.py g4 ss_cold ss_hot tt ff_cold`) and 272 ps after
+  extraction; 400 ps leaves room for the bitline precharge of the array.
 
 ## Bitlines
 - The precharge level VPRE is VDD less 50 mV at every corner (docs/sizing.md, Precharge level).

@@ -29,7 +29,7 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 
 ## Size
 - Width: 8.000 um.
-- Height: 37.020 um with the sizes of sizes.toml; it follows the sizes.
+- Height: 37.040 um with the sizes of sizes.toml; it follows the sizes.
 
 ## Pins (x in um from the west edge)
 - BL: Metal3 at x 1.16, from the south edge.
@@ -52,19 +52,24 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 
 ## Internal Metal3 columns (x in um)
 - sn at 3.68 and snb at 4.32, mirrored about the cell's middle.
+- sn and snb span only the blocks that hold them (input pair to PMOS latch): 16.9 and 17.3 fF of wiring.
 - VSS at 3.26 and 7.26, full height, shield sn from BLB and X_BLB from the cell.
 - VDD at 0.74 and 4.74, full height, shield BL and X_BL, and snb.
-- tail at 1.58 and 2.42 under DOUT and DOUTB, mirrored about 2.0 so that BL and BLB see it alike.
-- seb at 1.16 and 2.84 above BL and BLB; sek at 0.32; SE at 7.68.
+- tail at 0.32, from the tail switch to the NMOS latch; VDD at 0.74 shields it from BL.
+- A tail column beside BL and BLB put about 4 mV of kick on them (docs/postlayout.md).
+- sek at 0.32 below tail, from the cancellers to MKPASS; SE at 7.68.
 - When sizes move a wanted column into use, the generator places that net automatically and prints a note.
 
 ## Blocks, south to north
 - Canceller pair MK_BL, MK_BLB in subcell pk_sense_amp_ring_canceller (p+ ring).
+- MKPASS, one row.
+- MTAIL, one row.
 - Input pair MI_BL, MI_BLB with dummies MD_1, MD_2 at both ends of each row, in pk_sense_amp_ring_input (p+ ring).
 - NMOS latch pair MLN_1, MLN_2 in pk_sense_amp_ring_latch_n (p+ ring).
-- NMOS rows: MON_1, MTAIL, MON_2, MBN_1, MBN_2.
-- PMOS rows: MOP_1, MPRE_1, MEQ, MPRE_2, MOP_2, then MBP_1, MBP_2.
+- NMOS row: MON_1, MON_2.
+- PMOS row: MOP_1, MPRE_1, MEQ, MPRE_2, MOP_2.
 - PMOS latch pair MLP_1, MLP_2 in pk_sense_amp_ring_latch_p (n+ ring in NWell).
+- Why this order: MKPASS and MTAIL hold no sn or snb, so they sit below the input pair, outside the span of sn and snb.
 - One NWell covers the PMOS rows and the PMOS latch ring, from the west to the east edge.
 - The n+ ring ties that NWell to VDD; the p+ rings tie the substrate to VSS; no other taps are needed (LU.a, LU.b: 20 um).
 
@@ -72,7 +77,7 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 - A pair takes the first arrangement that fits inside its ring: A B B A in one row, then A B over B A, then finer cuts.
 - A single row A B is used only when nothing symmetric fits.
 - Each half of a pair is drawn mirrored, so the pair is mirror-symmetric about the cell's middle.
-- With sizes.toml: canceller A B B A in one row; input pair D A B D over D B A D; NMOS latch A B B A; PMOS latch A B over B A.
+- With sizes.toml: canceller A B in one row; input pair D A B D over D B A D; NMOS latch A B in one row; PMOS latch A B over B A, 4 fingers a unit.
 - Dummies are fully shorted devices (drain, gate, source and bulk on VSS); each row of the input pair ends in one at each side.
 - Sizes that fit nowhere stop the build with the overflow in um, for example "narrowest arrangement is 18.420 um wide, 12.260 um over the 6.160 um inside its ring".
 

@@ -252,6 +252,9 @@ Energy:
 - Predicted: about 360 fJ. Simulated: 461 fJ at tt.
 
 ## Chosen sizes
+After extraction the sizes moved to candidate g4 (docs/postlayout.md): MTAIL 4 um, inputs
+2.4/0.25, the PMOS latch in 8 fingers, output PMOS 2.4 um. The schematic study chose e1:
+
 Candidate e1 (benches/study/candidates.py). For sizes.toml and the schematic:
 - The canceller drive changes. MBN_2 becomes a pass device from SE to sek, with its gate on VDD:
   `XMBN_2 sek VDD SE VSS sg13_lv_nmos`. The schematic and sizes.toml name it MKPASS.
