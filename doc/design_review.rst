@@ -28,8 +28,12 @@ Case 2: the kick budget leaves out the detector's inputs
 - With the chosen sizing e1 (cancellers through MKPASS) the kick on BL rose from 9.9 mV to
   18.8 mV at ff_cold and from 7.7 mV to 13.2 mV at tt: a detector of the same inputs doubles it.
 - The 15 mV row therefore needs a split now: 10 mV for the amplifier, 5 mV for the detector.
-- The amplifier's rows read 7.5 to 11.6 mV after extraction (signoff sim, ss_hot, tt and
-  ff_cold, 40 samples): its share is met at tt and ss_hot, not at ff_cold.
+- With the chosen sizing g4 the amplifier's rows read 4.6 to 10.05 mV after extraction
+  (`signoff run signoff/readpath.toml`, seven corners); its 10 mV share is met at every corner
+  but ff_cold, where BLB reads 10.05 mV, and the worst of 40 samples reads 10.3 mV.
+- With a 4-section ladder in place of the pi, the same amplifier reads up to 15.9 mV at ff_cold
+  (own stretch rows kickback_bl_ladder and kickback_blb_ladder): the budget is thinner than the
+  locked pi shows.
 - The detector's share goes into its threshold and kickback study (step 4), with the
   amplifier attached, as the pending row of pk_fault_detector says.
 
@@ -47,8 +51,11 @@ Case 4: no minimum SE-low time, and no back-to-back read
 
 - Run: benches/backtoback.sp, a first read of the opposite value with 200 mV, SE low for t_low,
   then a 50 mV read judged as the read bench judges it.
-- With the first sizes at ss_cold, a 300 ps SE-low time failed: both latch nodes fell to about
-  0.3 V together and the output of the old data stayed high past the new SE rise. 500 ps passed
-  at ss_cold.
-- The minimum SE-low time is now a figure of the interface, written in docs/sizing.md, and the
-  back-to-back bench is a row of the project's configuration at that time.
+- The case held: with the first sizes at ss_cold, 300 ps of SE low failed; both latch nodes fell
+  together to about 0.3 V and the output of the old data stayed high past the new SE rise.
+  That first version of the bench drove only the near end of each bitline, so part of what it
+  measured was the bitline's settling; the bench now holds both ends.
+- With the chosen sizing g4 the least SE-low time is 160 ps at ss_cold and 186 ps at ss_hot on
+  schematic, and 272 ps at ss_hot after extraction (docs/postlayout.md).
+- The interface states 400 ps (docs/interface.md). The project's own row read_after_opposite
+  runs the bench at 400 ps at every corner after extraction and must read 1.
