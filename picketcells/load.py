@@ -7,8 +7,8 @@ and cbl_max (most C, for swing). Benches place it as a pi load (C/2, R, C/2), pi
 Per word the bitline carries one access-device drain and one bitcell height of Metal2.
 The access device sits at its read-idle operating point: gate (word line) at 0 V, drain (bitline)
 at the precharge level, source (storage node) at 0 V, bulk at 0 V.
-The source is at 0 V because an unselected cell storing 0 on this side is the worst case named
-by the brief; the drain capacitance hardly depends on it, as the channel is off.
+The source is at 0 V: an unselected cell that stores 0 on this side. The drain capacitance
+hardly depends on the source, as the channel is off.
 
 The drain capacitance is measured two ways at every corner, each in its own ngspice run:
   op: the PSP operating-point capacitances cdd + cgdol + cjd of the device.

@@ -18,7 +18,6 @@ BENCH = ROOT / "benches" / "read.sp"
 LIMITS = ROOT / "signoff" / "readpath.limits.toml"
 RUNS = Path(os.environ.get("SA_RUNS", Path(__file__).resolve().parents[2] / "build" / "study"))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-# Until picketcells.load writes benches/bitline_load.spice, the brief's stand-in values.
 
 CORNERS = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
 

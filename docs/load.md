@@ -82,7 +82,7 @@ committed in 16cfb88, unchanged at 92f148c (the same values as from the scratch 
 - Section sweep (ad hoc, /tmp script, not in the repository), kick mV at cbl_min and 20 ps: 1 section 19.53, 2: 26.92, 3: 28.68, 4: 29.22, 8: 29.66, 32: 29.77.
 - Same sweep with a 50 ps kick: pi 16.76 against 19.71 (15 % low); with 100 ps: 14.59 against 15.67 (7 % low).
 - At cbl_max and 20 ps: pi 17.06 mV against ladder 27.52 mV.
-- Consequence for L4: kickback on a pi load reads about a third low for a fast kick; benches that judge kick need the 4-section ladder (or more). The choice is the lead's.
+- Consequence for L4: kickback on a pi load reads about a third low for a fast kick. The locked read bench keeps the pi; own stretch rows (kickback_bl_ladder, kickback_blb_ladder in signoff/readpath.toml) print the kick with the 4-section ladder.
 
 ## Not run
 - No extracted bitcell: pk_bitcell_6t is not drawn; drain sharing, neighbour spacing and Metal1 underneath are assumptions stated above.
