@@ -151,3 +151,20 @@ def test_gds_is_rebuilt_identically(built, tmp_path):
     run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=SIZES, PK_GDS=again)
     assert run.returncode == 0, run.stderr
     assert again.read_bytes() == gds.read_bytes()
+
+
+@needs_klayout
+def test_lef_refuses_a_missing_gds(tmp_path):
+    lef = tmp_path / "x.lef"
+    run = run_klayout("picketcells/cells/lef.py", PK_CELL="pk_sense_amp", PK_GDS=tmp_path / "none.gds", PK_LEF=lef)
+    assert run.returncode != 0 and "not found" in run.stderr, run.stderr
+    assert not lef.exists()
+
+
+@needs_klayout
+def test_lef_refuses_a_garbled_gds(tmp_path):
+    gds, lef = tmp_path / "garbled.gds", tmp_path / "x.lef"
+    gds.write_bytes(b"not a stream file")
+    run = run_klayout("picketcells/cells/lef.py", PK_CELL="pk_sense_amp", PK_GDS=gds, PK_LEF=lef)
+    assert run.returncode != 0, run.stderr
+    assert not lef.exists()
