@@ -1,7 +1,7 @@
 """Candidate sizings of pk_sense_amp; docs/sizing.md has their figures.
 
 Each entry: sizes (w total um, l um, ng per instance), conn (changed or added connections) and
-drop (instances left out). sa.DEVICES holds the topology of the schematic.
+drop (instances left out). sa.DEVICES holds the first study's topology, with the SE buffer.
 """
 from sa import DRAFT, sizes
 

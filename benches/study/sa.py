@@ -23,8 +23,10 @@ CORNERS = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
 
 # Instance: (type, drain, gate, source, body). Sizes: w total um, l um, ng.
 PINS = "BL BLB SE VDD VSS DOUT DOUTB X_BL X_BLB X_DOUT X_DOUTB"
-# In the order of netlist/pk_sense_amp.spice (xschem), so that a seed draws the same mismatch
-# sample for each device as signoff's run of the committed netlist does.
+# In the order of the first study's xschem netlist (with the SE buffer), so that a seed drew the
+# same mismatch sample for each device as signoff's run did. The chosen candidates turn MBN_2
+# into the pass device that the schematic names MKPASS and lists after MK_BLB, so their samples
+# are not signoff's samples; their sigma and yield figures are of the same statistics.
 DEVICES = {
     "MLP_1": ("p", "sn", "snb", "VDD", "VDD"),
     "MLP_2": ("p", "snb", "sn", "VDD", "VDD"),
