@@ -10,12 +10,13 @@ All runs are on schematic, without parasitics.
 - Bench: benches/read.sp. benches/study/sa.py assembles it as signoff does: the kit's models for
   the corner (the _mismatch section and `.option seed=N` for a sample), .temp, .param vdd, the
   generated pk_sense_amp, the bench without its title, then .param vdd, dir and overrides, which win.
-- The harness agrees with signoff exactly. On the draft netlist at ss_cold, signoff printed
+- On the draft netlist the harness agreed with signoff. At ss_cold, signoff printed
   delay_ps 161.31, kick_bl_mv 20.618, energy_fj 377.82; `python3 corners.py draft all` printed
   161.3, 20.6, 378. Over 40 samples at ss_cold, signoff's largest delay was 174.33 ps and its largest
   losing-output peak was 0.301 V. `python3 mc_read.py draft 40 ss_cold` gave 174.3 ps and 0.28 x 1.08 V.
-- sa.DEVICES lists the devices in the order of netlist/pk_sense_amp.spice, so a seed draws the
-  same mismatch sample that it draws in signoff.
+- sa.DEVICES lists the devices in the order of the draft's xschem netlist, so a seed drew the
+  same mismatch sample that it drew in signoff. The chosen sizings (e1, g4) reconnect MBN_2 as the
+  pass device MKPASS, which the schematic lists elsewhere: their samples differ from signoff's.
 - Bitline load: benches/bitline_load.spice, with rbl = 421.9 ohm and cbl_min = 259.4 fF.
   The first runs, before that file existed, used a stand-in: 500 ohm and 150 fF.
   Those runs are marked "stand-in" below.
