@@ -23,3 +23,16 @@ row stays in signoff/pending), later (a later step of the order of work builds t
 | Second review, case 2: kick budget leaves out the detector's inputs | Schematic run with two stand-in comparators on the bitlines doubles the kick (doc/design_review.rst); the split 10 mV amplifier, 5 mV detector stands in the detector's pending row. | open until the detector (step 4) |
 | Second review, case 3: coupling between staggered slices | Rule in the pending row of pk_sense_tile: an own bench on the extracted tile, all slices firing, both neighbour data values. | later |
 | Second review, case 4: no minimum SE-low time | benches/backtoback.sp reads the opposite value first, keeps SE low 400 ps (docs/interface.md), then reads 50 mV; own row read_after_opposite holds it at seven corners after extraction; tests/test_backtoback_bench.py. | answered |
+
+## Listed misses and known weaknesses
+- tests/test_pi_ladder.py::test_pi_kick_holds fails and stays in as an expected failure (strict):
+  the pi reads a 20 ps kick 34 % low against a 32-section ladder (docs/load.md).
+- With a 4-section ladder in place of the pi the amplifier kicks up to 15.9 mV at ff_cold
+  (stretch rows kickback_bl_ladder, kickback_blb_ladder), over the 15 mV that the pi row meets.
+- The amplifier's kick at ff_cold, 10.05 mV on the pi, is just over its 10 mV share of the
+  budget (second review, case 2).
+- Delay at ss_hot is 239.3 ps against 250 ps: 10.7 ps of margin on the nominal run; the slowest
+  of 40 samples is 247.3 ps (docs/postlayout.md).
+- Offset sigma is a schematic figure (9.40 mV); the specification's offset bench comes in step 2.
+- Signoff's LVS drops fully shorted dummies, so it does not hold their count or size; the input
+  pair's dummies are checked only by the layout tests.
