@@ -35,4 +35,4 @@ row stays in signoff/pending), later (a later step of the order of work builds t
   of 40 samples is 247.3 ps (docs/postlayout.md).
 - Offset sigma is a schematic figure (9.40 mV); the specification's offset bench comes in step 2.
 - Signoff's LVS drops fully shorted dummies, so it does not hold their count or size; the input
-  pair's dummies are checked only by the layout tests.
+  pair's dummies are held by nothing else yet.
