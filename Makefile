@@ -39,7 +39,7 @@ $(VIEWS)/bitline_load.spice: picketcells/load.py $(VIEWS)/sizes.toml
 
 # The layout reads the sizes just generated, as the netlist does.
 SIZES := $(VIEWS)/sizes.toml
--include mk/layout.mk
+include mk/layout.mk
 
 # Copy the generated views to their committed places.
 views: all
