@@ -2,7 +2,7 @@
 
 Every figure is extracted (Magic R/C, parasitics "rc") unless a line says schematic.
 Commands run from the project root.
-Run folders are under build/sim/NAME (signoff sim) and /tmp (netlist edits); nothing from them is committed.
+Run folders are under build/sim/NAME (signoff sim) and build/study/xrun (netlist edits); nothing from them is committed.
 Wiring per net is the sum of the C lines of the extracted netlist that touch the net.
 
 ## Starting point (e1 as committed, layout of docs/layout.md)
@@ -94,7 +94,7 @@ Layout alone brings ss_hot from 334 to 307 ps; ss_cold is 262 ps. Sizing follows
 - For the same glitch, input gm gains the most: a shorter input of about the same area
   (2.0/0.3 or 2.4/0.25 against 1.6/0.4) gives 25 to 35 ps more than a larger tail or output PMOS.
   The canceller, tuned for 1.6/0.4, still holds kick near 10 mV at ff_cold with it.
-- Commands: /tmp/pk/xrun.py (outside the repo) on build/sim/v2all/spec/read/CORNER_dir_1.
+- Commands: `python3 benches/study/xrun.py build/sim/v2all/spec/read/CORNER_dir_1 TAG FILTER`.
 
 ## Candidates on the L2 layout (sizes.toml changed, views rebuilt, extracted)
 Each: `KLAYOUT_PYTHONPATH=$PWD/build/klayout-py make views`, then
