@@ -1,23 +1,63 @@
-# picketcells: every layout, netlist and view is built from source into build/.
-# `make views` copies the generated views to their committed places; signoff's [[rebuilt]]
-# holds the committed copies equal to the built ones.
+# picketcells build
 
-PYTHON ?= python3
-KLAYOUT ?= klayout
-XSCHEM ?= xschem
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
+KLAYOUT ?= klayout
+XSCHEM ?= xschem
+HOST_PYTHON ?= python3
 
 CELLS := pk_sense_amp
 VIEWS := build/views
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all sizes netlist load views test pytest signoff clean
+# Check the machine's tools
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+missing := $(foreach tool,$(HOST_PYTHON) $(KLAYOUT) $(XSCHEM) ngspice magic netgen signoff,\
+  $(if $(shell command -v $(tool) 2>/dev/null),,$(tool)))
+ifneq ($(strip $(missing)),)
+$(error the machine must provide $(strip $(missing)) on PATH)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error the machine must provide the IHP SG13G2 kit at $(PDK_ROOT)/ihp-sg13g2)
+endif
+endif
+
+# Python environments
+# Every recipe runs in the project's venv. KLayout embeds its own Python, which gets the
+# project's dependencies in build/klayout-py through KLAYOUT_PYTHONPATH.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT_PY := build/klayout-py
+export VIRTUAL_ENV := $(CURDIR)/$(VENV)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export KLAYOUT_PYTHONPATH := $(CURDIR)/$(KLAYOUT_PY)
+
+.PHONY: all setup sizes netlist load views test pytest signoff clean
 all: sizes netlist tech gds lef load
+
+setup: $(VENV)/installed $(KLAYOUT_PY)/installed
+
+$(VENV)/installed: pyproject.toml
+	@echo "setup: project venv in $(VENV)"
+	test -x $(PYTHON) || $(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e ".[test]"
+	@touch $@
+
+# The dependencies come from pyproject.toml, installed by KLayout's own interpreter.
+$(KLAYOUT_PY)/installed: pyproject.toml mk/klayout_python.py
+	@echo "setup: packages for KLayout's Python in $(KLAYOUT_PY)"
+	@py=$$($(KLAYOUT) -b -r mk/klayout_python.py | tail -n 1) && test -x "$$py" || \
+	  { echo "setup: KLayout's Python interpreter was not found ($$py)" >&2; exit 2; }; \
+	"$$py" -m pip --version >/dev/null 2>&1 || \
+	  { echo "setup: KLayout's Python ($$py) has no pip; install python3-pip" >&2; exit 2; }; \
+	rm -rf $(KLAYOUT_PY); \
+	"$$py" -m pip install -q --root-user-action=ignore --target $(KLAYOUT_PY) \
+	  $$("$$py" -c 'import tomllib; print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"])')
+	@touch $@
 
 # Sizes: one table in picketcells/sizing.py feeds sizes.toml and the schematics.
 sizes: $(VIEWS)/sizes.toml
-$(VIEWS)/sizes.toml $(CELLS:%=$(VIEWS)/xschem/%.sch) &: picketcells/sizing.py $(CELLS:%=xschem/%.sch)
+$(VIEWS)/sizes.toml $(CELLS:%=$(VIEWS)/xschem/%.sch) &: picketcells/sizing.py $(CELLS:%=xschem/%.sch) | $(VENV)/installed
 	$(PYTHON) -m picketcells.sizing --out $(VIEWS)
 
 # Netlists: xschem runs one at a time with its own HOME and undo kept in memory (review O4).
@@ -34,12 +74,13 @@ $(VIEWS)/netlist/%.spice: $(VIEWS)/xschem/%.sch xschem/%.sym
 
 # Bitline load of a 512-word column (review L4).
 load: $(VIEWS)/bitline_load.spice
-$(VIEWS)/bitline_load.spice: picketcells/load.py $(VIEWS)/sizes.toml
+$(VIEWS)/bitline_load.spice: picketcells/load.py $(VIEWS)/sizes.toml | $(VENV)/installed
 	$(PYTHON) -m picketcells.load --sizes $(VIEWS)/sizes.toml --out $@
 
 # The layout reads the sizes just generated, as the netlist does.
 SIZES := $(VIEWS)/sizes.toml
 include mk/layout.mk
+$(CELLS:%=build/gds/%.gds): | $(KLAYOUT_PY)/installed
 
 # Copy the generated views to their committed places.
 views: all
@@ -50,15 +91,18 @@ views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(VIEWS)/bitline_load.spice benches/bitline_load.spice
 
-pytest:
+pytest: all
 	$(PYTHON) -m pytest -q tests
 
 # Two signoff jobs: the CI budget is measured on two cores (docs/ci-time.md).
 JOBS ?= 2
-signoff:
+signoff: all
 	signoff run signoff/readpath.toml -j $(JOBS)
 
-test: all pytest signoff
+# Run pytest first, then signoff whole.
+test: all
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
