@@ -1,38 +1,57 @@
 # picketcells
 
-Pitch-matched layout primitives for SRAM read paths on IHP SG13G2 (sg13_lv devices, 1.2 V),
-and the sense amplifier, fault detector and 6T test column built from them.
-The design is described in docs/ and in the architecture the project follows; the specification
-is the locked file signoff/readpath.limits.toml.
+picketcells is a library of pitch-matched layout primitives for SRAM read paths on IHP SG13G2
+(sg13_lv devices, 1.2 V), with the sense amplifier, fault detector and 6T test column built from
+them. The design is described in docs/. The specification is the locked file
+signoff/readpath.limits.toml.
 
-## Set-up
-The machine needs IHP SG13G2 under $PDK_ROOT, and KLayout, xschem, ngspice, Magic and Netgen
-on PATH. Two commands set up the Python side:
-
-    python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]"
-    /usr/bin/python3 -m pip install --target build/klayout-py laygo2==0.6.9 matplotlib
-
-The second gives KLayout's own Python (the system's Python 3.13) the laygo2 grids that the
-layout generators use; laygo2 imports matplotlib without declaring it. Run make with
-KLAYOUT_PYTHONPATH=$PWD/build/klayout-py.
+## What you need
+The machine must provide the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), Python 3.11 or
+later as python3, and KLayout, xschem, ngspice, Magic, Netgen and signoff on PATH. KLayout's own
+Python needs pip. When one of these is missing, make stops with one line that names it.
 
 ## Build and test
-- `make` builds every layout, netlist and view from source into build/.
-- `make views` copies the generated views (sizes.toml, the stamped schematics, netlist/, lef/,
-  benches/bitline_load.spice) to their committed places.
-- `make test` runs pytest, then `signoff run signoff/readpath.toml` whole.
-- `.ci/run` does all of the above from a clean clone, with an empty HOME.
+You build every view with the first command and run the tests and the sign-off with the second:
+
+    make
+    make test
+
+No other command or environment variable is needed. On its first run, make sets up the Python
+side itself. It creates a venv in build/venv holding the project and its test packages, and
+installs the project's dependencies for KLayout's own Python in build/klayout-py. Every recipe
+runs in that venv with KLAYOUT_PYTHONPATH pointing at build/klayout-py.
+
+| command | what it produces | where |
+|---|---|---|
+| `make` | GDS of every cell | build/gds/ |
+| | LEF of every cell | build/lef/ |
+| | sizes.toml and the schematics with the sizes stamped in | build/views/ |
+| | SPICE netlists written by xschem | build/views/netlist/ |
+| | bitline load of a 512-word column | build/views/bitline_load.spice |
+| `make test` | pytest results, then the signoff run | the terminal |
+| | signoff report with each tool's script and log | build/signoff/readpath/ (report.json) |
+| `make views` | copies of the generated views | sizes.toml, xschem/, netlist/, lef/, benches/bitline_load.spice |
+
+The committed views in netlist/, lef/, sizes.toml and benches/bitline_load.spice must equal
+what `make` builds, and signoff compares them. After you change a source, run `make views` and
+commit the copies with it.
+
+.ci/run installs the small system packages it needs with apt (make, rsync, patch, and pip for
+the system's Python), then runs the same two commands in a clean clone with an empty HOME.
 
 ## Sign-off
 The project needs the tool `signoff`. It judges DRC, LVS, extraction, LEF, the benches over
 corners and mismatch, the rebuilt views and the lock. Only a last line `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means every failing item stands in signoff/pending, which CI prints.
+off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which CI prints.
 
 ## Layout of the repository
-- picketcells/sizing.py: hand sizing; writes sizes.toml and stamps the schematics.
-- picketcells/load.py: bitline load of a 512-word column; writes benches/bitline_load.spice.
-- picketcells/tech, primitives, export, cells: technology grids, laygo2 templates, GDS export,
-  cell generators.
-- xschem/: schematics and symbols. netlist/: netlists written by xschem. lef/: LEF views.
-- benches/: ngspice decks that signoff runs. signoff/: configuration, lock copy, pending list.
-- docs/: sizing study, load, layout notes, review table, CI time.
+| folder or file | contents |
+|---|---|
+| picketcells/sizing.py | hand sizing, which writes sizes.toml and stamps the schematics |
+| picketcells/load.py | bitline load of a 512-word column, written to benches/bitline_load.spice |
+| picketcells/tech, primitives, export, cells | technology grids, laygo2 templates, GDS export, cell generators |
+| xschem/, netlist/, lef/ | schematics and symbols, netlists written by xschem, LEF views |
+| benches/ | ngspice decks that signoff runs, and the study scripts |
+| signoff/ | configuration, lock copy, pending list |
+| docs/ | sizing study, load, layout notes, interface, review table, CI time |
+| mk/ | Makefile fragments |

@@ -26,3 +26,12 @@ Where the runs go:
 - The read bench runs 7 corners x 40 samples x 3 values of dir, the nominal runs and the
   ladder stretch rows' 14 runs.
 - The 280 runs at dir = 0 feed only the valid rows, which wait for the fault detector.
+
+## Repair: make sets up the Python side (commit 455c8b5)
+`make` now creates the venv and installs KLayout's packages on its first run, and .ci/run calls
+`make` and then `make test`.
+- Whole .ci/run: a clean clone with a copy of shared/ beside it,
+  `CI=true taskset -c 0,1 bash .ci/run`. It took 757 s wall on 2 cores (12.6 minutes), with
+  signoff spec at 665 s and pytest at 48.2 s (79 passed, 1 expected failure).
+- `make` alone on a fresh clone with an empty HOME, set-up included:
+  `taskset -c 0,1 make` took 36.9 s wall. A second `make` has nothing to do.

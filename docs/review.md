@@ -20,7 +20,7 @@ row stays in signoff/pending), later (a later step of the order of work builds t
 | B5 first steps too large | This step builds only what pk_sense_amp needs; the rest stays in signoff/pending. | answered |
 | L3 first release waits for later parts | Kept: signoff/pending holds replica_swing and array_read until steps 7 and 8. | later |
 | Second review, case 1: ISVALID pulse on a neither-fall read | Rule in the pending row of pk_fault_detector: ISVALID stays 0 through sense and precharge when neither bitline falls. | later |
-| Second review, case 2: kick budget leaves out the detector's inputs | Schematic run with two stand-in comparators on the bitlines doubles the kick (doc/design_review.rst); the split 10 mV amplifier, 5 mV detector stands in the detector's pending row. | open until the detector (step 4) |
+| Second review, case 2: kick budget leaves out the detector's inputs | Schematic run with two stand-in comparators on the bitlines doubles the kick ("Second review of the plan", Case 2); the split 10 mV amplifier, 5 mV detector stands in the detector's pending row. | open until the detector (step 4) |
 | Second review, case 3: coupling between staggered slices | Rule in the pending row of pk_sense_tile: an own bench on the extracted tile, all slices firing, both neighbour data values. | later |
 | Second review, case 4: no minimum SE-low time | benches/backtoback.sp reads the opposite value first, keeps SE low 400 ps (docs/interface.md), then reads 50 mV; own row read_after_opposite holds it at seven corners after extraction; tests/test_backtoback_bench.py. | answered |
 
