@@ -52,19 +52,18 @@ def test_a_missing_tool_stops_make_in_one_line(tool, tmp_path):
     assert f"must provide {tool} on PATH" in lines[0]
 
 
-@pytest.mark.parametrize("variable", ["KLAYOUT", "XSCHEM"])
-def test_a_missing_layout_or_schematic_program_is_named(variable, tmp_path):
-    run = make("-n", "all", f"{variable}={tmp_path / 'nothere'}")
-    assert run.returncode != 0
-    assert f"must provide {tmp_path / 'nothere'} on PATH" in run.stderr
-
-
-def test_a_missing_kit_is_named(tmp_path):
+@pytest.mark.parametrize("variable, message", [
+    ("KLAYOUT", "must provide {} on PATH"),
+    ("XSCHEM", "must provide {} on PATH"),
+    ("PDK_ROOT", "IHP SG13G2 kit at {}/ihp-sg13g2"),
+])
+def test_a_missing_program_or_kit_is_named(variable, message, tmp_path):
     nokit = tmp_path / "nokit"
-    nokit.mkdir()
-    run = make("-n", "all", f"PDK_ROOT={nokit}")
+    if variable == "PDK_ROOT":
+        nokit.mkdir()
+    run = make("-n", "all", f"{variable}={nokit}")
     assert run.returncode != 0
-    assert f"IHP SG13G2 kit at {nokit}/ihp-sg13g2" in run.stderr
+    assert message.format(nokit) in run.stderr
 
 
 def test_clean_needs_no_tool(tmp_path):
