@@ -1,18 +1,11 @@
 * backtoback: two sense operations on pk_sense_amp, the first of opposite data
-* A first read resolves the opposite value with a 200 mV differential. SE then stays low for
-* t_low while the bitlines are precharged again and develop the second read's 50 mV. The
-* second read must be correct: a latch node left short of VDD favours the old data.
-* Ideal switches hold both ends of each bitline, which settle within a few ps, and float 10 ps
-* before SE rises: only the amplifier limits t_low, not the bitline's 422 ohm.
-* Parameter dir: the second read's polarity, +1 = BLB falls (DOUT must read 1), -1 = BL falls.
-* Prints ok (the second read, judged as the read bench judges it), margin_mv and dv_se_mv.
 
-* rbl, cbl_min, cbl_max of the 512-word column (python -m picketcells.load).
+* Column load and precharge level (python -m picketcells.load)
 .include bitline_load.spice
 
 .param vdd=1.2
 .param dir=1
-.param vpre={vdd-0.05}
+.param vpre={vdd-vpre_below_vdd}
 * The least SE-low time that the interface states (docs/sizing.md, minimum SE-low time).
 .param t_low=400p
 .param dv_first=0.2

@@ -1,12 +1,6 @@
-* read: one sense operation on pk_sense_amp (signoff/readpath.limits.toml, bench read)
-* Parameter dir: +1 = BLB falls (DOUT must read 1), -1 = BL falls (DOUT must read 0),
-* 0 = both bitlines fall (an invalid read; no delay is computed).
-* Prints: ok, margin_mv, delay_ps (dir +1 and -1 only), kick_bl_mv, kick_blb_mv, dv_se_mv, energy_fj.
-* The measures they come from (levels, times, q_vdd) print too; no row names them.
-* No valid yet: the fault detector is not built.
-* Signoff supplies the models, .temp, the seed, vdd and the corner's parameters, and the cells.
+* read: one sense operation on pk_sense_amp
 
-* rbl, cbl_min, cbl_max of the 512-word column (python -m picketcells.load).
+* Column load and precharge level (python -m picketcells.load)
 .include bitline_load.spice
 
 * Defaults for a run by hand; signoff's own .param lines come later and win.
@@ -14,9 +8,7 @@
 .param dir=1
 * The bitline differential at SE's 50 % crossing; the offset study bisects on it.
 .param dvin=0.05
-* Precharge 50 mV below VDD at every corner: the VPRE rail keeps regulator headroom at
-* 1.08 V, and the NMOS inputs keep nearly all of their gate overdrive (docs/sizing.md).
-.param vpre={vdd-0.05}
+.param vpre={vdd-vpre_below_vdd}
 
 * Timeline (s). Bitlines settle on their sources, float, then SE rises; read 1.0 ns after
 * SE's 50 % point; SE falls and the amplifier precharges while the bitlines still float.
@@ -146,5 +138,10 @@ print kick_bl_mv
 print kick_blb_mv
 print dv_se_mv
 print energy_fj
+* Supply current once the latch has resolved, with SE still high
+let t_hold = t_se50 + 0.8n
+meas tran i_vdd_hold find i(VDD) at=$&t_hold
+let i_hold_ua = -1e6 * i_vdd_hold
+print i_hold_ua
 .endc
 .end

@@ -30,8 +30,8 @@ AVT_PMOS_MV_UM = 2.2
 # 1.06 mA from 3 um (benches/study/hand.sp). The delay's hand model is in docs/sizing.md, section 6.
 ITAIL_MA_PER_UM = 1.06 / 3.0
 
-# The precharge level sits this far below VDD at every corner (one expression: vdd - step).
-VPRE_BELOW_VDD_V = 0.05
+# Precharge level below VDD at every corner
+VPRE_BELOW_VDD_V = 0.0
 
 
 @dataclass(frozen=True)
@@ -47,7 +47,7 @@ class Device:
 # pk_sense_amp: inputs in parallel with the latch NMOS on one tail fired by SE (docs/sizing.md).
 # MTAIL, MI, MD, MLP's fingers and MOP changed after extraction (docs/postlayout.md, point g4).
 SENSE_AMP = [
-    Device("MTAIL", "nmos", 4.0, 0.13, 4, "tail current sets the delay at ss_hot, the slowest corner"),
+    Device("MTAIL", "nmos", 4.4, 0.13, 4, "tail current sets the delay at ss_hot, the slowest corner"),
     Device("MI_BL", "nmos", 2.4, 0.25, 2, "0.6 um2 at L 0.25: gm per fF of sn, offset, kick"),
     Device("MI_BLB", "nmos", 2.4, 0.25, 2, "twin of MI_BL"),
     Device("MD_1", "nmos", 1.2, 0.25, 1, "dummy at the input pair's end, one input finger"),
@@ -64,8 +64,8 @@ SENSE_AMP = [
     Device("MOP_2", "pmos", 2.4, 0.13, 3, "twin of MOP_1"),
     Device("MON_2", "nmos", 1.0, 0.13, 1, "twin of MON_1"),
     Device("MKPASS", "nmos", 1.5, 0.4, 2, "passes SE to the cancellers; its edge tracks the tail's fall"),
-    Device("MK_BL", "nmos", 1.1, 0.4, 1, "kickback canceller on BL"),
-    Device("MK_BLB", "nmos", 1.1, 0.4, 1, "kickback canceller on BLB"),
+    Device("MK_BL", "nmos", 0.9, 0.4, 1, "kickback canceller on BL; 0.9 um holds ff_cold under 10 mV"),
+    Device("MK_BLB", "nmos", 0.9, 0.4, 1, "kickback canceller on BLB"),
 ]
 
 # The project's 6T bitcell, as far as the bitline load needs it. The access device is sized

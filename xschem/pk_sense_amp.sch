@@ -141,7 +141,7 @@ C {lab_pin.sym} 1320 230 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MTAIL
 l=0.13u
-w=4u
+w=4.4u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -153,7 +153,7 @@ C {lab_pin.sym} 540 430 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 400 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MK_BL
 l=0.4u
-w=1.1u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -165,7 +165,7 @@ C {lab_pin.sym} 800 430 0 0 {name=l51 sig_type=std_logic lab=sek}
 C {lab_pin.sym} 800 400 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MK_BLB
 l=0.4u
-w=1.1u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos

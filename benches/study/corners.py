@@ -1,10 +1,4 @@
-"""Read bench at several corners and both polarities for one candidate.
-
-python3 benches/study/corners.py CANDIDATE [corner ...]
-CANDIDATE names an entry of candidates.py. Prints one line per corner: delay_ps at dir +1/-1,
-ok at both, kick_bl_mv and kick_blb_mv (worst of the two polarities), energy_fj, dv_se_mv.
-At most 4 ngspice runs at once.
-"""
+"""Read bench at each corner, both polarities"""
 import sys
 from multiprocessing import Pool
 

@@ -1,13 +1,4 @@
-"""Grid over size changes of a base, one polarity (dir +1), kick split by window.
-
-python3 benches/study/grid.py "BASE_CHANGES" "AXES" [CONN] [corner,corner,...]
-BASE_CHANGES: a dict of sizes over the draft; AXES: a dict of lists of (w, l, ng), None drops the
-instance. CONN: none, npass, ppass, hyb, npass_x (canceller drive and output-stage variants).
-GRID_PARAMS (environment): .param overrides, e.g. "{'dvin':0.02}".
-Prints, best first: the worst |kick| (mV), then per corner ok, delay_ps, the losing output's
-peak over VDD (g), and BL then BLB kick in the sense window (min, max) and in the precharge
-window (min, max), in mV from the level just before SE.
-"""
+"""Grid of size changes, kick by window"""
 import sys; sys.path.insert(0, __import__('os').path.dirname(__import__('os').path.abspath(__file__)))
 import sa, numpy as np, itertools, shutil, os
 PARAMS = eval(os.environ.get('GRID_PARAMS','{}'))

@@ -1,6 +1,4 @@
-* hand: device figures at tt for the hand predictions in docs/sizing.md (run by hand, not by signoff)
-* Tail current of MTAIL (3/0.13, ng 3) at Vgs = 1.2 V, Vds = 0.6 V; current and gm of one
-* input (1.6/0.4, ng 2) with its gate at vpre = 1.15 V, its source (tail) at 0.2 V, drain at 0.6 V.
+* hand: device figures at tt
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 Vd d 0 0.6

@@ -1,7 +1,4 @@
-"""Canceller timing with an ideal drive: sek is a PWL source that rises d ps after SE starts
-over tr ps (rise) or falls d2 ps after SE's fall over tf ps (fall), on the draft with MK given.
-python3 benches/study/ideal_drive.py rise|fall "(w, l, ng)"
-"""
+"""Canceller timing with an ideal drive"""
 import sys; sys.path.insert(0, __import__('os').path.dirname(__import__('os').path.abspath(__file__)))
 import sa, numpy as np, itertools
 from multiprocessing import Pool

@@ -1,10 +1,4 @@
-"""Read bench over mismatch samples, as the read_50mv row runs it (40 samples, both polarities).
-
-python3 benches/study/mc_read.py CANDIDATE [samples] [corner ...]
-Seeds 1..N with the corner's _mismatch section. Per corner prints: failures of ok, the worst
-losing-output peak (fraction of VDD; ok needs < 0.5), the least margin_mv, the largest
-delay_ps and kick, and the sample that set each.
-"""
+"""Read bench over mismatch samples"""
 import sys
 from multiprocessing import Pool
 

@@ -1,13 +1,4 @@
-"""Offset sigma of a candidate by Monte Carlo at tt, with the read bench.
-
-python3 benches/study/offset.py CANDIDATE [samples] [only=GROUP]
-Each sample (seed 1..N, the kit's _mismatch section) bisects dvin, the signed BL - BLB
-differential, over +-64 mV in 7 steps, as the specification's offset bench does; the decision
-is DOUT above VDD/2 at the read time. vos_mv is the differential at which DOUT flips.
-only=GROUP keeps mismatch on the devices of that group alone (mm_ok=0 on all others):
-inputs (MI_*), nlatch (MLN_*), platch (MLP_*), pre (MPRE_*, MEQ), out (MOP_*, MON_*),
-cancel (MK_*), tail (MTAIL), buf (MB*). Prints the samples, mean and sigma.
-"""
+"""Offset of the amplifier over mismatch, on schematic."""
 import statistics
 import sys
 from multiprocessing import Pool
@@ -35,6 +26,22 @@ def vos(job):
             lo = mid
     # At dir +1 BLB sits dvin below BL, so dvin is BL - BLB; DOUT reads 1 above the offset.
     return (lo + hi) / 2 * 1e3
+
+
+def flip_by_sweep(netlist, seed, start_mv, stop_mv, corner="tt"):
+    """Flip point (mV) of one sample by 1 mV steps of the read bench, or None if DOUT never flips."""
+    vdd = sa.CORNERS[corner]["vdd"]
+    last = None
+    for step_mv in range(int(start_mv), int(stop_mv) + 1):
+        r = sa.read(None, corner, 1, seed=seed, params={"dvin": f"{step_mv / 1e3:.6f}"}, netlist=netlist)
+        if "dout_rd" not in r:
+            raise RuntimeError(f"read bench printed no dout_rd at {step_mv} mV; see its log")
+        one = r["dout_rd"] > vdd / 2
+        print(f"sweep seed {seed}: dvin {step_mv:+d} mV, DOUT {int(one)}", flush=True)
+        if last is False and one:
+            return step_mv - 0.5
+        last = one
+    return None
 
 
 def sigma(name, n=40, only=None):

@@ -1,15 +1,7 @@
-* benches/study/pi_vs_ladder.sp: the pi bitline load held once against a 32-section RC ladder.
-* Run by tests/test_pi_ladder.py: `ngspice -b` on this deck, in the run folder build/pi_ladder/.
-* Every load carries the same total R (rbl) and C (cbl_min, the kickback load) from bitline_load.spice.
-* The pi is C/2, R, C/2 with the slice pin at the near C/2 (design review L4).
-* The reference ladder is 32 sections, each a small pi (C/64, R/32, C/64), pin at section 1.
-* A 4-section ladder of the same kind is carried along as a candidate, should the pi not hold.
-* The circuit is linear, so every node starts at 0 V standing for vpre; all figures are differences.
-* Read-like transient: the accessed cell, at the far end, draws i_cell from t = 0 and the bitline
-*   falls; the sense amplifier then fires at t_kick and pulls q_kick out of the pin in t_kick_w.
-* Each load is run twice, with and without the kick; the disturbance is their difference at the pin.
+* pi_vs_ladder: the pi bitline load against a 32-section ladder
 .include ../bitline_load.spice
 
+* Linear circuit: 0 V stands for vpre, and every figure is a difference
 .param rl={rbl} cl={cbl_min}
 .param i_cell=20u
 .param q_kick=3f t_kick_w=20p

@@ -1,10 +1,4 @@
-"""Schematic study of pk_sense_amp: runs benches/read.sp on a generated netlist, as signoff would.
-
-The deck is assembled the way signoff assembles it: a title, the kit's models for the corner
-(the _mismatch section with .option seed=N for a sample), .temp, .param vdd, the cell, then the
-bench without its title, then any overriding .param lines (dir, dvin, ...), which win.
-Each run has its own folder under RUNS with the kit's .spiceinit and one ngspice thread.
-"""
+"""Schematic study harness for pk_sense_amp"""
 import os
 import re
 import shutil
@@ -145,10 +139,11 @@ def run_deck(text, where=None, keep=False):
 
 
 def read(table, corner="tt", dir=1, seed=None, params=None, mm_off=(), bench=BENCH, keep=False, where=None,
-         extra="", drop=(), conn=None):
-    """One run of the read bench. Returns its printed figures."""
+         extra="", drop=(), conn=None, netlist=None):
+    """One run of the read bench (or another bench). netlist: a subcircuit file used in place of table."""
     # signoff appends vdd and the parameters after the deck, so they win over its defaults.
     over = "".join(f".param {k}={v}\n" for k, v in {"vdd": CORNERS[corner]["vdd"], "dir": dir, **(params or {})}.items())
-    text = (f"* read study {corner} dir={dir} seed={seed}\n" + header(corner, seed) + cell(table, mm_off, extra, drop, conn)
+    dut = Path(netlist).read_text() if netlist else cell(table, mm_off, extra, drop, conn)
+    text = (f"* read study {corner} dir={dir} seed={seed}\n" + header(corner, seed) + dut
             + bench_body(bench) + "\n" + over + ".end\n")
     return run_deck(text, where, keep)

@@ -1,11 +1,4 @@
-"""Least SE-low time between two reads of opposite data (review issue 4, case 4).
-
-python3 benches/study/se_low.py CANDIDATE [corner ...]
-Runs benches/backtoback.sp (bitlines held at both ends; first read of the opposite value with 200 mV, SE low for t_low,
-second read of 50 mV judged as the read bench judges it) and bisects t_low between 5 ps and
-405 ps in 8 steps (1.6 ps resolution) for each polarity. Prints the least t_low at which the
-second read is ok; the larger of the two polarities is the figure.
-"""
+"""Least SE-low time between two reads"""
 import sys
 from multiprocessing import Pool
 

@@ -1,7 +1,4 @@
-"""Delay at ss_hot and ss_cold (50 mV), losing-output peak at ff_cold (20 mV) and worst kick
-(ff_cold, ff_hot, tt) over size changes of candidate d1. The canceller MK is 0.69 x the input W.
-python3 benches/study/tradeoff.py "AXES"
-"""
+"""Delay, glitch and kick over size changes"""
 import sys; sys.path.insert(0, __import__('os').path.dirname(__import__('os').path.abspath(__file__)))
 import sa, itertools
 from candidates import CANDIDATES, variant

@@ -1,9 +1,4 @@
-"""Precharge level against delay and kick for one candidate.
-
-python3 benches/study/vpre.py CANDIDATE
-Runs the read bench at dir +1 with vpre = vdd, vdd - 0.05 and vdd - 0.10 at tt, ss_hot, ss_cold
-and ff_cold (the bitline load file is the same at each; it was computed at vdd - 0.05).
-"""
+"""Precharge level against delay and kick, on schematic"""
 import sys
 from multiprocessing import Pool
 

@@ -1,5 +1,4 @@
-"""Waveforms of one read for inspection: python3 wave.py CANDIDATE CORNER DIR [t0 t1 step_ps].
-Prints bl, blb, tail, sn, snb, sek, dout, doutb (V) at each step; run-only, nothing is judged."""
+"""Waveforms of one read"""
 import sys
 import numpy as np
 import sa

@@ -1,10 +1,4 @@
-"""Rerun a signoff read run folder with its extracted cells.spice edited (docs/postlayout.md).
-
-Shows what a net's wiring or a device's size costs, before the layout or the sizes change.
-usage: python3 benches/study/xrun.py RUNDIR TAG FILTER [param=value ...]
-The run goes to build/study/xrun/TAG; a run that fails or prints no figure exits 1.
-FILTER: none | noC (drop wiring C) | noR (short wiring R) | scaleC:NET:f (scale C touching NET by f) | dropCC:A:B
-"""
+"""Rerun of an extracted read with netlist edits"""
 import sys, os, re, shutil, subprocess
 src, tag, filt = sys.argv[1:4]
 over = sys.argv[4:]

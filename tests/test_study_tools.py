@@ -1,0 +1,77 @@
+"""Study tools."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+STUDY = ROOT / "benches" / "study"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs")
+
+
+def tool(name, *args):
+    result = subprocess.run([sys.executable, str(STUDY / name), *map(str, args)], capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    return result
+
+
+def read_log(folder, name, loser, delay, kick=5.0, margin=100.0, drop=()):
+    figures = dict(ok=1, margin_mv=margin, delay_ps=delay, kick_bl_mv=kick, kick_blb_mv=kick / 2,
+                   dout_top=loser, doutb_top=loser)
+    run = folder / "spec" / "read" / name
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items() if k not in drop))
+
+
+@pytest.mark.parametrize("order", [(0.30, 0.48), (0.48, 0.30)])
+def test_summary_names_the_worst_losing_output_in_either_order(tmp_path, order):
+    for corner in CORNERS:
+        read_log(tmp_path, f"{corner}_dir_1_sample_1", order[0], 100)
+        read_log(tmp_path, f"{corner}_dir_-1_sample_2", order[1], 101)
+    result = tool("mc_summary.py", tmp_path)
+    assert result.returncode == 0
+    line = next(l for l in result.stdout.splitlines() if l.startswith("tt:"))
+    expect = "tt_dir_1_sample_1" if order[0] > order[1] else "tt_dir_-1_sample_2"
+    assert f"losing output {0.48 / 1.2:.2f} x VDD ({expect})" in line
+    assert "most 101.0 ps" in line
+
+
+def test_summary_fails_on_a_missing_figure(tmp_path):
+    for corner in CORNERS:
+        read_log(tmp_path, f"{corner}_dir_1_sample_1", 0.3, 100, drop=("margin_mv",) if corner == "fs" else ())
+        read_log(tmp_path, f"{corner}_dir_-1_sample_1", 0.3, 100)
+    assert tool("mc_summary.py", tmp_path).returncode != 0
+
+
+def test_summary_fails_on_a_missing_corner(tmp_path):
+    read_log(tmp_path, "tt_dir_1_sample_1", 0.3, 100)
+    read_log(tmp_path, "tt_dir_-1_sample_1", 0.3, 100)
+    assert tool("mc_summary.py", tmp_path).returncode != 0
+
+
+def sweep_csv(folder, rows):
+    (folder / "spec").mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{r},{w},{v},x,layout" for r, w, v in rows]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("first, second", [(230.0, 240.0), (240.0, 230.0)])
+def test_sweep_keeps_the_slower_polarity_in_either_order(tmp_path, first, second):
+    rows = [("delay", "ss_hot dir=1 vpre_below_vdd=0.0", first), ("delay", "ss_hot dir=-1 vpre_below_vdd=0.0", second),
+            ("delay", "ss_cold dir=1 vpre_below_vdd=0.0", 200), ("kickback_bl", "ff_cold dir=1 vpre_below_vdd=0.0", 9),
+            ("kickback_blb", "ff_cold dir=-1 vpre_below_vdd=0.0", 9.5), ("energy", "ff_cold dir=1 vpre_below_vdd=0.0", 1300),
+            ("kickback_bl_ladder", "ff_cold dir=1 ladder=1 vpre_below_vdd=0.0", 15)]
+    sweep_csv(tmp_path, rows)
+    result = tool("vpre_table.py", tmp_path)
+    assert result.returncode == 0
+    assert "delay ss_hot 240.0 ps" in result.stdout and "kick ff_cold 9.50 mV" in result.stdout
+
+
+def test_sweep_fails_without_a_corner(tmp_path):
+    sweep_csv(tmp_path, [("delay", "ss_hot dir=1 vpre_below_vdd=0.0", 230)])
+    assert tool("vpre_table.py", tmp_path).returncode != 0
+
+
+def test_sweep_fails_without_values(tmp_path):
+    assert tool("vpre_table.py", tmp_path).returncode != 0

@@ -27,10 +27,12 @@ These facts do not drift between releases. Positions come from docs/layout.md, b
 - Least SE-low time between two reads: 400 ps.
   The row read_after_opposite holds it: benches/backtoback.sp reads the opposite value first,
   keeps SE low for 400 ps, then reads 50 mV at every corner, after extraction.
-- The amplifier alone needs 186 ps of SE low at ss_hot on schematic
+- The amplifier alone needed 186 ps of SE low at ss_hot on schematic
   (docs/postlayout.md, `python3 se_low.py g4 ss_cold ss_hot tt ff_cold`) and 272 ps after
-  extraction; 400 ps leaves room for the bitline precharge of the array.
+  extraction, for g4 at VDD - 50 mV precharge; 400 ps leaves room for the bitline precharge of
+  the array. Point h1 was not bisected again; read_after_opposite holds it at 400 ps.
 
 ## Bitlines
-- The precharge level VPRE is VDD less 50 mV at every corner (docs/sizing.md, Precharge level).
+- The precharge level VPRE is VDD at every corner ("pk_sense_amp: schematic sizing study", section
+  Precharge level). The VPRE rail can be tied to VDD.
 - The amplifier's inputs are NMOS gates: no DC current from the bitlines.

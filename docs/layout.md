@@ -29,7 +29,7 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 
 ## Size
 - Width: 8.000 um.
-- Height: 37.040 um with the sizes of sizes.toml; it follows the sizes.
+- Height: 36.940 um with the sizes of sizes.toml; it follows the sizes.
 
 ## Pins (x in um from the west edge)
 - BL: Metal3 at x 1.16, from the south edge.

@@ -1,15 +1,16 @@
 # Bitline load
 
 `python -m picketcells.load` computes the load of a 512-word column of pk_bitcell_6t and writes
-benches/bitline_load.spice (generated). Figures below are from that command on sizes.toml as
-committed in 16cfb88, unchanged at 92f148c (the same values as from the scratch copy used before it existed).
+benches/bitline_load.spice (generated). Figures below are from that command on the sizes.toml of
+step 2, with the precharge at VDD. Where a figure is from step 1 (precharge at VDD - 50 mV), the
+line says so.
 
 ## Inputs
 - Words per column: 512 (picketcells/load.py, WORDS).
 - Access device width: 0.3 um, sizes.toml [bitcell] access_w_um.
 - Access device length: 0.13 um, sizes.toml [bitcell] access_l_um.
 - Bitcell height: 2.4 um, sizes.toml [bitcell] bitcell_height_um.
-- Precharge level: vpre = vdd - 0.05 V, sizes.toml top-level vpre_below_vdd_v (default 0.05 V when absent; the file says which).
+- Precharge level: vpre = vdd, sizes.toml top-level vpre_below_vdd_v = 0 (default 0.05 V when absent; the file says which). The generated file passes it on to every bench as `.param vpre_below_vdd`.
 - Operating point: gate 0 V, drain at vpre, source 0 V (the cell stores 0 on this side), bulk 0 V.
 - Source at 0 V, not vdd: at tt the AC drain C is 0.2159 fF either way; with the source above the drain PSP swaps its terminals and the op names cgdol, cjd then belong to the storage side.
 - Drains per contact: 2. Mirrored neighbours share one bitline contact, so each word carries half a drain diffusion and its own full gate overlap (load.py DRAIN_CELLS_PER_CONTACT).
@@ -48,15 +49,15 @@ committed in 16cfb88, unchanged at 92f148c (the same values as from the scratch 
 
 | corner | vpre V | cd op fF | cd ac fF | difference % |
 |---|---|---|---|---|
-| tt | 1.150 | 0.2159 | 0.2159 | 0.000 |
-| ss_hot | 1.030 | 0.2226 | 0.2226 | 0.000 |
-| ss_cold | 1.030 | 0.2211 | 0.2211 | 0.000 |
-| ff_hot | 1.270 | 0.2112 | 0.2112 | 0.001 |
-| ff_cold | 1.270 | 0.2098 | 0.2098 | 0.000 |
-| sf | 1.150 | 0.2170 | 0.2170 | 0.000 |
-| fs | 1.150 | 0.2148 | 0.2148 | 0.000 |
+| tt | 1.200 | 0.2145 | 0.2145 | 0.000 |
+| ss_hot | 1.080 | 0.2212 | 0.2212 | 0.000 |
+| ss_cold | 1.080 | 0.2196 | 0.2196 | 0.000 |
+| ff_hot | 1.320 | 0.2099 | 0.2099 | 0.001 |
+| ff_cold | 1.320 | 0.2085 | 0.2085 | 0.000 |
+| sf | 1.200 | 0.2156 | 0.2156 | 0.000 |
+| fs | 1.200 | 0.2134 | 0.2134 | 0.000 |
 
-- At tt, cgdol is 0.159 fF, cjd 0.057 fF, intrinsic cdd about 0: the gate overlap is three quarters of the drain.
+- At tt with vpre = VDD - 50 mV (step 1), cgdol was 0.159 fF, cjd 0.057 fF and the intrinsic cdd about 0: the gate overlap is three quarters of the drain. At VDD the drain is 0.6 % smaller.
 
 ## Wire (`python -m picketcells.load`)
 - Nominal: 138.83 aF/um, 0.3332 fF per word.
@@ -66,9 +67,10 @@ committed in 16cfb88, unchanged at 92f148c (the same values as from the scratch 
 
 ## Result (benches/bitline_load.spice, `python -m picketcells.load`)
 - rbl = 421.9 ohm, the most R of the seven corners (ss_hot, wcs); more R is worse for both kick and swing.
-- cbl_min = 259.4 fF, at ff_cold (for kickback).
-- cbl_max = 303.3 fF, at ss_hot (for swing).
-- cbl per corner, fF: tt 281.14, ss_hot 303.30, ss_cold 302.50, ff_hot 260.08, ff_cold 259.36, sf 281.71, fs 280.58.
+- cbl_min = 258.7 fF, at ff_cold (for kickback).
+- cbl_max = 302.6 fF, at ss_hot (for swing).
+- cbl per corner, fF: tt 280.42, ss_hot 302.55, ss_cold 301.75, ff_hot 259.39, ff_cold 258.66, sf 281.00, fs 279.85.
+- With vpre = VDD - 50 mV (step 1) cbl_min was 259.4 fF and cbl_max 303.3 fF. The pi against ladder figures below are of that load.
 
 ## Pi against a 32-section ladder (`python -m pytest tests/test_pi_ladder.py`)
 - Deck: benches/study/pi_vs_ladder.sp, run in build/pi_ladder/; figures in build/pi_ladder/figures.txt.

@@ -202,3 +202,97 @@ Each corner: 80 mismatch runs and the 2 nominal runs.
 - The fault detector will share the bitlines; its kick adds to the 10.05 mV of this cell.
 - Not run: the specification's offset bench on the extracted netlist (readpath.toml has no offset
   bench); offset sigma is the schematic study's figure.
+
+## Step 2: point h1
+Point h1 is g4 with three changes. Every figure in this section is extracted, from the runs named
+beside it, on the layout that sizes.toml gives today (8.0 by 36.94 um).
+
+| change | g4 | h1 | why |
+|---|---|---|---|
+| precharge level | VDD - 50 mV | VDD | 5.6 ps of delay at ss_hot for nothing in kick ("pk_sense_amp: schematic sizing study", section Precharge level) |
+| MK_BL, MK_BLB (w / l / fingers) | 1.1 / 0.4 / 1 | 0.9 / 0.4 / 1 | kick at ff_cold within the amplifier's 10 mV share |
+| MTAIL | 4.0 / 0.13 / 4 | 4.4 / 0.13 / 4 | every mismatch sample at ss_hot under 250 ps |
+
+### Kick at ff_cold
+The peak of 10.05 mV at ff_cold is the early rise of the bitline about 7 ps after SE's 50 % point.
+SE couples into the tail and the latch nodes, and MKPASS lifts sek at once, so both push the
+bitline up before the inputs draw their channel charge. The second peak, at SE's fall, goes the
+other way and is smaller (about 7.4 mV). A smaller canceller lowers the first peak and moves the
+other corners up a little. The g4 runs at VDD precharge were rerun with both cancellers scaled in
+the extracted netlist (`signoff sim signoff/readpath.toml read --samples 0 --at vpre_below_vdd=0 -j 4 --out build/sim/v0`,
+then `python3 benches/study/xrun.py build/sim/v0/spec/read/CORNER_dir_D_vpre_below_vdd_0.0 TAG "dev:sek:BL:sek:K,dev:sek:BLB:sek:K"`).
+The table gives the larger of kick_bl_mv and kick_blb_mv over both polarities.
+
+| MK width | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| 1.1 um (g4) | 7.3 | 5.8 | 8.1 | 7.2 | 10.05 | 7.1 | 7.8 |
+| 1.0 um | 7.5 | 6.3 | 8.4 | 7.1 | 9.61 | 6.8 | 8.2 |
+| 0.9 um | 8.0 | 6.9 | 8.7 | 8.0 | 9.12 | 7.5 | 8.7 |
+
+At 0.9 um the worst corner is still ff_cold, 0.9 mV under the share, so h1 takes 0.9 um.
+
+### Delay over mismatch
+With the precharge at VDD and the 0.9 um cancellers (the tail still 4.0 um), one of the 160
+mismatch runs at ss_hot and ss_cold passed 250 ps: 251.4 ps, ss_hot, dir -1, sample 30
+(`signoff sim signoff/readpath.toml read -j 4 --out build/sim/s2_read`). That sample and the
+worst losing output (fs, dir -1, sample 32) were rerun with netlist edits (xrun.py):
+
+| edit | ss_hot sample 30 delay_ps | fs sample 32 losing output (V, VDD 1.2) | ff_cold nominal kick_mv |
+|---|---|---|---|
+| none | 251.4 | 0.516 | 9.14 |
+| MTAIL x 1.1 | 243.2 | 0.541 | 9.05 |
+| MTAIL x 1.25 | 233.7 | 0.572 | 8.93 |
+| wiring C of sn and snb x 0.9 | 245.1 | 0.490 | 9.14 |
+
+The tail buys delay with the losing output's glitch, which read_50mv holds under 0.6 V at fs.
+A tail of 4.4 um keeps about 0.06 V of that margin; 5.0 um would leave under 0.03 V. Less wiring
+on sn and snb improves both, but needs the latch rows redrawn. h1 takes the 4.4 um tail.
+
+### h1, nominal (`signoff sim signoff/readpath.toml read -j 4 --out build/sim/s3_read`)
+| corner | delay_ps +1 / -1 | kick_bl_mv / kick_blb_mv, worst of both dir | losing output peak (V), +1 / -1 | energy_fj | i_hold_ua |
+|---|---|---|---|---|---|
+| tt | 140.59 / 142.58 | 8.10 / 7.97 | 0.293 / 0.310 | 779 | 527 |
+| ss_hot | 223.03 / 226.36 | 7.08 / 6.98 | 0.189 / 0.204 | 407 | 285 |
+| ss_cold | 199.12 / 201.91 | 8.86 / 8.70 | 0.117 / 0.131 | 457 | 338 |
+| ff_hot | 124.08 / 125.57 | 8.54 / 8.09 | 0.293 / 0.301 | 1050 | 636 |
+| ff_cold | 98.63 / 99.84 | 8.86 / 9.05 | 0.377 / 0.391 | 1337 | 852 |
+| sf | 140.11 / 141.87 | 7.69 / 7.56 | 0.251 / 0.266 | 724 | 485 |
+| fs | 143.55 / 145.82 | 8.84 / 8.71 | 0.349 / 0.369 | 827 | 564 |
+
+- delay: 226.36 ps at ss_hot (limit 250; g4 239.32 ps).
+- kickback_bl 8.86 mV and kickback_blb 9.05 mV (limit 15, the amplifier's share 10 mV).
+- The ladder stretch rows print at most 15.30 mV (ff_hot, BL) and 14.38 mV at ff_cold (g4: 15.86 mV).
+- i_hold_ua is 285 to 852 uA: the DC path is still there ("pk_sense_amp: schematic sizing study", section The DC path while SE is high).
+
+### h1 over 40 mismatch samples x dir +1 and -1 (same run)
+| corner | ok failures | worst losing output / VDD | least margin_mv | mean / sigma / most delay_ps | most kick_mv |
+|---|---|---|---|---|---|
+| tt | 0 | 0.37 | 113 | 141.6 / 3.1 / 148.6 | 8.4 |
+| ss_hot | 0 | 0.28 | 104 | 224.8 / 5.4 / 237.2 | 7.4 |
+| ss_cold | 0 | 0.20 | 104 | 200.7 / 4.6 / 210.9 | 9.1 |
+| ff_hot | 0 | 0.33 | 123 | 124.9 / 3.7 / 134.5 | 9.1 |
+| ff_cold | 0 | 0.42 | 121 | 99.2 / 2.1 / 104.0 | 9.2 |
+| sf | 0 | 0.31 | 114 | 141.0 / 3.1 / 147.9 | 8.0 |
+| fs | 0 | 0.44 | 113 | 144.6 / 3.3 / 152.0 | 9.2 |
+
+Each corner counts 80 mismatch runs and the 2 nominal runs (`python3 benches/study/mc_summary.py build/sim/s3_read`
+summarises the run logs). read_50mv is met, 560 of 560. The own stretch row delay_mismatch (ss_hot and
+ss_cold, 160 runs) is met: the slowest sample is 237.2 ps (ss_hot, dir -1, sample 17).
+The losing output's worst peak, 0.44 x VDD at fs, is the figure to watch: read_50mv fails at 0.5.
+
+### Offset after extraction (`signoff sim signoff/readpath.toml offset -j 4 --out build/sim/s3_off`)
+- offset_sigma: 9.26 mV over the 40 fixed seeds at tt (limit 12). The stretch row's 7 mV is missed.
+- On g4 the same bench gave 6.54 mV over seeds 1 to 40 (`--out build/sim/off1`), but 9.07 mV over
+  seeds 41 to 120 of the same netlist (each seed's deck rerun by hand with its .option seed
+  changed). The first 40 seeds of that netlist were a low draw. The extracted devices are numbered
+  in a different order for each layout, so each layout draws its own samples from the same seeds.
+- The schematic gives 9.34 mV on the same bench (`signoff sim ... offset --schematic`, g4). Splitting
+  every multi-finger device of the schematic into its fingers gave 9.56 mV, so the fingers'
+  separate draws in the extracted netlist do not lower the offset.
+
+### Checks (h1)
+- `signoff run signoff/readpath.toml --only drc,lvs,pex,lef,rebuilt`: all five pass.
+- read_after_opposite (`signoff sim signoff/readpath.toml backtoback -j 4 --out build/sim/s3_b2b`):
+  met at every corner, both polarities.
+- pk_sense_amp's pins keep their names, edges and x positions; only the height moved (37.04 to
+  36.94 um, the narrower canceller ring).
