@@ -1,24 +1,4 @@
-"""Bitline load of a 512-word column of pk_bitcell_6t.
-
-Run as `python -m picketcells.load` from the repository root.
-It writes benches/bitline_load.spice: rbl, cbl_min (least C of the seven corners, for kickback)
-and cbl_max (most C, for swing). Benches place it as a pi load (C/2, R, C/2), pin at the near end.
-
-Per word the bitline carries one access-device drain and one bitcell height of Metal2.
-The access device sits at its read-idle operating point: gate (word line) at 0 V, drain (bitline)
-at the precharge level, source (storage node) at 0 V, bulk at 0 V.
-The source is at 0 V: an unselected cell that stores 0 on this side. The drain capacitance
-hardly depends on the source, as the channel is off.
-
-The drain capacitance is measured two ways at every corner, each in its own ngspice run:
-  op: the PSP operating-point capacitances cdd + cgdol + cjd of the device.
-  ac: a small AC source on the drain; C = Im(I_drain) / (2 pi f V).
-They must agree within AGREEMENT_TOL, else nothing is written and the exit is non-zero.
-
-The wire's C per um comes from the kit's own Magic extraction rules: Magic extracts the
-bitline between its two Metal2 neighbours at two lengths, and the difference gives C per um
-without end effects. The result must lie inside a hand bracket built from the same rules.
-"""
+"""Bitline load of a 512-word column of pk_bitcell_6t."""
 
 from __future__ import annotations
 

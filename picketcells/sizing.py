@@ -1,10 +1,4 @@
-"""Hand sizing of the read path.
-
-`python -m picketcells.sizing` writes sizes.toml and stamps the same literal sizes into the
-xschem schematics. Layout generators read sizes.toml; LVS proves schematic and layout agree.
-Sizes come from the schematic study in docs/sizing.md; the hand predictions here are printed
-beside the study's simulated figures there.
-"""
+"""Hand sizing of the read path."""
 
 from __future__ import annotations
 

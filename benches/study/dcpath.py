@@ -119,17 +119,7 @@ def bench_state():
 
 def offset_one(job):
     name, seed, mm_off = job
-    candidate = CANDIDATES[name]
-    low, high = -0.064, 0.064
-    for _ in range(7):
-        middle = (low + high) / 2
-        r = sa.read(candidate["sizes"], "tt", 1, seed=seed, params={"dvin": f"{middle:.6f}"}, mm_off=mm_off,
-                    conn=candidate["conn"], drop=candidate["drop"])
-        if r["dout_rd"] > sa.CORNERS["tt"]["vdd"] / 2:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2 * 1e3
+    return offset.bisect(CANDIDATES[name], seed, mm_off)
 
 
 def offset_without(name, mm_off):

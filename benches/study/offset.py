@@ -10,22 +10,26 @@ GROUPS = {"inputs": ("MI_",), "nlatch": ("MLN_",), "platch": ("MLP_",), "pre": (
           "out": ("MOP_", "MON_"), "cancel": ("MK",), "tail": ("MTAIL",), "buf": ("MB",)}
 
 
-def vos(job):
-    name, seed, only = job
-    c = CANDIDATES[name]
-    table = c["sizes"]
-    mm_off = () if not only else tuple(n for n in table if not n.startswith(GROUPS[only]))
+def bisect(candidate, seed, mm_off=()):
+    """Offset (mV) of one sample: 7 steps over +-64 mV, as the offset bench does."""
     lo, hi = -0.064, 0.064
     for _ in range(7):
         mid = (lo + hi) / 2
-        r = sa.read(table, "tt", 1, seed=seed, params={"dvin": f"{mid:.6f}"}, mm_off=mm_off,
-                    conn=c["conn"], drop=c["drop"])
+        r = sa.read(candidate["sizes"], "tt", 1, seed=seed, params={"dvin": f"{mid:.6f}"}, mm_off=mm_off,
+                    conn=candidate["conn"], drop=candidate["drop"])
         if r["dout_rd"] > sa.CORNERS["tt"]["vdd"] / 2:
             hi = mid
         else:
             lo = mid
     # At dir +1 BLB sits dvin below BL, so dvin is BL - BLB; DOUT reads 1 above the offset.
     return (lo + hi) / 2 * 1e3
+
+
+def vos(job):
+    name, seed, only = job
+    c = CANDIDATES[name]
+    mm_off = () if not only else tuple(n for n in c["sizes"] if not n.startswith(GROUPS[only]))
+    return bisect(c, seed, mm_off)
 
 
 def flip_by_sweep(netlist, seed, start_mv, stop_mv, corner="tt"):

@@ -1,9 +1,4 @@
-"""pk_sense_amp: the latch-type sense amplifier, 8.0 um wide.
-
-Run from the project root: klayout -zz -r picketcells/cells/sense_amp.py
-Environment: PK_SIZES (default sizes.toml), PK_GDS (default build/gds/pk_sense_amp.gds).
-Sizes come only through load_sizes(); the topology below is fixed.
-"""
+"""pk_sense_amp layout, 8.0 um wide."""
 import os
 import re
 import sys

@@ -201,3 +201,11 @@ quarter of the 935 s estimated above. If input_half_width stays in CI, the array
 slice (about 0.7 of the time), four slices behind a 4:1 column mux (about 0.6), C-only extraction
 of the bitcells and a shorter cycle on the 16-word bitlines. None of them is timed, so step 11
 must time an array stand-in before its pattern test is written.
+
+## Step 2: the whole CI run (commit 25d85f7, point h1)
+- Run: a clean clone with a copy of shared/ beside it, `CI=true taskset -c 0,1 bash .ci/run`.
+- 897 s wall on 2 cores (15.0 minutes), at most 29.9 core-minutes. Step 1 took 712 to 757 s.
+- signoff spec: 798 s with 2 jobs. The offset bench adds 280 transients of 1.75 ns (40 samples
+  of 7 steps), which account for most of the 133 s over the repair's 665 s.
+- pytest: 56.5 s (95 passed, 1 expected failure).
+- DRC 16 s, LVS 1 s, extraction 2 s.

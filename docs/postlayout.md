@@ -276,8 +276,9 @@ on sn and snb improves both, but needs the latch rows redrawn. h1 takes the 4.4 
 | fs | 0 | 0.44 | 113 | 144.6 / 3.3 / 152.0 | 9.2 |
 
 Each corner counts 80 mismatch runs and the 2 nominal runs (`python3 benches/study/mc_summary.py build/sim/s3_read`
-summarises the run logs). read_50mv is met, 560 of 560. The own stretch row delay_mismatch (ss_hot and
-ss_cold, 160 runs) is met: the slowest sample is 237.2 ps (ss_hot, dir -1, sample 17).
+summarises the run logs). read_50mv is met, 560 of 560. The own row delay_mismatch (ss_hot and
+ss_cold, 160 runs) is met: the slowest sample is 237.2 ps (ss_hot, dir -1, sample 17). It
+started as a stretch row and is binding from here on.
 The losing output's worst peak, 0.44 x VDD at fs, is the figure to watch: read_50mv fails at 0.5.
 
 ### Offset after extraction (`signoff sim signoff/readpath.toml offset -j 4 --out build/sim/s3_off`)

@@ -23,7 +23,7 @@ row stays in signoff/pending), later (a later step of the order of work builds t
 | Second review, case 2: kick budget leaves out the detector's inputs | Schematic run with two stand-in comparators on the bitlines doubles the kick ("Second review of the plan", Case 2); the split 10 mV amplifier, 5 mV detector stands in the detector's pending row. | open until the detector (step 4) |
 | Second review, case 3: coupling between staggered slices | Rule in the pending row of pk_sense_tile: an own bench on the extracted tile, all slices firing, both neighbour data values. | later |
 | Second review, case 4: no minimum SE-low time | benches/backtoback.sp reads the opposite value first, keeps SE low 400 ps (docs/interface.md), then reads 50 mV; own row read_after_opposite holds it at seven corners after extraction; tests/test_backtoback_bench.py. | answered |
-| R1 a met row cannot return to the pending list | Step 2 changed the precharge level, the cancellers and the tail, and kept every met row met after extraction: delay 226.4 ps, kick 9.05 mV, read_50mv 560 of 560, read_after_opposite at every corner ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). offset_sigma left signoff/pending once met (9.26 mV). | answered for step 2; every later step must hold it |
+| R1 a met row cannot return to the pending list | Step 2 changed the precharge level, the cancellers and the tail, and kept every met row met after extraction: delay 226.4 ps, kick 9.05 mV, read_50mv 560 of 560, read_after_opposite at every corner ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). offset_sigma left signoff/pending once met (9.26 mV), and the own row delay_mismatch became binding once met (237.2 ps, the slowest of 160 samples). | answered for step 2; every later step must hold it |
 | R2 removing the DC path can cost the delay and kick rows | Schematic study ("pk_sense_amp: schematic sizing study", section The DC path while SE is high, benches/study/dcpath.py). A source-side cut (dc1), a drain-side cut (dc2) and a cut of both inputs by NOR(DOUT, DOUTB) (dc3), each with its own canceller, all remove the path (at most 2.1 uA), but cost 60 to 90 ps at ss_hot on schematic and raise the offset sigma to 14 to 19 mV. A 12 um tail buys back the delay but not the kick, the offset or the reads at ff_cold. No candidate was taken to layout, and the topology stays. | open: i_hold stays a stretch row, missed at every corner (285 to 852 uA after extraction), with the attempts recorded |
 | R3 the detector needs half the amplifier's offset | Step 4 (pk_fault_detector), threshold study first. | later |
 | R4 CI outgrows 60 minutes once the slice and faults land | "CI time", section Step 2: run count through the last step. A slice-size read run takes about 2.9 s on one core. Through step 10 the count is 108.7 core-minutes, 57 minutes on two cores, and through step 11 about 218 core-minutes, because the array test alone costs about 109. Four savings listed there bring step 10 to 70.2 core-minutes. | open: over 100 core-minutes from step 10 unless the savings are applied; the array needs its own timing |

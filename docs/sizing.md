@@ -4,7 +4,7 @@ This is the schematic study that comes before layout (architecture "Sense amplif
 Every figure names the run that made it.
 Commands run from benches/study/ unless a line says otherwise.
 Scratch run folders are under build/study (SA_RUNS); nothing from them is committed.
-All runs are on schematic, without parasitics.
+All runs are on schematic, without parasitics, except the precharge sweep, which is extracted.
 
 ## Setup
 - Bench: benches/read.sp. benches/study/sa.py assembles it as signoff does: the kit's models for
