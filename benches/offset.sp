@@ -24,6 +24,9 @@ Vpblb pblb 0 pwl(0 {vpre} {t_dev} {vpre} {t_dev+0.1n} {vpre-dvin/2})
 Vfloat fl 0 pwl(0 1 {t_float} 1 {t_float+10p} 0)
 Sbl pbl bl fl 0 sw_bitline
 Sblb pblb blb fl 0 sw_bitline
+* Drive the far ends too, so the drawn column's 128 ps line settles before the switches open
+Sbl_far pbl bl_far fl 0 sw_bitline
+Sblb_far pblb blb_far fl 0 sw_bitline
 .model sw_bitline sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 * Pi load of the column, pin at the near end

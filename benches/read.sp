@@ -32,11 +32,15 @@ Vdir dirn 0 {dir}
 
 * Ideal bitline drive: both at vpre, then the falling one steps down by its differential;
 * the switches open 100 ps before SE rises and the bitlines float from then on.
+* Drive both ends of the line. The drawn column's rbl x cbl_min/2 is 128 ps, and from the near
+* end alone the far end was still 2 mV off when the switches opened.
 Vpbl pbl 0 pwl(0 {vpre} {t_dev} {vpre} {t_dev+0.1n} {vpre-dbl})
 Vpblb pblb 0 pwl(0 {vpre} {t_dev} {vpre} {t_dev+0.1n} {vpre-dblb})
 Vfloat fl 0 pwl(0 1 {t_float} 1 {t_float+10p} 0)
 Sbl pbl bl fl 0 sw_bitline
 Sblb pblb blb fl 0 sw_bitline
+Sbl_far pbl bl_far fl 0 sw_bitline
+Sblb_far pblb blb_far fl 0 sw_bitline
 .model sw_bitline sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 * Load of the 512-word column, slice pin (bl, blb) at the near end, least C (kickback).

@@ -19,15 +19,20 @@ picketcells/tech/sg13g2.yaml: picketcells/tech/derive.py
 	$(need_klayout)
 	$(KLAYOUT) -zz -r picketcells/tech/derive.py
 
-gds: build/gds/pk_sense_amp.gds
+gds: build/gds/pk_sense_amp.gds build/gds/pk_bitcell_6t.gds
 # A missing sizes file reaches the generator, which names it.
 build/gds/pk_sense_amp.gds: picketcells/cells/sense_amp.py picketcells/tech/sg13g2.yaml $(wildcard $(SIZES)) $(LAYOUT_SRC)
 	$(need_klayout)
 	@mkdir -p $(@D)
 	PK_SIZES=$(SIZES) PK_GDS=$@ $(KLAYOUT) -zz -r picketcells/cells/sense_amp.py
 
-lef: build/lef/pk_sense_amp.lef
-build/lef/pk_sense_amp.lef: build/gds/pk_sense_amp.gds picketcells/cells/lef.py
+lef: build/lef/pk_sense_amp.lef build/lef/pk_bitcell_6t.lef
+build/gds/pk_bitcell_6t.gds: picketcells/cells/bitcell.py picketcells/tech/sg13g2.yaml $(wildcard $(SIZES)) $(LAYOUT_SRC)
 	$(need_klayout)
 	@mkdir -p $(@D)
-	PK_CELL=pk_sense_amp PK_GDS=$< PK_LEF=$@ $(KLAYOUT) -zz -r picketcells/cells/lef.py
+	PK_SIZES=$(SIZES) PK_GDS=$@ $(KLAYOUT) -zz -r picketcells/cells/bitcell.py
+
+build/lef/%.lef: build/gds/%.gds picketcells/cells/lef.py
+	$(need_klayout)
+	@mkdir -p $(@D)
+	PK_CELL=$* PK_GDS=$< PK_LEF=$@ $(KLAYOUT) -zz -r picketcells/cells/lef.py

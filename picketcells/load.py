@@ -15,29 +15,9 @@ from pathlib import Path
 
 REPO_ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
+CELL = "pk_bitcell_6t"
 
 WORDS = 512
-
-# Mirrored neighbours share one bitline contact, so each word carries half a drain diffusion
-# (its full gate-drain overlap stays its own). This is the usual 6T column; recount it when the
-# pk_bitcell_6t drawing exists.
-DRAIN_CELLS_PER_CONTACT = 2
-# Drain diffusion length between the two access gates around the shared contact: the kit's z2
-# (0.38 um) in subckt sg13_lv_nmos of libs.tech/ngspice/models/sg13g2_moslv_mod.lib, i.e.
-# gate-to-contact space + 0.16 um contact + contact-to-gate space.
-DRAIN_LENGTH_UM = 0.38
-# Storage-node (source) diffusion length: the kit's z1 (0.34 um) for an unshared diffusion.
-# It does not enter the drain capacitance; it is given so the model takes the explicit areas.
-SOURCE_LENGTH_UM = 0.34
-
-# Bitline wire. Four Metal2 tracks per 4.0 um column at 1.0 um pitch: VSS, BL, VDD, BLB.
-# BL's neighbours are supply rails (AC ground) on both sides.
-BL_WIDTH_UM = 0.30
-BL_NEIGHBOUR_SPACE_UM = 0.70
-# Metal2 minimum width 0.2 um and space 0.21 um: libs.tech/parasitics/itf/sg13g2_typ.itf,
-# CONDUCTOR Metal2 {THICKNESS=0.490 WMIN=0.2 SMIN=0.21 RPSQ=0.088}.
-M2_MIN_WIDTH_UM = 0.20
-M2_MIN_SPACE_UM = 0.21
 
 # Drain small-signal test: low frequency so only capacitance shows in Im(I).
 AC_FREQ_HZ = 1.0e6
@@ -47,59 +27,35 @@ AGREEMENT_TOL = 0.05
 # Precharge level when sizes.toml has no vpre_below_vdd_v.
 VPRE_BELOW_VDD_DEFAULT_V = 0.05
 
-# Kit model range of sg13_lv: L 0.13 to 10 um, W 0.15 to 10 um
-# (header of libs.tech/ngspice/models/cornerMOSlv.lib).
-L_RANGE_UM = (0.13, 10.0)
-W_RANGE_UM = (0.15, 10.0)
+# Kit minimum of sg13_lv: L 0.13 um, W 0.15 um (header of libs.tech/ngspice/models/cornerMOSlv.lib).
+MIN_L_UM = 0.13
+MIN_W_UM = 0.15
 
-MAGIC_LENGTHS_UM = (100.0, 200.0)
+# GDS layers of the kit: Metal3 (every purpose), the Metal3 pin and the cell boundary
+METAL3 = 30
+METAL3_PIN = (30, 2)
+PR_BOUNDARY = (189, 4)
+
+STACK_CELLS = 3
+STACK_C_TOL = 0.10
 
 
 @dataclass(frozen=True)
 class Wiring:
-    """One Magic extraction corner of Metal2.
-
-    All values from $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech.
-    rsheet: `resist (allm2)/metal2 N`, in milliohm per square.
-    area: `defaultareacap allm2 metal2 N`, aF/um2 to substrate.
-    perimeter: `defaultperimeter allm2 metal2 N`, aF/um fringe to substrate per edge.
-    sidewall, offset: `defaultsidewall allm2 metal2 N OFF`; coupling per um of facing edge is
-    N / (space + OFF) aF/um with space in um (checked against Magic itself).
-    """
+    """One Magic extraction style; rsheet is `resist (allm3)/metal3 N` of ihp-sg13g2-extract.tech."""
 
     name: str
     magic_style: str
     rsheet_mohm: float
-    area_af_um2: float
-    perimeter_af_um: float
-    sidewall_af: float
-    sidewall_offset_um: float
-    tech_lines: tuple[str, ...]
+    tech_line: str
 
 
 WIRING = {
-    # Nominal: extract.tech lines 83 (resist 88) and 238-240 (variants ()).
-    "nom": Wiring("nom", "ngspice()", 88.0, 18.180, 34.798, 40.981, -0.033, (
-        "resist (allm2)/metal2 88",
-        "defaultsidewall allm2 metal2 40.981 -0.033",
-        "defaultareacap allm2 metal2 18.180",
-        "defaultperimeter allm2 metal2 34.798")),
-    # wcs, high R and high C: lines 109 (resist 103, variants (hrhc),(hrlc))
-    # and 548-550 (maximum corner capacitances, variants (hrhc),(lrhc)).
-    "wcs": Wiring("wcs", "ngspice(hrhc)", 103.0, 19.561, 38.041, 45.307, -0.032, (
-        "resist (allm2)/metal2 103",
-        "defaultsidewall allm2 metal2 45.307 -0.032",
-        "defaultareacap allm2 metal2 19.561",
-        "defaultperimeter allm2 metal2 38.041")),
-    # bcs, low R and low C: lines 136 (resist 73, variants (lrhc),(lrlc))
-    # and 858-860 (minimum corner capacitances, variants (hrlc),(lrlc)).
-    "bcs": Wiring("bcs", "ngspice(lrlc)", 73.0, 16.737, 31.517, 36.643, -0.034, (
-        "resist (allm2)/metal2 73",
-        "defaultsidewall allm2 metal2 36.643 -0.034",
-        "defaultareacap allm2 metal2 16.737",
-        "defaultperimeter allm2 metal2 31.517")),
+    "nom": Wiring("nom", "ngspice()", 88.0, "resist (allm3)/metal3 88"),
+    "wcs": Wiring("wcs", "ngspice(hrhc)", 103.0, "resist (allm3)/metal3 103"),
+    "bcs": Wiring("bcs", "ngspice(lrlc)", 73.0, "resist (allm3)/metal3 73"),
 }
-# The kit gives no temperature coefficient for Metal2 in these files; R is not scaled with T.
+# The kit gives no temperature coefficient for Metal3 in these files; R is not scaled with T.
 
 
 @dataclass(frozen=True)
@@ -129,10 +85,58 @@ class LoadError(Exception):
 @dataclass(frozen=True)
 class Sizes:
     path: Path
-    access_w_um: float
-    access_l_um: float
-    bitcell_height_um: float
     vpre_below_vdd_v: float | None
+
+
+@dataclass(frozen=True)
+class AccessDevice:
+    name: str
+    model: str
+    w_um: float
+    l_um: float
+    bl_area_um2: float
+    bl_perimeter_um: float
+    other_area_um2: float
+    other_perimeter_um: float
+    others: tuple[tuple[str, float], ...]
+
+
+@dataclass(frozen=True)
+class Extracted:
+    path: Path
+    access: AccessDevice
+    cwire_f: float
+    bl_capacitors: int
+
+
+@dataclass(frozen=True)
+class Geometry:
+    path: Path
+    height_um: float
+    bitline_width_um: float
+
+
+@dataclass(frozen=True)
+class Stack:
+    wiring: Wiring
+    c_f: float
+    r_drains_ohm: tuple[float, float, float]
+
+    @property
+    def r_line_ohm(self) -> float:
+        # Each drain hangs off the Metal3 through about 35 ohm of contact and vias, which a drain to
+        # drain figure would count twice. The three pairs cancel those legs and leave the Metal3
+        # between the first and third drains, two cell pitches.
+        r01, r12, r02 = self.r_drains_ohm
+        return 2 * r02 - r01 - r12
+
+    @property
+    def r_word_ohm(self) -> float:
+        return self.r_line_ohm / 2
+
+    @property
+    def c_word_f(self) -> float:
+        return self.c_f / STACK_CELLS
 
 
 @dataclass(frozen=True)
@@ -141,34 +145,32 @@ class CornerLoad:
     vpre_v: float
     cd_op_f: float
     cd_ac_f: float
-    cwire_per_um_f: float
+    cwire_nom_f: float
     cwire_word_f: float
-    rbl_ohm: float
-
-    @property
-    def cd_word_f(self) -> float:
-        return self.cd_op_f
+    rword_ohm: float
+    rword_nom_ohm: float
 
     @property
     def cbl_f(self) -> float:
-        return WORDS * (self.cd_word_f + self.cwire_word_f)
+        return WORDS * (self.cd_op_f + self.cwire_word_f)
+
+    @property
+    def cbl_nomwire_f(self) -> float:
+        return WORDS * (self.cd_op_f + self.cwire_nom_f)
+
+    @property
+    def rbl_ohm(self) -> float:
+        return WORDS * self.rword_ohm
+
+    @property
+    def rbl_nom_ohm(self) -> float:
+        return WORDS * self.rword_nom_ohm
 
 
-# ---------------------------------------------------------------- inputs
-
-def _positive_number(table: dict, key: str, where: str) -> float:
-    if key not in table:
-        raise LoadError(f"{where}: key {key} is missing")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise LoadError(f"{where}: {key} = {value!r} is not a number")
-    if not math.isfinite(value) or value <= 0:
-        raise LoadError(f"{where}: {key} = {value!r} is not a positive number")
-    return float(value)
-
+# ---------------------------------------------------------------- sizes and kit
 
 def read_sizes(path: Path) -> Sizes:
-    """Read [bitcell] access_w_um, access_l_um, bitcell_height_um and, anywhere, vpre_below_vdd_v."""
+    """Read vpre_below_vdd_v, at the top level or in one table; nothing else is needed."""
     path = Path(path)
     if not path.is_file():
         raise LoadError(f"sizes file {path} does not exist")
@@ -176,17 +178,6 @@ def read_sizes(path: Path) -> Sizes:
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise LoadError(f"sizes file {path} is not valid TOML: {err}") from err
-    bitcell = data.get("bitcell")
-    if not isinstance(bitcell, dict):
-        raise LoadError(f"sizes file {path} has no [bitcell] section")
-    where = f"{path} [bitcell]"
-    w = _positive_number(bitcell, "access_w_um", where)
-    l = _positive_number(bitcell, "access_l_um", where)
-    h = _positive_number(bitcell, "bitcell_height_um", where)
-    if not W_RANGE_UM[0] <= w <= W_RANGE_UM[1]:
-        raise LoadError(f"{where}: access_w_um = {w} is outside the kit model range {W_RANGE_UM} um")
-    if not L_RANGE_UM[0] <= l <= L_RANGE_UM[1]:
-        raise LoadError(f"{where}: access_l_um = {l} is outside the kit model range {L_RANGE_UM} um")
 
     found = []
     if "vpre_below_vdd_v" in data:
@@ -198,13 +189,13 @@ def read_sizes(path: Path) -> Sizes:
         raise LoadError(f"{path}: vpre_below_vdd_v appears in {len(found)} places; keep one")
     below = None
     if found:
-        where_v, table = found[0]
+        where, table = found[0]
         value = table["vpre_below_vdd_v"]
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
                 or not math.isfinite(value) or not 0 <= value < 0.5:
-            raise LoadError(f"{path} {where_v}: vpre_below_vdd_v = {value!r} is not a level in 0 to 0.5 V")
+            raise LoadError(f"{path} {where}: vpre_below_vdd_v = {value!r} is not a level in 0 to 0.5 V")
         below = float(value)
-    return Sizes(path, w, l, h, below)
+    return Sizes(path, below)
 
 
 def vpre_below_v(sizes: Sizes) -> float:
@@ -239,47 +230,295 @@ def _tool(name: str) -> str:
 
 
 def check_tech_lines(kit: Path) -> Path:
-    """The quoted Metal2 values must still be the kit's, else this file is stale."""
+    """The quoted Metal3 sheet resistances must still be the kit's, else this file is stale."""
     tech = kit / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
     if not tech.is_file():
         raise LoadError(f"Magic extraction rules {tech} do not exist")
     lines = {" ".join(line.split()) for line in tech.read_text().splitlines()}
     for wiring in WIRING.values():
-        for quoted in wiring.tech_lines:
-            if quoted not in lines:
-                raise LoadError(f"{tech} no longer holds the quoted line '{quoted}'")
+        if wiring.tech_line not in lines:
+            raise LoadError(f"{tech} no longer holds the quoted line '{wiring.tech_line}'")
     return tech
 
 
-# ---------------------------------------------------------------- device geometry
+# ---------------------------------------------------------------- SPICE netlists
 
-def drain_geometry(w_um: float) -> dict[str, float]:
-    """Per-word access device areas (m2) and perimeters (m), in the kit's convention.
+_NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+_VALUE = re.compile(rf"^{_NUMBER}(meg|[tgkmunpfa])?$", re.IGNORECASE)
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15, "a": 1e-18, None: 1.0}
 
-    The kit's own shared-drain formula (even ng in sg13_lv_nmos) gives each device
-    ad = w * z2 / 2 and pd = w + z2: half the diffusion, perimeter counting the gate edge.
+
+def spice_value(text: str) -> float:
+    match = _VALUE.match(text)
+    if not match:
+        raise ValueError(text)
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * _SUFFIX[suffix]
+
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple[str, ...]
+    model: str
+    value: float
+    params: dict
+
+
+def _parse_element(line: str) -> Element:
+    tokens = line.split()
+    kind = tokens[0][0].upper()
+    if kind in "RC":
+        if len(tokens) < 4:
+            raise ValueError("too few fields")
+        return Element(tokens[0], (tokens[1], tokens[2]), "", spice_value(tokens[3]), {})
+    if kind in "XM":
+        first = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
+        positional, named = tokens[1:first], tokens[first:]
+        if any("=" not in t for t in named):
+            raise ValueError("a node follows a parameter")
+        if len(positional) < 2:
+            raise ValueError("no nodes or no model")
+        params = {}
+        for item in named:
+            key, _, text = item.partition("=")
+            if not key or not text:
+                raise ValueError(f"parameter '{item}'")
+            params[key.lower()] = spice_value(text)
+        return Element(tokens[0], tuple(positional[:-1]), positional[-1], 0.0, params)
+    raise ValueError(f"element kind {kind} is not one Magic writes")
+
+
+def read_subckt(path: Path, cell: str) -> list[Element]:
+    """Elements of one .subckt, continuation lines joined and comments dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoadError(f"extracted netlist {path} does not exist: build it with "
+                        f"`make build/extracted/{cell}.spice`")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        text = raw.split("$", 1)[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text.strip())
+    start = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", cell.lower()]), None)
+    if start is None:
+        raise LoadError(f"{path} holds no `.subckt {cell}`")
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].lower().split()[0] == ".ends"), None)
+    if end is None:
+        raise LoadError(f"{path}: `.subckt {cell}` has no `.ends`")
+    elements = []
+    for line in lines[start + 1:end]:
+        try:
+            elements.append(_parse_element(line))
+        except (ValueError, IndexError) as err:
+            raise LoadError(f"{path}: cannot parse the line '{line}' ({err})") from err
+    return elements
+
+
+def is_piece(node: str, net: str) -> bool:
+    """A piece of a net split by the R extraction: NET, NET__label..., or Magic's own NET.t0."""
+    return node == net or node.startswith(net + "__") or node.startswith(net + ".")
+
+
+def _is_mos(element: Element) -> bool:
+    return element.name[0].upper() in "XM" and element.model.lower().endswith(("nmos", "pmos")) \
+        and len(element.nodes) == 4
+
+
+def access_devices(elements: list[Element], bitline: str, wordline: str) -> list[tuple[Element, str]]:
+    """Transistors with the gate on the word line and a diffusion on the bitline, with that side (d or s)."""
+    found = []
+    for element in elements:
+        if not _is_mos(element):
+            continue
+        drain, gate, source, _ = element.nodes
+        if not is_piece(gate, wordline):
+            continue
+        if is_piece(drain, bitline):
+            found.append((element, "d"))
+        elif is_piece(source, bitline):
+            found.append((element, "s"))
+    return found
+
+
+def read_extracted(path: Path) -> Extracted:
+    elements = read_subckt(path, CELL)
+
+    # Access device on BL
+    found = access_devices(elements, "BL", "WL")
+    if len(found) != 1:
+        names = ", ".join(element.name for element, _ in found) or "none"
+        raise LoadError(f"{path}: expected exactly one transistor with its gate on WL and a diffusion "
+                        f"on BL, found {len(found)} ({names})")
+    device, side = found[0]
+    missing = [key for key in ("w", "l", "ad", "pd", "as", "ps") if key not in device.params]
+    if missing:
+        raise LoadError(f"{path}: access device {device.name} has no {', '.join(missing)}")
+    if not device.model.lower().endswith("nmos"):
+        raise LoadError(f"{path}: access device {device.name} is a {device.model}, not an nmos")
+    w_um = device.params["w"] * 1e6
+    l_um = device.params["l"] * 1e6
+    if w_um < MIN_W_UM - 1e-6:
+        raise LoadError(f"{path}: access device {device.name} w = {w_um:g} um is under the kit minimum {MIN_W_UM} um")
+    if l_um < MIN_L_UM - 1e-6:
+        raise LoadError(f"{path}: access device {device.name} l = {l_um:g} um is under the kit minimum {MIN_L_UM} um")
+    bl, other = ("ad", "pd"), ("as", "ps")
+    if side == "s":
+        bl, other = other, bl
+    access = AccessDevice(
+        name=device.name, model=device.model, w_um=w_um, l_um=l_um,
+        bl_area_um2=device.params[bl[0]] * 1e12, bl_perimeter_um=device.params[bl[1]] * 1e6,
+        other_area_um2=device.params[other[0]] * 1e12, other_perimeter_um=device.params[other[1]] * 1e6,
+        others=tuple((key, value) for key, value in device.params.items()
+                     if key not in ("w", "l", "ad", "pd", "as", "ps")))
+
+    # Wire: every capacitor from a BL piece to another net
+    total, count = 0.0, 0
+    for element in elements:
+        if element.name[0].upper() != "C":
+            continue
+        a, b = (is_piece(node, "BL") for node in element.nodes)
+        if a != b:
+            total += element.value
+            count += 1
+    if count == 0 or total <= 0:
+        raise LoadError(f"{path}: no capacitor between BL and another net")
+    return Extracted(Path(path), access, total, count)
+
+
+# ---------------------------------------------------------------- drawing
+
+def _klayout_db():
+    try:
+        import klayout.db as db
+    except ImportError as err:
+        raise LoadError("the klayout Python module is missing: run with build/venv/bin/python") from err
+    return db
+
+
+def _read_layout(path: Path):
+    db = _klayout_db()
+    if not Path(path).is_file():
+        raise LoadError(f"layout {path} does not exist: build it with `make build/gds/{CELL}.gds`")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise LoadError(f"layout {path} cannot be read: {err}") from err
+    top = layout.cell(CELL)
+    if top is None:
+        raise LoadError(f"layout {path} has no cell {CELL}")
+    return db, layout, top
+
+
+def _bl_texts(db, layout, top) -> list:
+    texts = []
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer != METAL3:
+            continue
+        iterator = top.begin_shapes_rec(index)
+        iterator.shape_flags = db.Shapes.STexts
+        while not iterator.at_end():
+            text = iterator.shape().text.transformed(iterator.trans())
+            if text.string == "BL":
+                texts.append(text)
+            iterator.next()
+    return texts
+
+
+def read_geometry(path: Path) -> Geometry:
+    """Bitcell height (prBoundary) and the width of the BL Metal3 pin."""
+    db, layout, top = _read_layout(path)
+    boundary = layout.find_layer(*PR_BOUNDARY)
+    if boundary is None or top.bbox_per_layer(boundary).empty():
+        raise LoadError(f"layout {path} has no prBoundary ({PR_BOUNDARY[0]}/{PR_BOUNDARY[1]})")
+    height_um = top.bbox_per_layer(boundary).height() * layout.dbu
+
+    texts = _bl_texts(db, layout, top)
+    pin = layout.find_layer(*METAL3_PIN)
+    widths = set()
+    if pin is not None:
+        region = db.Region(top.begin_shapes_rec(pin))
+        for polygon in region.each_merged():
+            box = polygon.bbox()
+            if any(box.contains(text.trans.disp.to_p()) for text in texts):
+                widths.add(min(box.width(), box.height()))
+    if not widths:
+        raise LoadError(f"layout {path} has no Metal3 pin under a BL label")
+    if len(widths) > 1:
+        raise LoadError(f"layout {path}: the BL Metal3 pins differ in width "
+                        f"({', '.join(f'{w * layout.dbu:g}' for w in sorted(widths))} um)")
+    return Geometry(Path(path), height_um, widths.pop() * layout.dbu)
+
+
+def write_stack(gds: Path, out: Path) -> Path:
+    """Three cells as in a column, the middle one mirrored; one BL label at the bottom, word lines WL0 to WL2.
+
+    Every other label is dropped, so Magic names those nets itself and the BL net starts at the
+    bottom of the stack, as the pin of a column does.
     """
-    share = DRAIN_CELLS_PER_CONTACT
-    ad_um2 = w_um * DRAIN_LENGTH_UM / share
-    pd_um = w_um + 2 * DRAIN_LENGTH_UM / share
-    as_um2 = w_um * SOURCE_LENGTH_UM
-    ps_um = 2 * (w_um + SOURCE_LENGTH_UM)
-    return {"ad": ad_um2 * 1e-12, "pd": pd_um * 1e-6, "as": as_um2 * 1e-12, "ps": ps_um * 1e-6}
+    db, layout, top = _read_layout(gds)
+    boundary = layout.find_layer(*PR_BOUNDARY)
+    box = top.bbox_per_layer(boundary)
+    height = box.height()
+    bottom = box.bottom
+
+    # Place the three cells
+    placements = (
+        db.Trans(0, -bottom),
+        db.Trans(db.Trans.M0, 0, 2 * height + bottom),
+        db.Trans(0, 2 * height - bottom),
+    )
+    stack_layout = db.Layout()
+    stack_layout.dbu = layout.dbu
+    stack = stack_layout.create_cell(f"{CELL}_stack")
+    bl_lowest = None
+    for number, trans in enumerate(placements):
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            target = stack.shapes(stack_layout.layer(info))
+            iterator = top.begin_shapes_rec(index)
+            while not iterator.at_end():
+                shape = iterator.shape()
+                place = db.ICplxTrans(trans) * iterator.trans()
+                if shape.is_text():
+                    moved = shape.text.transformed(place)
+                    text = db.Text(moved.string, db.Trans(moved.x, moved.y))
+                    if text.string == "WL":
+                        target.insert(db.Text(f"WL{number}", text.trans))
+                    elif text.string == "BL" and (bl_lowest is None or text.trans.disp.y < bl_lowest[1].trans.disp.y):
+                        bl_lowest = (target, text)
+                elif shape.is_polygon() or shape.is_box() or shape.is_path():
+                    target.insert(shape.polygon.transformed(place))
+                iterator.next()
+    if bl_lowest is None:
+        raise LoadError(f"layout {gds} has no BL label")
+    bl_lowest[0].insert(bl_lowest[1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    stack_layout.write(str(out))
+    return out
 
 
 # ---------------------------------------------------------------- ngspice
 
-_NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-
-
-def _deck(corner: Corner, sizes: Sizes, vpre: float, analysis: str) -> str:
-    geo = drain_geometry(sizes.access_w_um)
+def _deck(corner: Corner, access: AccessDevice, vpre: float, analysis: str) -> str:
+    instance = f"@n.xacc.n{access.model}"
+    # Pass the extracted pre_layout=0 on, as signoff's runs of the extracted cell do. It shortens the
+    # modelled gate overlap (lov in sg13g2_moslv_parm.lib) by the part the extraction holds as wire;
+    # the kit's default of 1 gave a drain 14 % larger at tt.
+    others = "".join(f" {key}={value:.6g}" for key, value in access.others)
     if analysis == "op":
         source_ac = ""
         control = f"""op
-let cdd = @n.xacc.nsg13_lv_nmos[cdd]
-let cgdol = @n.xacc.nsg13_lv_nmos[cgdol]
-let cjd = @n.xacc.nsg13_lv_nmos[cjd]
+let cdd = {instance}[cdd]
+let cgdol = {instance}[cgdol]
+let cjd = {instance}[cjd]
 echo "pk_cdd_f $&cdd"
 echo "pk_cgdol_f $&cgdol"
 echo "pk_cjd_f $&cjd"
@@ -303,8 +542,8 @@ vbl bl 0 dc {vpre:.6g}{source_ac}
 vwl wl 0 dc 0
 vsn sn 0 dc 0
 vsub sub 0 dc 0
-xacc bl wl sn sub sg13_lv_nmos w={sizes.access_w_um:g}u l={sizes.access_l_um:g}u ng=1
-+ ad={geo['ad']:.6g} pd={geo['pd']:.6g} as={geo['as']:.6g} ps={geo['ps']:.6g}
+xacc bl wl sn sub {access.model} w={access.w_um:.6g}u l={access.l_um:.6g}u{others}
++ ad={access.bl_area_um2:.6g}p pd={access.bl_perimeter_um:.6g}u as={access.other_area_um2:.6g}p ps={access.other_perimeter_um:.6g}u
 .control
 set num_threads=1
 {control}.endc
@@ -339,16 +578,16 @@ def _run_ngspice(run_dir: Path, deck: str, kit: Path, keys: tuple[str, ...]) -> 
     return values
 
 
-def drain_c_op(corner: Corner, sizes: Sizes, vpre: float, kit: Path, build: Path) -> float:
+def drain_c_op(corner: Corner, access: AccessDevice, vpre: float, kit: Path, build: Path) -> float:
     """PSP operating-point drain capacitance: intrinsic cdd + gate-drain overlap cgdol + junction cjd."""
-    deck = _deck(corner, sizes, vpre, "op")
+    deck = _deck(corner, access, vpre, "op")
     v = _run_ngspice(build / f"{corner.name}_op", deck, kit, ("pk_cdd_f", "pk_cgdol_f", "pk_cjd_f"))
     return v["pk_cdd_f"] + v["pk_cgdol_f"] + v["pk_cjd_f"]
 
 
-def drain_c_ac(corner: Corner, sizes: Sizes, vpre: float, kit: Path, build: Path) -> float:
+def drain_c_ac(corner: Corner, access: AccessDevice, vpre: float, kit: Path, build: Path) -> float:
     """Drain capacitance from the drain's AC current: C = Im(I_drain) / (2 pi f V)."""
-    deck = _deck(corner, sizes, vpre, "ac")
+    deck = _deck(corner, access, vpre, "ac")
     v = _run_ngspice(build / f"{corner.name}_ac", deck, kit, ("pk_ire_a", "pk_iim_a"))
     # i(vbl) flows into the source's + terminal, out of the drain: the drain current is its negative.
     return -v["pk_iim_a"] / (2 * math.pi * AC_FREQ_HZ * AC_AMPLITUDE_V)
@@ -366,96 +605,137 @@ def check_agreement(c_op_f: float, c_ac_f: float, tol: float = AGREEMENT_TOL, wh
     return rel
 
 
-# ---------------------------------------------------------------- wire
+# ---------------------------------------------------------------- Magic on the stack
 
-def wire_bracket_af_um(wiring: Wiring, width_um: float = BL_WIDTH_UM,
-                       space_um: float = BL_NEIGHBOUR_SPACE_UM) -> tuple[float, float]:
-    """Hand bracket of the bitline's C per um from the quoted rules.
+def _magic_script(stack_gds: Path, style: str) -> str:
+    # Take C from a pass without resistance, as signoff's extraction does. The resistance pass
+    # reports other BL capacitances (0.998 fF against 0.673 fF on the single cell).
+    top = f"{CELL}_stack"
+    return f"""crashbackups stop
+if {{[catch {{
+drc off
+gds read "{stack_gds}"
+load {top}
+select top cell
+expand
+extract style {style}
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o stack_c.spice
+extract do resistance
+extresist simplify off
+port makeall
+extract all
+extresist threshold 0
+extresist tolerance 1e-6
+extresist all
+ext2spice extresist on
+ext2spice -o stack_rc.spice
+}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
+quit -noprompt
+"""
 
-    Least: area plus both sidewall couplings, with all substrate fringe shielded by neighbours.
-    Most: the same plus the full substrate fringe of both edges.
-    """
-    side = wiring.sidewall_af / (space_um + wiring.sidewall_offset_um)
-    least = wiring.area_af_um2 * width_um + 2 * side
-    return least, least + 2 * wiring.perimeter_af_um
+
+def resistance(resistors: list[tuple[str, str, float]], a: str, b: str) -> float:
+    """Resistance between two nodes of a resistor network."""
+    import numpy as np
+
+    nodes = sorted({n for r in resistors for n in r[:2]})
+    for node in (a, b):
+        if node not in nodes:
+            raise LoadError(f"node {node} is on no resistor of the network")
+    index = {n: i for i, n in enumerate(n for n in nodes if n != b)}
+    g = np.zeros((len(index), len(index)))
+    for n1, n2, ohm in resistors:
+        if ohm <= 0:
+            raise LoadError(f"resistor {n1}-{n2} of {ohm} ohm is not positive")
+        for x, y in ((n1, n2), (n2, n1)):
+            if x in index:
+                g[index[x], index[x]] += 1 / ohm
+                if y in index:
+                    g[index[x], index[y]] -= 1 / ohm
+    current = np.zeros(len(index))
+    current[index[a]] = 1.0
+    try:
+        volts = np.linalg.solve(g, current)
+    except np.linalg.LinAlgError as err:
+        raise LoadError(f"the resistor network between {a} and {b} is not connected") from err
+    return float(volts[index[a]])
 
 
-_MAGIC_CAP = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+{_NUMBER}([afpnu]?)F?\s*$", re.IGNORECASE)
-_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+def stack_bl(run_dir: Path) -> tuple[float, tuple[float, float, float]]:
+    """BL capacitance of the stack and the resistances between the access drains of cells 0-1, 1-2, 0-2."""
+    c_elements = read_subckt(run_dir / "stack_c.spice", f"{CELL}_stack")
+    c_total, count = 0.0, 0
+    for element in c_elements:
+        if element.name[0].upper() == "C" and ("BL" in element.nodes) and element.nodes[0] != element.nodes[1]:
+            c_total += element.value
+            count += 1
+    if count == 0:
+        raise LoadError(f"{run_dir / 'stack_c.spice'}: no capacitor on BL")
+
+    rc_path = run_dir / "stack_rc.spice"
+    rc_elements = read_subckt(rc_path, f"{CELL}_stack")
+    resistors = [(e.nodes[0], e.nodes[1], e.value) for e in rc_elements
+                 if e.name[0].upper() == "R" and all(is_piece(n, "BL") for n in e.nodes)]
+    if not resistors:
+        raise LoadError(f"{rc_path}: the R extraction left no resistor on BL")
+    drains = []
+    for number in range(STACK_CELLS):
+        found = access_devices(rc_elements, "BL", f"WL{number}")
+        if len(found) != 1:
+            raise LoadError(f"{rc_path}: expected one access device on WL{number}, found {len(found)}")
+        element, side = found[0]
+        drains.append(element.nodes[0 if side == "d" else 2])
+    r01 = resistance(resistors, drains[0], drains[1])
+    r12 = resistance(resistors, drains[1], drains[2])
+    r02 = resistance(resistors, drains[0], drains[2])
+    return c_total, (r01, r12, r02)
 
 
-def _magic_bl_c(run_dir: Path, kit: Path, wiring: Wiring, length_um: float) -> float:
+def magic_stack(wiring: Wiring, stack_gds: Path, kit: Path, build: Path) -> Stack:
     magic = _tool("magic")
     magicrc = kit / "libs.tech" / "magic" / f"{kit.name}.magicrc"
     if not magicrc.is_file():
         raise LoadError(f"{magicrc} does not exist")
-    w, s = BL_WIDTH_UM, BL_NEIGHBOUR_SPACE_UM
-    cell = f"bl{int(length_um)}"
-    script = f"""cellname create {cell}
-load {cell}
-box {-s - w:.4f}um 0um {-s:.4f}um {length_um:g}um
-paint metal2
-label VSS c metal2
-box 0um 0um {w:.4f}um {length_um:g}um
-paint metal2
-label BL c metal2
-box {w + s:.4f}um 0um {2 * w + s:.4f}um {length_um:g}um
-paint metal2
-label VDD c metal2
-extract style {wiring.magic_style}
-extract all
-ext2spice cthresh 0
-ext2spice format ngspice
-ext2spice
-quit -noprompt
-"""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / f"{cell}.tcl").write_text(script)
-    env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent))
-    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), f"{cell}.tcl"],
-                          cwd=run_dir, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (run_dir / f"{cell}.log").write_text(proc.stdout + proc.stderr)
-    if f'Extraction style is now "{wiring.magic_style}"' not in proc.stdout + proc.stderr:
-        raise LoadError(f"magic in {run_dir} did not select style {wiring.magic_style}; see {cell}.log")
-    netlist = run_dir / f"{cell}.spice"
-    if proc.returncode != 0 or not netlist.is_file():
-        raise LoadError(f"magic in {run_dir} wrote no {netlist.name} (exit {proc.returncode})")
-    total = 0.0
-    seen = 0
-    for line in netlist.read_text().splitlines():
-        if not line.startswith("C"):
-            continue
-        match = _MAGIC_CAP.match(line)
-        if not match:
-            raise LoadError(f"{netlist}: cannot parse '{line}'")
-        a, b = match.group(1), match.group(2)
-        if "BL" in (a, b):
-            total += float(match.group(3)) * _SCALE[match.group(4).lower()]
-            seen += 1
-    # BL couples to VSS, to VDD and to the substrate.
-    if seen != 3:
-        raise LoadError(f"{netlist}: expected 3 capacitors on BL, found {seen}")
-    return total
-
-
-def wire_c_per_um(wiring: Wiring, kit: Path, build: Path) -> float:
-    """Bitline C per um (F/um) from Magic at two lengths; the difference removes end effects."""
-    run_dir = build / f"wire_{wiring.name}"
+    run_dir = build / f"stack_{wiring.name}"
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    short_um, long_um = MAGIC_LENGTHS_UM
-    c_short = _magic_bl_c(run_dir, kit, wiring, short_um)
-    c_long = _magic_bl_c(run_dir, kit, wiring, long_um)
-    per_um = (c_long - c_short) / (long_um - short_um)
-    least, most = wire_bracket_af_um(wiring)
-    if not least * 1e-18 <= per_um <= most * 1e-18:
-        raise LoadError(f"Metal2 bitline {wiring.name}: Magic gives {per_um * 1e18:.2f} aF/um, "
-                        f"outside the hand bracket {least:.2f} to {most:.2f} aF/um")
-    return per_um
+    run_dir.mkdir(parents=True)
+    (run_dir / "extract.tcl").write_text(_magic_script(stack_gds.resolve(), wiring.magic_style))
+    env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent))
+    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), "extract.tcl"],
+                          cwd=run_dir, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (run_dir / "extract.log").write_text(log)
+    if f'Extraction style is now "{wiring.magic_style}"' not in log:
+        raise LoadError(f"magic in {run_dir} did not select style {wiring.magic_style}; see extract.log")
+    if proc.returncode != 0 or "SCRIPT FINISHED" not in log:
+        raise LoadError(f"magic in {run_dir} did not finish (exit {proc.returncode}); see extract.log")
+    c_f, drains = stack_bl(run_dir)
+    stack = Stack(wiring, c_f, drains)
+    if not stack.r_line_ohm > 0:
+        raise LoadError(f"stack {wiring.name}: the bitline between the first and third access drains "
+                        f"comes out at {stack.r_line_ohm:.4g} ohm; see {run_dir}")
+    return stack
 
 
-def wire_r_ohm(wiring: Wiring, length_um: float, width_um: float = BL_WIDTH_UM) -> float:
-    return wiring.rsheet_mohm * 1e-3 * length_um / width_um
+def check_stack_c(stack: Stack, cwire_f: float, tol: float = STACK_C_TOL) -> float:
+    """The stack's C per word must be the single cell's extracted wire within tol."""
+    rel = stack.c_word_f / cwire_f - 1
+    if abs(rel) > tol:
+        raise LoadError(
+            f"the stack of {STACK_CELLS} cells gives {stack.c_word_f * 1e15:.4f} fF of BL per word at "
+            f"{stack.wiring.magic_style}, {rel * 100:+.1f} % from the {cwire_f * 1e15:.4f} fF of the "
+            f"extracted cell (over {tol * 100:g} %); the corner wire is scaled by the stack, so the two "
+            f"extractions must see the same bitline")
+    return rel
 
 
 # ---------------------------------------------------------------- picking and writing
@@ -473,25 +753,58 @@ def _fmt_f(c_f: float) -> str:
     return f"{c_f * 1e15:.4g}f"
 
 
-def render(loads: list[CornerLoad], sizes: Sizes, vpre_note: str) -> str:
+def _label(path: Path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(REPO_ROOT))
+    except ValueError:
+        return str(path)
+
+
+@dataclass(frozen=True)
+class Result:
+    loads: list[CornerLoad]
+    vpre_note: str
+    below_v: float
+    extracted: Extracted
+    geometry: Geometry
+    stacks: dict[str, Stack]
+
+
+def render(result: Result) -> str:
+    loads = result.loads
     by_name = {load.corner.name: load for load in loads}
     least, most = pick_corners({name: load.cbl_f for name, load in by_name.items()})
     rbl = max(load.rbl_ohm for load in loads)
     rbl_corner = max(loads, key=lambda load: load.rbl_ohm).corner.name
-    geo = drain_geometry(sizes.access_w_um)
-    below = vpre_below_v(sizes)
+    access = result.extracted.access
+    geometry = result.geometry
     lines = [
         "* benches/bitline_load.spice: GENERATED by `python -m picketcells.load`. Do not edit.",
-        f"* Bitline load of a {WORDS}-word column of pk_bitcell_6t; place as a pi (C/2, R, C/2), pin at the near end.",
-        f"* Sizes (sizes.toml): access_w_um = {sizes.access_w_um:g}, access_l_um = {sizes.access_l_um:g}, "
-        f"bitcell_height_um = {sizes.bitcell_height_um:g}.",
-        f"* Access device per word: gate 0 V, drain at vpre = {vpre_note}, source (stored 0) 0 V, bulk 0 V.",
-        f"* Drain per word: one of {DRAIN_CELLS_PER_CONTACT} mirrored cells sharing a contact: "
-        f"ad = {geo['ad'] * 1e12:.4g} um2, pd = {geo['pd'] * 1e6:.4g} um.",
-        f"* Wire per word: Metal2 {BL_WIDTH_UM:g} um wide, {sizes.bitcell_height_um:g} um long, "
-        f"supply neighbours at {BL_NEIGHBOUR_SPACE_UM:g} um; C from the kit's Magic rules.",
-        "* Per corner: corner vdd_v temp_c wiring vpre_v cd_op_fF cd_ac_fF agree_pct "
-        "cwire_aF_per_um cwire_word_fF cbl_fF rbl_ohm",
+        f"* Bitline load of a {WORDS}-word column of {CELL}; place as a pi (C/2, R, C/2), pin at the near end.",
+        f"* Drawing: {_label(result.extracted.path)} and {_label(geometry.path)}; bitcell height "
+        f"{geometry.height_um:g} um, BL Metal3 {geometry.bitline_width_um:g} um wide.",
+        f"* Access device {access.name} ({access.model} w = {access.w_um:g} um, l = {access.l_um:g} um"
+        f"{''.join(f', {key} = {value:g}' for key, value in access.others)}): "
+        f"BL side {access.bl_area_um2:.4g} um2 and {access.bl_perimeter_um:.4g} um, "
+        f"storage side {access.other_area_um2:.4g} um2 and {access.other_perimeter_um:.4g} um.",
+        f"* Operating point: gate 0 V, drain at vpre = {result.vpre_note}, source (stored 0) 0 V, bulk 0 V.",
+        f"* Wire per word, nominal: {result.extracted.cwire_f * 1e15:.4f} fF, the sum of the "
+        f"{result.extracted.bl_capacitors} extracted capacitors from BL to other nets.",
+        f"* Stack of {STACK_CELLS} cells (middle one mirrored), Magic per style: wiring style cstack_fF "
+        "cstack_word_fF rdrain13_ohm rline13_ohm rword_ohm rhand_word_ohm",
+    ]
+    for stack in result.stacks.values():
+        w = stack.wiring
+        hand = w.rsheet_mohm * 1e-3 * geometry.height_um / geometry.bitline_width_um
+        lines.append(
+            f"* stack {w.name} {w.magic_style} {stack.c_f * 1e15:.4f} {stack.c_word_f * 1e15:.4f} "
+            f"{stack.r_drains_ohm[2]:.3f} {stack.r_line_ohm:.4f} {stack.r_word_ohm:.4f} {hand:.4f}")
+    lines += [
+        "* rline13 = 2 r(d1,d3) - r(d1,d2) - r(d2,d3) removes the contact and via legs from the drains "
+        "to the Metal3; rword = rline13 / 2.",
+        "* cwire at a corner = nominal cwire x cstack(style) / cstack(nominal).",
+        "* Per corner: corner vdd_v temp_c wiring vpre_v cd_op_fF cd_ac_fF agree_pct cwire_nom_fF "
+        "cwire_fF cbl_fF rbl_ohm cbl_nomwire_fF rbl_nom_ohm",
     ]
     for load in loads:
         c = load.corner
@@ -499,58 +812,72 @@ def render(loads: list[CornerLoad], sizes: Sizes, vpre_note: str) -> str:
         lines.append(
             f"* corner {c.name} {c.vdd_v:.2f} {c.temp_c:g} {c.wiring} {load.vpre_v:.3f} "
             f"{load.cd_op_f * 1e15:.4f} {load.cd_ac_f * 1e15:.4f} {rel * 100:.3f} "
-            f"{load.cwire_per_um_f * 1e18:.2f} {load.cwire_word_f * 1e15:.4f} "
-            f"{load.cbl_f * 1e15:.2f} {load.rbl_ohm:.1f}")
+            f"{load.cwire_nom_f * 1e15:.4f} {load.cwire_word_f * 1e15:.4f} "
+            f"{load.cbl_f * 1e15:.2f} {load.rbl_ohm:.1f} {load.cbl_nomwire_f * 1e15:.2f} {load.rbl_nom_ohm:.1f}")
     lines += [
-        f"* cbl = {WORDS} x (cd_op + cwire_word). cbl_min from {least} (for kickback), "
-        f"cbl_max from {most} (for swing).",
+        f"* cbl = {WORDS} x (cd_op + cwire). cbl_min from {least} (for kickback), cbl_max from {most} (for swing).",
+        "* The nominal-wire figures are what signoff simulates, every corner on its one nominal extraction.",
         f"* rbl is the most R of the seven corners ({rbl_corner}): more R is the worse case for both kick and swing.",
         "* Units: rbl in ohm; cbl_min and cbl_max in farad (suffix f = 1e-15).",
         f".param rbl={rbl:.1f} cbl_min={_fmt_f(by_name[least].cbl_f)} cbl_max={_fmt_f(by_name[most].cbl_f)}",
         "* Precharge level of every bench, vpre = vdd - vpre_below_vdd (V).",
-        f".param vpre_below_vdd={below:g}",
+        f".param vpre_below_vdd={result.below_v:g}",
+        "* Drawn bitcell height and BL Metal3 width (m).",
+        f".param bitcell_height={geometry.height_um * 1e-6:.6g} bitline_width={geometry.bitline_width_um * 1e-6:.6g}",
         "",
     ]
     return "\n".join(lines)
 
 
-def compute(sizes: Sizes, build: Path, kit_name: str = KIT) -> tuple[list[CornerLoad], str]:
+def compute(sizes: Sizes, extracted_path: Path, gds_path: Path, build: Path,
+            kit_name: str = KIT) -> Result:
     kit = kit_dir(kit_name)
     check_tech_lines(kit)
-    wire_per_um = {name: wire_c_per_um(wiring, kit, build) for name, wiring in WIRING.items()}
+    extracted = read_extracted(extracted_path)
+    geometry = read_geometry(gds_path)
+    print(f"picketcells.load: access device {extracted.access.name}, w {extracted.access.w_um:g} um, "
+          f"l {extracted.access.l_um:g} um; wire {extracted.cwire_f * 1e15:.4f} fF per word", flush=True)
+
+    # Stack at each wiring style
+    stack_gds = write_stack(gds_path, build / "stack" / f"{CELL}_stack.gds")
+    stacks = {}
+    for name, wiring in WIRING.items():
+        stacks[name] = magic_stack(wiring, stack_gds, kit, build)
+        print(f"picketcells.load: stack {wiring.magic_style}: {stacks[name].c_word_f * 1e15:.4f} fF "
+              f"and {stacks[name].r_word_ohm:.4f} ohm per word", flush=True)
+    check_stack_c(stacks["nom"], extracted.cwire_f)
+
+    # Drain at each corner
     loads = []
     vpre_note = ""
     for corner in CORNERS:
         vpre, vpre_note = vpre_v(corner.vdd_v, sizes)
-        c_op = drain_c_op(corner, sizes, vpre, kit, build)
-        c_ac = drain_c_ac(corner, sizes, vpre, kit, build)
+        c_op = drain_c_op(corner, extracted.access, vpre, kit, build)
+        c_ac = drain_c_ac(corner, extracted.access, vpre, kit, build)
         check_agreement(c_op, c_ac, what=f"corner {corner.name}")
-        per_um = wire_per_um[corner.wiring]
+        stack = stacks[corner.wiring]
         loads.append(CornerLoad(
-            corner=corner, vpre_v=vpre, cd_op_f=c_op, cd_ac_f=c_ac, cwire_per_um_f=per_um,
-            cwire_word_f=per_um * sizes.bitcell_height_um,
-            rbl_ohm=wire_r_ohm(WIRING[corner.wiring], WORDS * sizes.bitcell_height_um)))
-    return loads, vpre_note
-
-
-def _label(path: Path) -> str:
-    try:
-        return str(path.resolve().relative_to(REPO_ROOT))
-    except ValueError:
-        return str(path)
+            corner=corner, vpre_v=vpre, cd_op_f=c_op, cd_ac_f=c_ac, cwire_nom_f=extracted.cwire_f,
+            cwire_word_f=extracted.cwire_f * stack.c_f / stacks["nom"].c_f,
+            rword_ohm=stack.r_word_ohm, rword_nom_ohm=stacks["nom"].r_word_ohm))
+        print(f"picketcells.load: corner {corner.name}: drain {c_op * 1e15:.4f} fF", flush=True)
+    return Result(loads, vpre_note, vpre_below_v(sizes), extracted, geometry, stacks)
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m picketcells.load", description=__doc__.splitlines()[0])
     parser.add_argument("--sizes", type=Path, default=REPO_ROOT / "sizes.toml", help="sizes file")
+    parser.add_argument("--extracted", type=Path, default=REPO_ROOT / "build" / "extracted" / f"{CELL}.spice",
+                        help="extracted bitcell netlist")
+    parser.add_argument("--gds", type=Path, default=REPO_ROOT / "build" / "gds" / f"{CELL}.gds",
+                        help="bitcell layout")
     parser.add_argument("--out", type=Path, default=REPO_ROOT / "benches" / "bitline_load.spice")
     parser.add_argument("--build", type=Path, default=REPO_ROOT / "build" / "load", help="run folders")
     parser.add_argument("--kit", default=KIT, help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     try:
         sizes = read_sizes(args.sizes)
-        loads, vpre_note = compute(sizes, args.build, args.kit)
-        text = render(loads, sizes, vpre_note)
+        text = render(compute(sizes, args.extracted, args.gds, args.build, args.kit))
     except LoadError as err:
         print(f"picketcells.load: FAILED: {err}", file=sys.stderr)
         print(f"picketcells.load: nothing written to {args.out}", file=sys.stderr)

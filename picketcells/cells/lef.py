@@ -17,6 +17,8 @@ DRAWING, PIN, TEXT, BOUNDARY = 0, 2, 25, (189, 4)
 # Pin directions of the interface; any other label is INOUT.
 DIRECTION = {"BL": "INPUT", "BLB": "INPUT", "SE": "INPUT", "VPRE": "INPUT",
              "DOUT": "OUTPUT", "DOUTB": "OUTPUT", "ISVALID": "OUTPUT"}
+# The bitcell drives its bitlines on a read
+CELL_DIRECTION = {"pk_bitcell_6t": {"BL": "INOUT", "BLB": "INOUT", "WL": "INPUT"}}
 USE = {"VDD": "POWER", "VSS": "GROUND"}
 
 
@@ -72,8 +74,9 @@ def write_lef(gds, cell_name, path):
            "MACRO %s" % cell_name, "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
            "  FOREIGN %s 0 0 ;" % cell_name, "  SIZE %s BY %s ;" % (f(size.width()), f(size.height())),
            "  SYMMETRY X Y ;"]
+    direction = dict(DIRECTION, **CELL_DIRECTION.get(cell_name, {}))
     for net in sorted(pins):
-        out += ["  PIN %s" % net, "    DIRECTION %s ;" % DIRECTION.get(net, "INOUT"),
+        out += ["  PIN %s" % net, "    DIRECTION %s ;" % direction.get(net, "INOUT"),
                 "    USE %s ;" % USE.get(net, "SIGNAL")]
         if net in USE:
             out.append("    SHAPE ABUTMENT ;")

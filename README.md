@@ -27,6 +27,7 @@ runs in that venv with KLAYOUT_PYTHONPATH pointing at build/klayout-py.
 | | LEF of every cell | build/lef/ |
 | | sizes.toml and the schematics with the sizes stamped in | build/views/ |
 | | SPICE netlists written by xschem | build/views/netlist/ |
+| | pk_bitcell_6t extracted by `signoff extract`, for the load | build/extracted/ |
 | | bitline load of a 512-word column | build/views/bitline_load.spice |
 | `make test` | pytest results, then the signoff run | the terminal |
 | | signoff report with each tool's script and log | build/signoff/readpath/ (report.json) |
@@ -48,10 +49,10 @@ off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, whi
 | folder or file | contents |
 |---|---|
 | picketcells/sizing.py | hand sizing, which writes sizes.toml and stamps the schematics |
-| picketcells/load.py | bitline load of a 512-word column, written to benches/bitline_load.spice |
+| picketcells/load.py | bitline load of a 512-word column from the extracted pk_bitcell_6t, written to benches/bitline_load.spice |
 | picketcells/tech, primitives, export, cells | technology grids, laygo2 templates, GDS export, cell generators |
 | xschem/, netlist/, lef/ | schematics and symbols, netlists written by xschem, LEF views |
 | benches/ | ngspice decks that signoff runs, and the study scripts |
 | signoff/ | configuration, lock copy, pending list |
-| docs/ | sizing study, load, layout notes, interface, review table, CI time |
+| docs/ | sizing study, bitcell, load, layout notes, interface, review table, CI time |
 | mk/ | Makefile fragments |

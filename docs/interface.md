@@ -36,3 +36,24 @@ These facts do not drift between releases. Positions come from docs/layout.md, b
 - The precharge level VPRE is VDD at every corner ("pk_sense_amp: schematic sizing study", section
   Precharge level). The VPRE rail can be tied to VDD.
 - The amplifier's inputs are NMOS gates: no DC current from the bitlines.
+
+# pk_bitcell_6t: the interface
+
+The project's own 6T cell. Cells mirror about their north and south edges into a column, and
+sit side by side on the 4.0 um pitch in a row. The layout and its checks are described in
+"pk_bitcell_6t: sizing, layout and extraction".
+
+| pin | layer | where | direction |
+|---|---|---|---|
+| BL | Metal3 | x 1.16 um, south to north edge | inout |
+| BLB | Metal3 | x 2.84 um, south to north edge | inout |
+| WL | Metal2 | west to east edge, near the south edge | input |
+| VSS | Metal1 | rail on the south edge, full width | ground |
+| VDD | Metal1 | rail on the north edge, full width | power |
+
+- Width 4.0 um. The height is set by the drawing (2.34 um at the sizes of this step).
+- Ports in the order BL BLB WL VDD VSS.
+- BL and BLB meet pk_sense_amp's BL and BLB pins at the same x, on the same layer.
+- Each rail is half of a rail shared with the mirrored neighbour; the two halves make a 0.32 um
+  rail. The NWell runs along the north edge and merges with the neighbour's.
+- WL high connects Q to BL and QB to BLB. A cell storing 1 holds Q high.

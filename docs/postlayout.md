@@ -297,3 +297,41 @@ The losing output's worst peak, 0.44 x VDD at fs, is the figure to watch: read_5
   met at every corner, both polarities.
 - pk_sense_amp's pins keep their names, edges and x positions; only the height moved (37.04 to
   36.94 um, the narrower canceller ring).
+
+## Step 3: the drawn bitline load
+The amplifier did not change in step 3. The bitline load did: it is now computed from the drawn
+and extracted pk_bitcell_6t ("Bitline load"), and cbl_min rose from 258.7 fF to 416.1 fF and rbl
+from 421.9 ohm to 617.1 ohm. The read and offset benches now drive both ends of each bitline
+until it floats, because the far end no longer settled in time ("pk_sense_amp: schematic sizing
+study", section The read bench). Every met row stays met. The figures below are from the whole
+sign-off run `signoff run signoff/readpath.toml -j 5` on h1 with the drawn load.
+
+| row | step 2 (assumed load) | step 3 (drawn load) |
+|---|---|---|
+| delay, worst | 226.36 ps (ss_hot) | 226.12 ps (ss_hot, dir -1) |
+| kickback_bl, kickback_blb, worst | 9.05 mV (ff_cold) | 6.21 mV (ff_cold, BLB, dir -1) |
+| read_50mv | 560 of 560 | 560 of 560 |
+| offset_sigma | 9.26 mV | 9.22 mV |
+| delay_mismatch, slowest of 160 | 237.2 ps | 236.97 ps (ss_hot, dir -1, sample 17) |
+| read_after_opposite | met at every corner | met at every corner |
+| kick with the 4-section ladder (stretch), worst | 15.30 mV | 13.80 mV (ff_hot, BL) |
+| i_hold (stretch), range | 285 to 852 uA | 285 to 851 uA |
+
+The kick falls roughly as 1/C: 9.05 mV x 258.7 / 416.1 is 5.6 mV, against the 6.21 mV measured.
+The larger rbl keeps a little more of the kick at the pin.
+
+Worst kick per corner, the larger of both polarities, in mV:
+
+| load | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|
+| pi (binding rows) | 5.30 | 4.52 | 5.86 | 6.11 | 6.21 | 5.24 | 5.78 |
+| 4-section ladder (stretch rows) | 10.22 | 7.92 | 8.66 | 13.80 | 13.21 | 9.93 | 10.53 |
+
+The pi still reads the kick low against a distributed line, by about half on this load
+("Bitline load", section Pi against a ladder). With the ladder the amplifier's kick passes its
+10 mV share at five corners, though the binding rows use the pi and meet the share with 3.8 mV to
+spare.
+
+An earlier whole run of the same step, with the bitlines still driven from the near end only,
+gave delay 226.48 ps, kick 6.24 mV, offset_sigma 9.32 mV and delay_mismatch 237.49 ps
+(`signoff run signoff/readpath.toml -j 6`).

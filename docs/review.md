@@ -9,13 +9,13 @@ row stays in signoff/pending), later (a later step of the order of work builds t
 | finding | answered by | state |
 |---|---|---|
 | B1 delay far from met with a series stack | Schematic study (docs/sizing.md): a series stack (StrongARM) reached at best 275 ps at ss_cold; inputs in parallel with the latch NMOS reached 123 to 165 ps. After extraction ss_hot is the slowest corner; docs/postlayout.md closes it to 239.3 ps (signoff row delay, seven corners). | answered: delay met after extraction |
-| B2 kickback and offset conflict at the inputs | Cancellers MK_BL and MK_BLB driven from SE through MKPASS (docs/sizing.md, Canceller drive), narrowed to 0.9 um in step 2 ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). After extraction the signoff rows kickback_bl and kickback_blb read at most 9.05 mV (ff_cold), and the offset bench (benches/offset.sp, tests/test_offset_bench.py) gives offset_sigma 9.26 mV over the 40 fixed seeds. With a 4-section ladder the kick reads up to 15.3 mV (own stretch rows). | answered: kick and offset met after extraction |
+| B2 kickback and offset conflict at the inputs | Cancellers MK_BL and MK_BLB driven from SE through MKPASS (docs/sizing.md, Canceller drive), narrowed to 0.9 um in step 2 ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). On the drawn bitline load of step 3 the signoff rows kickback_bl and kickback_blb read at most 6.21 mV (ff_cold), and the offset bench (benches/offset.sp, tests/test_offset_bench.py) gives offset_sigma 9.22 mV over the 40 fixed seeds (same document, section Step 3). With a 4-section ladder the kick reads up to 13.80 mV (own stretch rows). | answered: kick and offset met after extraction |
 | B3 and L1 detector threshold window | Step 4 (pk_fault_detector), threshold study first. | later |
 | O2 and L2 read bench edges and glitch | benches/read.sp: delay_ps is timed to DOUT at dir +1 and DOUTB at dir -1, not computed at dir 0; ok requires the other output never to pass 50 % after SE rose; tests/test_read_bench.py. The glitch half (valid at dir 0) comes with the detector. | answered for the amplifier; valid later |
 | O1 outputs trapped under the row above | pk_sense_amp carries X_BL, X_BLB, X_DOUT, X_DOUTB as straight tracks at their twins' x plus 4.0 um and keeps the X_ISVALID column free (docs/layout.md); the pin check comes in step 4. | answered in the layout; checked in step 4 |
 | O3 ring check failed every clean ring | Step 3 (ring check). Rings are drawn as their own subcells with Activ, implant and Metal1 annuli and contacts along each side. | later |
 | O4 sizes did not reach the schematic netlist | picketcells/sizing.py stamps literal sizes into xschem/pk_sense_amp.sch; xschem runs one at a time with its own HOME and undo in memory (Makefile); tests/test_sizing.py; `[[rebuilt]]` holds sizes.toml, netlist/*.spice, lef/*.lef and benches/bitline_load.spice. | answered |
-| L4 kickback verdict depended on the R position | benches/bitline_load.spice from picketcells/load.py: a pi with the pin at the near end, cbl_min for kickback. tests/test_pi_ladder.py holds the pi against a 32-section ladder: the 50 mV time holds within 1.4 %, but the pi reads a 20 ps kick 34 % low (a listed miss, expected to fail). Own stretch rows print the kick with a 4-section ladder, which holds the 32-section one within 2 %. | open: listed miss; the locked bench keeps the pi |
+| L4 kickback verdict depended on the R position | benches/bitline_load.spice from picketcells/load.py: a pi with the pin at the near end, cbl_min for kickback. tests/test_pi_ladder.py holds the pi against a 32-section ladder. On the drawn load of step 3 the 50 mV time holds within 1.9 %, but the pi reads a 20 ps kick 53 % low (a listed miss, expected to fail); it was 34 % low on the assumed load. Own stretch rows print the kick with a 4-section ladder, which holds the 32-section one within 5.2 % ("Bitline load", section Pi against a ladder). | open: listed miss; the locked bench keeps the pi |
 | B4, L5, O5 CI over 60 minutes | docs/ci-time.md: one extracted read run and the whole .ci/run under `taskset -c 0,1` with `signoff run -j 2`. | see docs/ci-time.md |
 | B5 first steps too large | This step builds only what pk_sense_amp needs; the rest stays in signoff/pending. | answered |
 | L3 first release waits for later parts | Kept: signoff/pending holds replica_swing and array_read until steps 7 and 8. | later |
@@ -23,23 +23,35 @@ row stays in signoff/pending), later (a later step of the order of work builds t
 | Second review, case 2: kick budget leaves out the detector's inputs | Schematic run with two stand-in comparators on the bitlines doubles the kick ("Second review of the plan", Case 2); the split 10 mV amplifier, 5 mV detector stands in the detector's pending row. | open until the detector (step 4) |
 | Second review, case 3: coupling between staggered slices | Rule in the pending row of pk_sense_tile: an own bench on the extracted tile, all slices firing, both neighbour data values. | later |
 | Second review, case 4: no minimum SE-low time | benches/backtoback.sp reads the opposite value first, keeps SE low 400 ps (docs/interface.md), then reads 50 mV; own row read_after_opposite holds it at seven corners after extraction; tests/test_backtoback_bench.py. | answered |
-| R1 a met row cannot return to the pending list | Step 2 changed the precharge level, the cancellers and the tail, and kept every met row met after extraction: delay 226.4 ps, kick 9.05 mV, read_50mv 560 of 560, read_after_opposite at every corner ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). offset_sigma left signoff/pending once met (9.26 mV), and the own row delay_mismatch became binding once met (237.2 ps, the slowest of 160 samples). | answered for step 2; every later step must hold it |
+| R1 a met row cannot return to the pending list | Step 2 changed the precharge level, the cancellers and the tail, and kept every met row met after extraction: delay 226.4 ps, kick 9.05 mV, read_50mv 560 of 560, read_after_opposite at every corner ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). offset_sigma left signoff/pending once met (9.26 mV), and the own row delay_mismatch became binding once met (237.2 ps, the slowest of 160 samples). Step 3 changed the bitline load and the benches' bitline drive and kept them all met: delay 226.12 ps, kick 6.21 mV, read_50mv 560 of 560, offset_sigma 9.22 mV, delay_mismatch 236.97 ps, read_after_opposite at every corner (same document, section Step 3). bitcell_width left signoff/pending once met. | answered for steps 2 and 3; every later step must hold it |
 | R2 removing the DC path can cost the delay and kick rows | Schematic study ("pk_sense_amp: schematic sizing study", section The DC path while SE is high, benches/study/dcpath.py). A source-side cut (dc1), a drain-side cut (dc2) and a cut of both inputs by NOR(DOUT, DOUTB) (dc3), each with its own canceller, all remove the path (at most 2.1 uA), but cost 60 to 90 ps at ss_hot on schematic and raise the offset sigma to 14 to 19 mV. A 12 um tail buys back the delay but not the kick, the offset or the reads at ff_cold. No candidate was taken to layout, and the topology stays. | open: i_hold stays a stretch row, missed at every corner (285 to 852 uA after extraction), with the attempts recorded |
 | R3 the detector needs half the amplifier's offset | Step 4 (pk_fault_detector), threshold study first. | later |
 | R4 CI outgrows 60 minutes once the slice and faults land | "CI time", section Step 2: run count through the last step. A slice-size read run takes about 2.9 s on one core. Through step 10 the count is 108.7 core-minutes, 57 minutes on two cores, and through step 11 about 218 core-minutes, because the array test alone costs about 109. Four savings listed there bring step 10 to 70.2 core-minutes. | open: over 100 core-minutes from step 10 unless the savings are applied; the array needs its own timing |
-| R5 load and precharge level settled after the rows that depend on them | The precharge level is fixed at VDD by a sweep on the extracted amplifier ("pk_sense_amp: schematic sizing study", section Precharge level), and sizes.toml feeds it to every bench through benches/bitline_load.spice. The bitcell and its load come in step 3, and the sizing faults' width scaling in step 6. | answered for the precharge level; the load in step 3 |
+| R5 load and precharge level settled after the rows that depend on them | The precharge level is fixed at VDD by a sweep on the extracted amplifier ("pk_sense_amp: schematic sizing study", section Precharge level), and sizes.toml feeds it to every bench through benches/bitline_load.spice. In step 3 pk_bitcell_6t is drawn, signed off (DRC, LVS, extraction, LEF, width) and extracted, and picketcells/load.py computes the load from its extracted access device and wire, with the resistance and wiring corners from a three-cell stack ("Bitline load"). cbl_min rose from 258.7 fF to 416.1 fF, so the kick fell (6.21 mV), and every met row stayed met. The bitline bench (benches/bitline.sp) holds the load file within 0.001 % in C at seven corners (tests/test_bitline_bench.py). The sizing faults' width scaling comes in step 6. | answered for the precharge level and the load; the fault scaling in step 6 |
 
 ## Listed misses and known weaknesses
 - tests/test_pi_ladder.py::test_pi_kick_holds fails and stays in as an expected failure (strict):
-  the pi reads a 20 ps kick 34 % low against a 32-section ladder (docs/load.md).
-- With a 4-section ladder in place of the pi the amplifier kicks up to 15.3 mV (ff_hot, BL), over
-  the 15 mV that the pi row meets (stretch rows kickback_bl_ladder, kickback_blb_ladder).
-- offset_sigma_stretch (7 mV) is missed: 9.26 mV over the 40 fixed seeds, 8.30 mV over seeds 41 to
-  120 of the same netlist (benches/study/offset_seeds.py).
+  the pi reads a 20 ps kick 53 % low against a 32-section ladder on the drawn load (docs/load.md).
+- With a 4-section ladder in place of the pi the amplifier kicks up to 13.80 mV (ff_hot, BL),
+  under the 15 mV of the rows but over the amplifier's 10 mV share at five corners (stretch rows
+  kickback_bl_ladder, kickback_blb_ladder).
+- offset_sigma_stretch (7 mV) is missed: 9.22 mV over the 40 fixed seeds on the drawn load (9.26 mV
+  in step 2), and 8.30 mV over seeds 41 to 120 of the same netlist in step 2
+  (benches/study/offset_seeds.py).
 - The losing output peaks at 0.44 x VDD in the worst mismatch sample (fs), against the 0.5 x VDD
   at which read_50mv fails. A larger tail or a higher precharge level would eat this margin.
-- i_hold (own stretch row, at most 10 uA) is missed at every corner: 285 to 852 uA.
+- i_hold (own stretch row, at most 10 uA) is missed at every corner: 285 to 851 uA.
 - The offset bench reads an offset within 1 mV of either end of its +-64 mV range as not
   bracketed, and prints no vos_mv there.
 - Signoff's LVS drops fully shorted dummies, so it does not hold their count or size; the input
   pair's dummies are held by nothing else yet.
+- The bitline bench prints r_ohm from the drawn length and width and the kit's Metal3 sheet
+  resistance, not from a simulation: a single extracted cell holds no resistance along the
+  bitline. The load file's resistance comes from Magic on a three-cell stack, and the two agree
+  within 0.03 % ("Bitline load", section Bitline bench).
+- Signoff simulates every corner on its one nominal extraction. The load file's cbl_min and rbl use
+  Magic's low-C and high-R wiring styles at the ff and ss corners, so the bitline bench is compared
+  with the file's nominal-wire figures, not with cbl_min and cbl_max.
+- pk_bitcell_6t's read and write margins are from the schematic study without parasitics, and
+  over mismatch only for the read SNM at tt ("pk_bitcell_6t: sizing, layout and extraction",
+  section Not run).

@@ -31,6 +31,9 @@ All runs are on schematic, without parasitics, except the precharge sweep, which
   - Both bitlines sit on ideal sources at vpre.
   - At 0.1 to 0.2 ns the falling line steps down by dvin, which is 50 mV.
   - The switches open at 0.6 ns (ron 10 ohm, roff 1e15 ohm). The bitlines then float.
+    Since step 3 a switch drives each end of the line. With the drawn column's load the far end
+    settles through rbl with a 128 ps time constant, and from the near end alone dv_se_mv read
+    50.63 mV at tt (tests/test_read_bench.py), past the 0.5 mV that the bench allows.
   - SE rises from 0.70 ns (20 ps edge; 50 % at 0.71 ns). The read time is SE 50 % + 1.0 ns.
   - SE falls at 1.8 ns. The amplifier then precharges; the bitlines still float.
   - The transient ends at 3.0 ns.
