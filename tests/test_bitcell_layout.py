@@ -8,19 +8,9 @@ import xml.etree.ElementTree as ET
 import pytest
 
 from picketcells.cells.bitcell import PIN_X, SizesError, load_sizes
+from test_layout import KIT_KLAYOUT, ROOT, SIZES, needs_klayout, run_klayout
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SIZES = os.path.join(ROOT, "sizes.toml")
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_KLAYOUT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
 DRC = os.path.join(KIT_KLAYOUT, "tech", "drc")
-needs_klayout = pytest.mark.usefixtures("klayout_and_kit")
-
-
-def run_klayout(script, **env):
-    e = dict(os.environ, KLAYOUT_PATH=KIT_KLAYOUT, **{k: str(v) for k, v in env.items()})
-    return subprocess.run(["klayout", "-zz", "-r", script], cwd=ROOT, env=e, capture_output=True,
-                          text=True, timeout=300)
 
 
 def sizes_with(tmp_path, **devices):

@@ -159,3 +159,20 @@ def test_the_sizing_table_holds_the_studied_choice():
     assert table["MPD_L"] == table["MPD_R"] == (chosen.wpd, chosen.lpd)
     assert table["MPG_L"] == table["MPG_R"] == (chosen.wpg, chosen.lpg)
     assert table["MPU_L"] == table["MPU_R"] == (chosen.wpu, chosen.lpu)
+
+
+def _devices(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("XM"):
+            found[fields[0].upper()] = tuple(field.lower() for field in fields[1:6])
+    return found
+
+
+def test_the_study_cell_has_the_schematic_topology():
+    root = Path(__file__).resolve().parents[1]
+    study_cell = _devices(root / "benches" / "study" / "bitcell" / "pk_bitcell_6t.sp")
+    schematic = _devices(root / "netlist" / "pk_bitcell_6t.spice")
+    print(f"study devices {sorted(study_cell)}, schematic devices {sorted(schematic)}", flush=True)
+    assert len(schematic) == 6 and study_cell == schematic

@@ -1,9 +1,4 @@
-"""Writes the LEF abstract of a cell from its GDS: pins from the labelled pin shapes, the rest as OBS.
-
-Run from the project root: klayout -zz -r picketcells/cells/lef.py
-Environment: PK_CELL (default pk_sense_amp), PK_GDS (default build/gds/CELL.gds),
-PK_LEF (default build/lef/CELL.lef).
-"""
+"""LEF abstract from the GDS"""
 import os
 import sys
 

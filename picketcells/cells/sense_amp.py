@@ -221,19 +221,8 @@ def build(sizes, tech):
 
 
 def main():
-    from picketcells.primitives.mos import LayoutError
-    from picketcells.primitives.tech import Tech, TechError
-    sizes_path = os.environ.get("PK_SIZES", "sizes.toml")
-    out = os.environ.get("PK_GDS", "build/gds/%s.gds" % CELL)
-    try:
-        sizes = load_sizes(sizes_path)
-        tech = Tech()
-        top = build(sizes, tech)
-        from picketcells.export.gds import ExportError, write_gds
-        write_gds(top, tech, out)
-    except (SizesError, LayoutError, TechError) as e:
-        sys.stderr.write("%s: %s\n" % (CELL, e))
-        sys.exit(2)
+    from picketcells.export.gds import generate
+    top, out = generate(CELL, load_sizes, build, SizesError)
     f = top.facts
     print("%s: wrote %s, 8.000 x %.3f um" % (CELL, out, f["height"] / 1000))
     for note in f["notes"]:

@@ -1,8 +1,6 @@
-"""Writes a Drawing tree as GDS: boxes and labels as drawn, transistors as SG13_dev PCell variants.
-
-Runs inside `klayout -zz -r` with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout.
-"""
+"""GDS export of a drawing"""
 import os
+import sys
 
 
 class ExportError(Exception):
@@ -66,3 +64,20 @@ def write_gds(top, tech, path):
     opt.gds2_write_timestamps = False
     ly.write(path, opt)
     return path
+
+
+def generate(cell, load_sizes, build, size_error):
+    """Reads PK_SIZES, draws the cell and writes PK_GDS; a refusal exits 2 with one line and no GDS."""
+    from picketcells.primitives.mos import LayoutError
+    from picketcells.primitives.tech import Tech, TechError
+    sizes_path = os.environ.get("PK_SIZES", "sizes.toml")
+    out = os.environ.get("PK_GDS", "build/gds/%s.gds" % cell)
+    try:
+        sizes = load_sizes(sizes_path)
+        tech = Tech()
+        top = build(sizes, tech)
+        write_gds(top, tech, out)
+    except (size_error, LayoutError, TechError, ExportError) as e:
+        sys.stderr.write("%s: %s\n" % (cell, e))
+        sys.exit(2)
+    return top, out

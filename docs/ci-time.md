@@ -209,3 +209,15 @@ must time an array stand-in before its pattern test is written.
   of 7 steps), which account for most of the 133 s over the repair's 665 s.
 - pytest: 56.5 s (95 passed, 1 expected failure).
 - DRC 16 s, LVS 1 s, extraction 2 s.
+
+## Step 3: the whole CI run (commit f0259a1, pk_bitcell_6t and the drawn load)
+- Run: a clean clone with a copy of shared/ beside it, `CI=true taskset -c 0,1 bash .ci/run`.
+- 965 s wall on 2 cores (16.1 minutes), at most 32.2 core-minutes. Step 2 took 897 s.
+- signoff spec: 833 s with 2 jobs. The bitline bench adds 7 runs of an operating point and one
+  AC point each. The read and offset runs are as many as in step 2.
+- pytest: 87 s (144 passed, 1 expected failure). The new tests tile the bitcell under the kit's
+  two DRC decks, run the bitline bench at seven corners through `signoff sim` and rebuild the
+  load with its Magic runs.
+- DRC 16 s, LVS 1 s, extraction 2 s, now for two cells.
+- The run count through the last step (section Step 2: run count through the last step) is
+  unchanged: the bitline bench and the bitcell's checks take seconds.
