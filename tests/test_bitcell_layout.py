@@ -1,42 +1,24 @@
 """pk_bitcell_6t layout"""
 import os
 import re
-import shutil
 import subprocess
 import xml.etree.ElementTree as ET
 
 import pytest
 
 from picketcells.cells.bitcell import PIN_X, SizesError, load_sizes
-from test_layout import KIT_KLAYOUT, ROOT, SIZES, needs_klayout, run_klayout
+from test_layout import KIT_KLAYOUT, build_cell, needs_klayout, rebuilt_identically, resized, run_klayout
 
 DRC = os.path.join(KIT_KLAYOUT, "tech", "drc")
 
 
 def sizes_with(tmp_path, **devices):
-    """sizes.toml with some bitcell devices resized: NAME=(w_um, l_um)."""
-    text = open(SIZES, encoding="utf-8").read()
-    for name, (w_um, l_um) in devices.items():
-        text, n = re.subn(r"(\[pk_bitcell_6t\.%s\]\n(?:kind = \"\w+\"\n)?)w_um = .*\nl_um = .*" % name,
-                          r"\g<1>w_um = %s\nl_um = %s" % (w_um, l_um), text)
-        assert n == 1, name
-    path = tmp_path / "sizes.toml"
-    path.write_text(text)
-    return path
+    return resized(tmp_path, "pk_bitcell_6t", **devices)
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    if shutil.which("klayout") is None or not os.path.isdir(KIT_KLAYOUT):
-        pytest.fail("the klayout program or the IHP SG13G2 kit is missing")
-    d = tmp_path_factory.mktemp("bitcell")
-    gds, lef = d / "pk_bitcell_6t.gds", d / "pk_bitcell_6t.lef"
-    print("building pk_bitcell_6t in %s" % d)
-    run = run_klayout("picketcells/cells/bitcell.py", PK_SIZES=SIZES, PK_GDS=gds)
-    assert run.returncode == 0, run.stderr
-    run = run_klayout("picketcells/cells/lef.py", PK_CELL="pk_bitcell_6t", PK_GDS=gds, PK_LEF=lef)
-    assert run.returncode == 0, run.stderr
-    return gds, lef
+    return build_cell(tmp_path_factory, "pk_bitcell_6t", "picketcells/cells/bitcell.py")
 
 
 def kit_drc(gds, top, workdir):
@@ -73,18 +55,6 @@ def tile(gds, out, columns, rows):
                 trans = db.Trans(db.Trans.R0, col * 4000, row * height)
             top.insert(db.CellInstArray(cell.cell_index(), trans))
     ly.write(str(out))
-
-
-def test_missing_sizes_file_is_refused(tmp_path):
-    with pytest.raises(SizesError, match="not found"):
-        load_sizes(str(tmp_path / "sizes.toml"))
-
-
-def test_garbled_sizes_file_is_refused(tmp_path):
-    bad = tmp_path / "sizes.toml"
-    bad.write_text("[pk_bitcell_6t.MPG_L\nw_um = = 4\n")
-    with pytest.raises(SizesError, match="not valid TOML"):
-        load_sizes(str(bad))
 
 
 def test_unequal_twins_are_refused(tmp_path):
@@ -155,8 +125,4 @@ def test_column_and_row_tiling_is_drc_clean(built, tmp_path):
 
 @needs_klayout
 def test_gds_is_rebuilt_identically(built, tmp_path):
-    gds, _ = built
-    again = tmp_path / "again.gds"
-    run = run_klayout("picketcells/cells/bitcell.py", PK_SIZES=SIZES, PK_GDS=again)
-    assert run.returncode == 0, run.stderr
-    assert again.read_bytes() == gds.read_bytes()
+    assert rebuilt_identically(built[0], "picketcells/cells/bitcell.py", tmp_path)

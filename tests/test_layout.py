@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from picketcells.cells import bitcell, sense_amp
 from picketcells.cells.sense_amp import PIN_X, SizesError, load_sizes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -22,40 +23,54 @@ def run_klayout(script, **env):
                           text=True, timeout=300)
 
 
-def sizes_with(tmp_path, **devices):
-    """sizes.toml with some devices resized: NAME=(w_um, l_um, ng)."""
+def resized(tmp_path, cell, **devices):
+    """sizes.toml with some devices of a cell resized: NAME=(w_um, l_um) or (w_um, l_um, ng)."""
     text = open(SIZES, encoding="utf-8").read()
-    for name, (w_um, l_um, ng) in devices.items():
-        text = re.sub(r"(\[pk_sense_amp\.%s\]\n(?:kind = \"\w+\"\n)?)w_um = .*\nl_um = .*\nng = .*" % name,
-                      r"\g<1>w_um = %s\nl_um = %s\nng = %s" % (w_um, l_um, ng), text)
+    for name, size in devices.items():
+        keys = ("w_um", "l_um", "ng")[:len(size)]
+        pattern = r"(\[%s\.%s\]\n(?:kind = \"\w+\"\n)?)" % (cell, name) + r"\n".join("%s = .*" % k for k in keys)
+        text, n = re.subn(pattern, lambda m: m.group(1) + "\n".join("%s = %s" % kv for kv in zip(keys, size)), text)
+        assert n == 1, name
     path = tmp_path / "sizes.toml"
     path.write_text(text)
     return path
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def sizes_with(tmp_path, **devices):
+    return resized(tmp_path, "pk_sense_amp", **devices)
+
+
+def build_cell(tmp_path_factory, cell, script):
+    """GDS and LEF of a cell built from the committed sizes in a fresh folder."""
     if shutil.which("klayout") is None or not os.path.isdir(KIT_KLAYOUT):
         pytest.fail("the klayout program or the IHP SG13G2 kit is missing")
-    d = tmp_path_factory.mktemp("layout")
-    gds, lef = d / "pk_sense_amp.gds", d / "pk_sense_amp.lef"
-    run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=SIZES, PK_GDS=gds)
+    d = tmp_path_factory.mktemp(cell)
+    gds, lef = d / ("%s.gds" % cell), d / ("%s.lef" % cell)
+    print("building %s in %s" % (cell, d))
+    run = run_klayout(script, PK_SIZES=SIZES, PK_GDS=gds)
     assert run.returncode == 0, run.stderr
-    run = run_klayout("picketcells/cells/lef.py", PK_GDS=gds, PK_LEF=lef)
+    run = run_klayout("picketcells/cells/lef.py", PK_CELL=cell, PK_GDS=gds, PK_LEF=lef)
     assert run.returncode == 0, run.stderr
     return gds, lef
 
 
-def test_missing_sizes_file_is_refused(tmp_path):
-    with pytest.raises(SizesError, match="not found"):
-        load_sizes(str(tmp_path / "sizes.toml"))
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return build_cell(tmp_path_factory, "pk_sense_amp", "picketcells/cells/sense_amp.py")
 
 
-def test_garbled_sizes_file_is_refused(tmp_path):
+@pytest.mark.parametrize("generator", [sense_amp, bitcell], ids=["pk_sense_amp", "pk_bitcell_6t"])
+def test_missing_sizes_file_is_refused(generator, tmp_path):
+    with pytest.raises(generator.SizesError, match="not found"):
+        generator.load_sizes(str(tmp_path / "sizes.toml"))
+
+
+@pytest.mark.parametrize("generator", [sense_amp, bitcell], ids=["pk_sense_amp", "pk_bitcell_6t"])
+def test_garbled_sizes_file_is_refused(generator, tmp_path):
     bad = tmp_path / "sizes.toml"
-    bad.write_text("[pk_sense_amp.MTAIL\nw_um = = 4\n")
-    with pytest.raises(SizesError, match="not valid TOML"):
-        load_sizes(str(bad))
+    bad.write_text("[%s.M1\nw_um = = 4\n" % generator.CELL)
+    with pytest.raises(generator.SizesError, match="not valid TOML"):
+        generator.load_sizes(str(bad))
 
 
 def test_sizes_file_without_a_device_is_refused(tmp_path):
@@ -144,13 +159,16 @@ def test_lef_matches_the_interface(built):
     assert pins == {"BL", "BLB", "SE", "VDD", "VSS", "DOUT", "DOUTB", "X_BL", "X_BLB", "X_DOUT", "X_DOUTB"}
 
 
+def rebuilt_identically(gds, script, tmp_path):
+    again = tmp_path / "again.gds"
+    run = run_klayout(script, PK_SIZES=SIZES, PK_GDS=again)
+    assert run.returncode == 0, run.stderr
+    return again.read_bytes() == gds.read_bytes()
+
+
 @needs_klayout
 def test_gds_is_rebuilt_identically(built, tmp_path):
-    gds, _ = built
-    again = tmp_path / "again.gds"
-    run = run_klayout("picketcells/cells/sense_amp.py", PK_SIZES=SIZES, PK_GDS=again)
-    assert run.returncode == 0, run.stderr
-    assert again.read_bytes() == gds.read_bytes()
+    assert rebuilt_identically(built[0], "picketcells/cells/sense_amp.py", tmp_path)
 
 
 @needs_klayout
