@@ -32,7 +32,7 @@ export VIRTUAL_ENV := $(CURDIR)/$(VENV)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export KLAYOUT_PYTHONPATH := $(CURDIR)/$(KLAYOUT_PY)
 
-.PHONY: all setup sizes netlist load views test pytest signoff clean
+.PHONY: all setup sizes netlist load views test pytest signoff crossings clean
 all: sizes netlist tech gds lef load
 
 setup: $(VENV)/installed $(KLAYOUT_PY)/installed
@@ -111,6 +111,13 @@ signoff: all
 test: all
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory signoff
+
+# Corner crossings, once per block and outside CI (docs/crossings.md)
+crossings: all
+	$(PYTHON) -m picketcells.crossings amp
+	$(PYTHON) -m picketcells.crossings bitline
+	$(PYTHON) benches/study/bitcell/study.py --crossings
+	$(PYTHON) -m picketcells.load --crossings signoff/crossings.toml --sizes $(VIEWS)/sizes.toml
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ import statistics
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import astuple, dataclass
 from pathlib import Path
 
@@ -23,8 +23,10 @@ from picketcells.cells.bitcell import pull_down_limit_nm  # noqa: E402
 from picketcells.load import LoadError, read_sizes, vpre_v  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "readpath.limits.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 SIZES = ROOT / "sizes.toml"
 RUNS = ROOT / "build" / "study" / "bitcell"
+CROSSING_TABLE = ROOT / "build" / "crossings" / "pk_bitcell_6t.md"
 KIT = "ihp-sg13g2"
 CELL = HERE / "pk_bitcell_6t.sp"
 COMMAND = "build/venv/bin/python benches/study/bitcell/study.py"
@@ -447,6 +449,143 @@ def grid_table(grid):
     return lines
 
 
+# ---------------------------------------------------------------- the corner crossings
+
+def read_fraction(result):
+    return result.read if isinstance(result.read, str) else result.read.snm / result.corner.vdd
+
+
+def write_fraction(result):
+    return result.write_v if isinstance(result.write_v, str) else result.write_v / result.corner.vdd
+
+
+def cell_current(result):
+    return result.iread_a
+
+
+def least(results, figure):
+    """The result with the least figure, a fault counting as less than any number; ties go to the first."""
+    found = list(results.values()) if isinstance(results, dict) else list(results)
+    if not found:
+        raise StudyError("no corner results to pick the least from")
+    return min(found, key=lambda result: (0, 0.0) if isinstance(figure(result), str) else (1, figure(result)))
+
+
+def faults(result):
+    return [f"{key}: {item}" for key, item in (("read", result.read), ("hold", result.hold),
+                                               ("write", result.write_v), ("read current", result.iread_a))
+            if isinstance(item, str)]
+
+
+def crossing_corners():
+    """The crossings and the locked corners as study corners, crossings first, each with its kind."""
+    # Import here, so that the sizing study alone does not lean on the crossings module.
+    from picketcells.crossings import CrossingError, read_corners
+
+    try:
+        crossings, locked = read_corners(CROSSINGS, LIMITS)
+    except CrossingError as err:
+        raise StudyError(str(err)) from err
+    return [(Corner(c.name, c.process, c.vdd, c.temp), "locked" if c.locked else "crossing")
+            for c in crossings + locked]
+
+
+def run_crossings(sizing, kinds, folder, jobs=JOBS):
+    """Results by corner name, in the order of kinds; prints each corner as it finishes."""
+    found = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        work = {pool.submit(measure, sizing, corner, Path(folder) / corner.name): corner for corner, _ in kinds}
+        for done, future in enumerate(as_completed(work), 1):
+            corner = work[future]
+            found[corner.name] = future.result()
+            rule = "meets" if meets_rule([found[corner.name]]) else "fails"
+            print(f"study: crossings {done}/{len(work)} {corner.name}: {summary(found[corner.name])}, rule {rule}",
+                  flush=True)
+    return {corner.name: found[corner.name] for corner, _ in kinds}
+
+
+def percent(item, vdd):
+    return item if isinstance(item, str) else f"{item / vdd * 100:.1f}"
+
+
+def microamps(item):
+    return item if isinstance(item, str) else f"{item * 1e6:.2f}"
+
+
+def crossing_table(results, kinds):
+    kind_of = {corner.name: kind for corner, kind in kinds}
+    lines = ["| corner | kind | process | VDD V | temp C | read SNM mV | read SNM / VDD % | hold SNM mV "
+             "| write margin mV | write / VDD % | read current uA | rule |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, result in results.items():
+        c = result.corner
+        read = result.read if isinstance(result.read, str) else result.read.snm
+        lines.append(f"| {name} | {kind_of[name]} | {c.process} | {c.vdd:.2f} | {c.temp:g} "
+                     f"| {millivolts(result.read)} | {percent(read, c.vdd)} | {millivolts(result.hold)} "
+                     f"| {millivolts(result.write_v)} | {percent(result.write_v, c.vdd)} "
+                     f"| {microamps(result.iread_a)} | {'meets' if meets_rule([result]) else 'fails'} |")
+    return lines
+
+
+def least_table(results, kinds):
+    groups = [[results[corner.name] for corner, k in kinds if k == kind] for kind in ("crossing", "locked")]
+    lines = ["| figure | least over the crossings | least over the locked corners |", "|---|---|---|"]
+    for label, figure, shown in (("read SNM / VDD %", read_fraction, lambda x: f"{x * 100:.1f}"),
+                                 ("write / VDD %", write_fraction, lambda x: f"{x * 100:.1f}"),
+                                 ("read current uA", cell_current, microamps)):
+        cells = []
+        for group in groups:
+            found = least(group, figure)
+            item = figure(found)
+            cells.append(f"{item if isinstance(item, str) else shown(item)} at {found.corner.name}")
+        lines.append(f"| {label} | {cells[0]} | {cells[1]} |")
+    return lines
+
+
+def shown_path(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def crossings_main(jobs=JOBS):
+    command = f"{COMMAND} --crossings"
+    # Drop the last table first, so that a run that stops leaves none behind to be read as this one.
+    CROSSING_TABLE.unlink(missing_ok=True)
+    try:
+        kinds = crossing_corners()
+        print(f"study: {CHOSEN.name} at {sum(k == 'crossing' for _, k in kinds)} crossings and "
+              f"{sum(k == 'locked' for _, k in kinds)} locked corners, {jobs} at a time", flush=True)
+        results = run_crossings(CHOSEN, kinds, RUNS / "crossings", jobs)
+        out = [f"# pk_bitcell_6t at the corner crossings, generated by `{command}`", "",
+               f"Sizing {CHOSEN.name} on the schematic study cell, so a corner's wiring (res, cap) does not "
+               "enter: a crossing that differs from a locked corner only in its passives repeats that "
+               "corner's figures.", f"Rule: read SNM and write margin each at least "
+               f"{RULE_FRACTION * 100:g} % of the corner's VDD.", "",
+               *crossing_table(results, kinds), "",
+               "## Least figures", "", *least_table(results, kinds), ""]
+    except (StudyError, CellFault) as err:
+        print(f"study: FAILED: {err}", file=sys.stderr)
+        print(f"study: no table written to {shown_path(CROSSING_TABLE)}", file=sys.stderr)
+        return 1
+
+    CROSSING_TABLE.parent.mkdir(parents=True, exist_ok=True)
+    CROSSING_TABLE.write_text("\n".join(out))
+    print("\n".join(out))
+    print(f"study: wrote {shown_path(CROSSING_TABLE)}", flush=True)
+
+    # Judge the crossings
+    kind_of = {corner.name: kind for corner, kind in kinds}
+    failing = [name for name, result in results.items() if kind_of[name] == "crossing" and not meets_rule([result])]
+    faulted = [f"{name} ({'; '.join(faults(result))})" for name, result in results.items() if faults(result)]
+    if failing:
+        print(f"study: FAILED: crossings under the rule: {', '.join(failing)}", file=sys.stderr)
+    if faulted:
+        print(f"study: FAILED: runs with a cell fault: {', '.join(faulted)}", file=sys.stderr)
+    if failing or faulted:
+        return 1
+    print(f"study: every crossing meets the rule; no cell fault at any of the {len(results)} corners", flush=True)
+    return 0
+
+
 # ---------------------------------------------------------------- main
 
 def check_at_tt(sizing, folder, corner):
@@ -460,7 +599,11 @@ def check_at_tt(sizing, folder, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples at tt (0: none)")
+    parser.add_argument("--crossings", action="store_true",
+                        help=f"measure {CHOSEN.name} at the corner crossings and the locked corners instead")
     args = parser.parse_args(argv)
+    if args.crossings:
+        return crossings_main()
     try:
         corner_list = corners()
         typical = next((c for c in corner_list if c.name == "tt"), None)

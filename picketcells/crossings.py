@@ -1,0 +1,625 @@
+"""Corner crossings"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from picketcells import load
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "crossings.toml"
+LIMITS = ROOT / "signoff" / "readpath.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+BUILD = ROOT / "build" / "crossings"
+COMMAND = "python -m picketcells.crossings"
+
+AMP = "pk_sense_amp"
+SAMPLES = 40
+JOBS = 4
+WIRING_STYLES = ("nom", "wcs", "bcs")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class CrossingError(Exception):
+    """A crossing run that cannot be read or did not finish."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    wiring: str
+    locked: bool
+
+    @property
+    def mos_lib(self):
+        return f"mos_{self.process}"
+
+
+# ---------------------------------------------------------------- corners
+
+def _corner(table, locked, where):
+    try:
+        name, process = str(table["name"]), str(table["process"])
+        vdd, temp = float(table["vdd"]), float(table["temp"])
+    except (KeyError, TypeError, ValueError) as err:
+        raise CrossingError(f"{where}: a [[corner]] table lacks name, process, vdd or temp ({err!r})") from err
+    if process not in PROCESSES:
+        raise CrossingError(f"{where}: corner {name} has process {process}, not one of {', '.join(PROCESSES)}")
+    res, cap = table.get("res"), table.get("cap")
+    if res != cap:
+        raise CrossingError(f"{where}: corner {name} has res {res} and cap {cap}; the wiring style needs both alike")
+    wiring = "nom" if res is None else str(res)
+    if wiring not in WIRING_STYLES:
+        raise CrossingError(f"{where}: corner {name} has passives {wiring}, not one of {', '.join(WIRING_STYLES)}")
+    if not (math.isfinite(vdd) and vdd > 0 and math.isfinite(temp)):
+        raise CrossingError(f"{where}: corner {name} has vdd {vdd} and temp {temp}")
+    return Corner(name, process, vdd, temp, wiring, locked)
+
+
+def _tables(path):
+    try:
+        return tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+        raise CrossingError(f"cannot read {path}: {err}") from err
+
+
+def read_corners(config=CONFIG, limits=LIMITS):
+    """The crossings of config and the locked corners of limits, each list in file order."""
+    locked = [_corner(t, True, limits) for t in _tables(limits)]
+    crossings = [_corner(t, False, config) for t in _tables(config)]
+    if not locked:
+        raise CrossingError(f"{limits} has no [[corner]] table")
+    if not crossings:
+        raise CrossingError(f"{config} has no [[corner]] table")
+    names = [c.name for c in locked + crossings]
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise CrossingError(f"corner names used twice: {', '.join(twice)}")
+    return crossings, locked
+
+
+def read_limits(path=LIMITS, rows=("delay", "kickback_bl", "kickback_blb", "offset_sigma")):
+    """The max of each named row of the locked specification."""
+    try:
+        specs = {s["name"]: s for s in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as err:
+        raise CrossingError(f"cannot read the [[spec]] rows of {path}: {err!r}") from err
+    found = {}
+    for row in rows:
+        if row not in specs or not isinstance(specs[row].get("max"), (int, float)):
+            raise CrossingError(f"{path} has no row {row} with a max")
+        found[row] = float(specs[row]["max"])
+    return found
+
+
+# ---------------------------------------------------------------- runs and figures
+
+def figures(text, keys, where):
+    """Each key printed exactly once as `key = number`."""
+    found = {}
+    for key in keys:
+        values = re.findall(rf"^\s*{key}\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(values) != 1:
+            raise CrossingError(f"{where}: {len(values)} '{key}' lines, one expected")
+        try:
+            found[key] = float(values[0])
+        except ValueError as err:
+            raise CrossingError(f"{where}: '{key} = {values[0]}' is not a number") from err
+        if not math.isfinite(found[key]):
+            raise CrossingError(f"{where}: '{key} = {values[0]}' is not finite")
+    return found
+
+
+def split_run(name, corner_names):
+    """Corner and parameters of a signoff run folder such as ss_hot_bcs_dir_-1_sample_3."""
+    corner = next((c for c in sorted(corner_names, key=len, reverse=True)
+                   if name == c or name.startswith(c + "_")), None)
+    if corner is None:
+        raise CrossingError(f"run folder {name} names none of the corners")
+    tokens = name[len(corner) + 1:].split("_") if name != corner else []
+    if len(tokens) % 2:
+        raise CrossingError(f"run folder {name}: '{'_'.join(tokens)}' is not key and value pairs")
+    try:
+        params = {key: int(value) for key, value in zip(tokens[::2], tokens[1::2])}
+    except ValueError as err:
+        raise CrossingError(f"run folder {name}: {err}") from err
+    return corner, params
+
+
+def runs(spec, bench, corner_names):
+    """Run folders of one bench: {name: (corner, params, folder)}."""
+    folder = Path(spec) / bench
+    if not folder.is_dir():
+        raise CrossingError(f"{folder} does not exist: signoff ran no {bench} bench")
+    found = {}
+    for run in sorted(p for p in folder.iterdir() if p.is_dir()):
+        corner, params = split_run(run.name, corner_names)
+        found[run.name] = (corner, params, run)
+    if not found:
+        raise CrossingError(f"{folder} holds no run")
+    return found
+
+
+def run_log(folder):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise CrossingError(f"{log} does not exist")
+    return log.read_text(errors="replace")
+
+
+def pending_rows(path=PENDING, name="readpath"):
+    """Rows of the specification that the pending list holds open."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise CrossingError(f"cannot read {path}: {err}") from err
+    return set(re.findall(rf"^{name}:spec:(\w+)\s", text, re.MULTILINE))
+
+
+def unmeasured(log):
+    """Rows that a signoff log says were not measured."""
+    return set(re.findall(r"^row (\w+), not measured:", log, re.MULTILINE))
+
+
+def signoff_sim(benches, corners, out, samples=0, jobs=JOBS, config=CONFIG, pending=None):
+    """One `signoff sim` of the benches at the corners; returns its spec folder.
+
+    signoff exits 1 when a row gave no value. That is accepted only where every such row is open in
+    the pending list (the valid rows wait for the fault detector); the figures read later must
+    still be there."""
+    tool = shutil.which("signoff")
+    if tool is None:
+        raise CrossingError("signoff is not on PATH")
+    out = Path(out)
+    command = ["signoff", "sim", os.path.relpath(config, ROOT), *benches, "--corner", ",".join(corners),
+               "--samples", str(samples), "-j", str(jobs), "--out", os.path.relpath(out, ROOT)]
+    print(f"crossings: {' '.join(command)}", flush=True)
+    done = subprocess.run([tool, *command[1:]], cwd=ROOT, capture_output=True, text=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    log = out.parent / f"{out.name}.log"
+    log.write_text(done.stdout + done.stderr)
+    accept(done.returncode, done.stdout, pending_rows() if pending is None else pending, log)
+    return out / "spec"
+
+
+def accept(returncode, text, open_rows, where):
+    missing = unmeasured(text)
+    if returncode == 1 and missing and missing <= open_rows:
+        print(f"crossings: rows open in the pending list gave no value: {', '.join(sorted(missing))}", flush=True)
+    elif returncode != 0:
+        others = sorted(missing - open_rows)
+        raise CrossingError(f"signoff sim failed (exit {returncode})"
+                            + (f"; rows not measured and not pending: {', '.join(others)}" if others else "")
+                            + f"; see {where}")
+
+
+# ---------------------------------------------------------------- wiring corners
+
+def scale_wiring(text, c_factor, r_factor):
+    """The extracted netlist with every wire capacitor and resistor scaled."""
+    lines, counts = [], {"C": 0, "R": 0}
+    for line in text.splitlines():
+        tokens = line.split()
+        kind = tokens[0][0].upper() if tokens and tokens[0][:2].lower() in ("cw", "rw") else None
+        if kind:
+            if len(tokens) < 4:
+                raise CrossingError(f"extracted element '{line}' has no value")
+            try:
+                value = load.spice_value(tokens[3])
+            except ValueError as err:
+                raise CrossingError(f"extracted element '{line}': value {tokens[3]} is not a number") from err
+            tokens[3] = repr(value * (c_factor if kind == "C" else r_factor))
+            line = " ".join(tokens)
+            counts[kind] += 1
+        lines.append(line)
+    if not counts["C"] or not counts["R"]:
+        raise CrossingError(f"the netlist holds {counts['C']} wire capacitors and {counts['R']} wire resistors")
+    return "\n".join(lines) + "\n"
+
+
+def _magic_script(gds, cell, style):
+    # Same passes as signoff's R and C extraction, in the style asked for
+    return f"""crashbackups stop
+if {{[catch {{
+drc off
+gds read "{gds}"
+load {cell}
+select top cell
+expand
+extract style {style}
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extresist simplify off
+port makeall
+extract all
+extresist threshold 0
+extresist tolerance 1e-6
+extresist all
+ext2spice extresist on
+ext2spice -o {cell}.spice
+}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
+quit -noprompt
+"""
+
+
+def wiring_totals(gds, cell, style, build):
+    """Total extracted C (F) and R (ohm) of a cell in one Magic wiring style."""
+    magic = shutil.which("magic")
+    if magic is None:
+        raise CrossingError("magic is not on PATH")
+    try:
+        kit = load.kit_dir()
+    except load.LoadError as err:
+        raise CrossingError(str(err)) from err
+    magicrc = kit / "libs.tech" / "magic" / f"{kit.name}.magicrc"
+    if not Path(gds).is_file():
+        raise CrossingError(f"layout {gds} does not exist: run make")
+    magic_style = load.WIRING[style].magic_style
+    folder = Path(build) / style
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "extract.tcl").write_text(_magic_script(Path(gds).resolve(), cell, magic_style))
+    env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent))
+    done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), "extract.tcl"], cwd=folder,
+                          env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    (folder / "extract.log").write_text(log)
+    if f'Extraction style is now "{magic_style}"' not in log:
+        raise CrossingError(f"magic in {folder} did not select style {magic_style}; see extract.log")
+    if done.returncode != 0 or "SCRIPT FINISHED" not in log:
+        raise CrossingError(f"magic in {folder} did not finish (exit {done.returncode}); see extract.log")
+    try:
+        elements = load.read_subckt(folder / f"{cell}.spice", cell)
+    except load.LoadError as err:
+        raise CrossingError(str(err)) from err
+    c_total = sum(e.value for e in elements if e.name[0].upper() == "C")
+    r_total = sum(e.value for e in elements if e.name[0].upper() == "R")
+    if not (c_total > 0 and r_total > 0):
+        raise CrossingError(f"{folder}: extracted C {c_total} F and R {r_total} ohm")
+    return c_total, r_total
+
+
+def wiring_factors(gds, cell, build):
+    """{style: (C factor, R factor)} of each wiring style against the nominal one."""
+    totals = {style: wiring_totals(gds, cell, style, build) for style in WIRING_STYLES}
+    c_nom, r_nom = totals["nom"]
+    factors = {style: (c / c_nom, r / r_nom) for style, (c, r) in totals.items()}
+    for style, (c_factor, r_factor) in factors.items():
+        print(f"crossings: {cell} wiring {style}: C x {c_factor:.4f}, R x {r_factor:.4f}", flush=True)
+    return factors
+
+
+def rerun(source, dest, c_factor, r_factor, spiceinit):
+    """A signoff run folder run again with its wiring scaled; returns the run's output."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CrossingError("ngspice is not on PATH")
+    source, dest = Path(source), Path(dest)
+    for name in ("run.sp", "cells.spice"):
+        if not (source / name).is_file():
+            raise CrossingError(f"{source / name} does not exist")
+    if not Path(spiceinit).is_file():
+        raise CrossingError(f"{spiceinit} does not exist")
+    if dest.exists():
+        shutil.rmtree(dest)
+    dest.mkdir(parents=True)
+    shutil.copy(source / "run.sp", dest / "run.sp")
+    shutil.copy(spiceinit, dest / ".spiceinit")
+    (dest / "cells.spice").write_text(scale_wiring((source / "cells.spice").read_text(), c_factor, r_factor))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=dest, env=env, capture_output=True, text=True)
+    (dest / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CrossingError(f"ngspice failed in {dest} (exit {done.returncode}); see run.log")
+    return done.stdout + done.stderr
+
+
+# ---------------------------------------------------------------- margins
+
+READ_KEYS = ("ok", "margin_mv", "delay_ps", "kick_bl_mv", "kick_blb_mv", "dout_top", "doutb_top")
+BACK_KEYS = ("ok", "margin_mv")
+
+
+def read_margins(figs, direction, vdd, limits):
+    """Margin of each read figure to its bound, as a share of that bound (negative: missed)."""
+    losing = figs["doutb_top" if direction > 0 else "dout_top"]
+    return {
+        "delay": 1 - figs["delay_ps"] / limits["delay"],
+        "kick_bl": 1 - figs["kick_bl_mv"] / limits["kickback_bl"],
+        "kick_blb": 1 - figs["kick_blb_mv"] / limits["kickback_blb"],
+        # margin_mv is the distance inside the 90 % and 10 % of VDD bounds at the read time
+        "outputs": figs["margin_mv"] / (100 * vdd),
+        "losing": 1 - losing / (0.5 * vdd),
+    }
+
+
+def least(margins):
+    """(name, figure, margin) of the least margin in {name: {figure: margin}}; ties go to the first."""
+    found = None
+    for name, by_figure in margins.items():
+        for figure, value in by_figure.items():
+            if found is None or value < found[2]:
+                found = (name, figure, value)
+    if found is None:
+        raise CrossingError("no margins to pick from")
+    return found
+
+
+# ---------------------------------------------------------------- the amplifier
+
+@dataclass
+class AmpCorner:
+    corner: Corner
+    nominal: dict  # {dir: read figures on signoff's extraction}
+    read: dict  # {dir: read figures at the corner's wiring}
+    back: dict  # {dir: back-to-back figures at the corner's wiring}
+
+    def margins(self, limits):
+        found = {}
+        for direction, figs in self.read.items():
+            for figure, value in read_margins(figs, direction, self.corner.vdd, limits).items():
+                found[figure] = min(value, found.get(figure, value))
+        return found
+
+    def faults(self, limits):
+        found = []
+        for direction in sorted(self.read):
+            figs, back = self.read[direction], self.back[direction]
+            if figs["ok"] != 1:
+                found.append(f"read not ok at dir {direction:+d}")
+            if figs["delay_ps"] > limits["delay"]:
+                found.append(f"delay {figs['delay_ps']:.2f} ps at dir {direction:+d}")
+            for key, row in (("kick_bl_mv", "kickback_bl"), ("kick_blb_mv", "kickback_blb")):
+                if figs[key] > limits[row]:
+                    found.append(f"{key} {figs[key]:.3f} mV at dir {direction:+d}")
+            if back["ok"] != 1:
+                found.append(f"back-to-back read not ok at dir {direction:+d}")
+        return found
+
+
+def _pool(work, jobs=JOBS):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda item: item[0](*item[1:]), work))
+
+
+def _styled(folder, corner, factors, dest, keys, spiceinit):
+    """Figures of one run at the corner's wiring: signoff's own where it is nominal."""
+    if corner.wiring == "nom":
+        return figures(run_log(folder), keys, folder)
+    c_factor, r_factor = factors[corner.wiring]
+    return figures(rerun(folder, dest, c_factor, r_factor, spiceinit), keys, dest)
+
+
+def _pick(spec, bench, names, sample=False):
+    """{(corner, dir[, sample]): folder} of the plain dir = +1 and -1 runs of a bench."""
+    found = {}
+    for corner, params, folder in runs(spec, bench, names).values():
+        if params.get("dir") not in (1, -1) or params.get("ladder") or (("sample" in params) != sample):
+            continue
+        key = (corner, params["dir"], params["sample"]) if sample else (corner, params["dir"])
+        found[key] = folder
+    return found
+
+
+def check_rerun(folder, spiceinit, dest):
+    """A rerun at unit wiring must give signoff's own figures."""
+    own = figures(run_log(folder), READ_KEYS, folder)
+    again = figures(rerun(folder, dest, 1.0, 1.0, spiceinit), READ_KEYS, dest)
+    for key in ("delay_ps", "kick_bl_mv", "kick_blb_mv"):
+        if abs(own[key] - again[key]) > 1e-6 * max(1.0, abs(own[key])):
+            raise CrossingError(f"{dest}: the rerun gives {key} {again[key]} against signoff's {own[key]}")
+    print(f"crossings: rerun at unit wiring gives signoff's figures ({folder.name}, delay "
+          f"{own['delay_ps']:.3f} ps)", flush=True)
+
+
+def run_amp(config, limits_path, build, jobs=JOBS):
+    crossings, locked = read_corners(config, limits_path)
+    limits = read_limits(limits_path)
+    corners = crossings + [c for c in locked if c.wiring != "nom"]
+    names = [c.name for c in crossings + locked]
+    by_name = {c.name: c for c in corners}
+    build = Path(build)
+
+    # Scale the wiring by Magic's styles
+    factors = wiring_factors(ROOT / "build" / "gds" / f"{AMP}.gds", AMP, build / "wiring")
+
+    # Run the extracted amplifier at every corner
+    spec = signoff_sim(["read", "backtoback"], [c.name for c in corners], build / "sim", jobs=jobs, config=config)
+    spiceinit = spec.parent / "spice" / ".spiceinit"
+    read_runs, back_runs = _pick(spec, "read", names), _pick(spec, "backtoback", names)
+    expected = {(c.name, d) for c in corners for d in (1, -1)}
+    for bench, found in (("read", read_runs), ("backtoback", back_runs)):
+        if set(found) != expected:
+            raise CrossingError(f"{spec / bench}: runs {sorted(found)} are not {sorted(expected)}")
+    check_rerun(read_runs[(crossings[0].name, 1)], spiceinit, build / "rerun_check")
+
+    # Rerun at each corner's wiring
+    keys = sorted(expected)
+    work = [(_styled, read_runs[k], by_name[k[0]], factors, build / "styled" / "read" / read_runs[k].name,
+             READ_KEYS, spiceinit) for k in keys]
+    work += [(_styled, back_runs[k], by_name[k[0]], factors, build / "styled" / "backtoback" / back_runs[k].name,
+              BACK_KEYS, spiceinit) for k in keys]
+    done = _pool(work, jobs)
+    read, back = dict(zip(keys, done[:len(keys)])), dict(zip(keys, done[len(keys):]))
+    results = {c.name: AmpCorner(c, {d: figures(run_log(read_runs[(c.name, d)]), READ_KEYS, read_runs[(c.name, d)])
+                                     for d in (1, -1)},
+                                 {d: read[(c.name, d)] for d in (1, -1)}, {d: back[(c.name, d)] for d in (1, -1)})
+               for c in corners}
+    for name, result in results.items():
+        worst = least({name: result.margins(limits)})
+        print(f"crossings: {name} ({result.corner.wiring} wiring): delay "
+              f"{max(f['delay_ps'] for f in result.read.values()):.2f} ps, least margin {worst[2] * 100:.1f} % "
+              f"({worst[1]})", flush=True)
+
+    # Offset at the crossing of least margin
+    crossing_pick = least({c.name: results[c.name].margins(limits) for c in crossings})
+    offset = run_offset(by_name[crossing_pick[0]], factors, build / "offset", names, jobs, config)
+
+    # Read over mismatch at the locked corner of least margin at its own wiring
+    locked_pick = least({c.name: results[c.name].margins(limits) for c in corners if c.locked})
+    mismatch = run_read_mismatch(by_name[locked_pick[0]], factors, build / "read_mismatch", names, jobs, config)
+    return results, crossing_pick, offset, locked_pick, mismatch, factors, limits
+
+
+def run_offset(corner, factors, build, names, jobs, config):
+    spec = signoff_sim(["offset"], [corner.name], build, samples=SAMPLES, jobs=jobs, config=config)
+    spiceinit = spec.parent / "spice" / ".spiceinit"
+    samples = {params["sample"]: folder for c, params, folder in runs(spec, "offset", names).values()
+               if "sample" in params}
+    if sorted(samples) != list(range(1, SAMPLES + 1)):
+        raise CrossingError(f"{spec / 'offset'}: samples {sorted(samples)}, not 1 to {SAMPLES}")
+    nominal = [figures(run_log(samples[s]), ("vos_mv",), samples[s])["vos_mv"] for s in sorted(samples)]
+    work = [(_styled, samples[s], corner, factors, build / "styled" / samples[s].name, ("vos_mv",), spiceinit)
+            for s in sorted(samples)]
+    styled = [figs["vos_mv"] for figs in _pool(work, jobs)]
+    print(f"crossings: offset at {corner.name}: sigma {statistics.stdev(nominal):.2f} mV on signoff's "
+          f"extraction, {statistics.stdev(styled):.2f} mV at {corner.wiring} wiring", flush=True)
+    return nominal, styled
+
+
+def run_read_mismatch(corner, factors, build, names, jobs, config):
+    spec = signoff_sim(["read"], [corner.name], build, samples=SAMPLES, jobs=jobs, config=config)
+    spiceinit = spec.parent / "spice" / ".spiceinit"
+    found = _pick(spec, "read", names, sample=True)
+    expected = {(corner.name, d, s) for d in (1, -1) for s in range(1, SAMPLES + 1)}
+    if set(found) != expected:
+        raise CrossingError(f"{spec / 'read'}: {len(found)} sample runs, {len(expected)} expected")
+    keys = sorted(found)
+    nominal = {k: figures(run_log(found[k]), READ_KEYS, found[k]) for k in keys}
+    work = [(_styled, found[k], corner, factors, build / "styled" / found[k].name, READ_KEYS, spiceinit)
+            for k in keys]
+    styled = dict(zip(keys, _pool(work, jobs)))
+    print(f"crossings: read over {SAMPLES} samples at {corner.name}: delay at most "
+          f"{max(f['delay_ps'] for f in nominal.values()):.2f} ps on signoff's extraction, "
+          f"{max(f['delay_ps'] for f in styled.values()):.2f} ps at {corner.wiring} wiring", flush=True)
+    return nominal, styled
+
+
+# ---------------------------------------------------------------- tables
+
+def _worst(by_dir, key):
+    return max(figs[key] for figs in by_dir.values())
+
+
+def amp_tables(results, crossing_pick, offset, locked_pick, mismatch, factors, limits):
+    lines = ["| corner | kind | process | VDD V | temp C | wiring | delay ps, nominal wiring | delay ps "
+             "| kick BL mV | kick BLB mV | read ok | back-to-back ok | least margin % | least at |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results.values():
+        c = result.corner
+        _, figure, margin = least({c.name: result.margins(limits)})
+        read_ok = int(all(f["ok"] == 1 for f in result.read.values()))
+        back_ok = int(all(f["ok"] == 1 for f in result.back.values()))
+        lines.append(
+            f"| {c.name} | {'locked' if c.locked else 'crossing'} | {c.process} | {c.vdd:.2f} | {c.temp:g} "
+            f"| {c.wiring} | {_worst(result.nominal, 'delay_ps'):.2f} | {_worst(result.read, 'delay_ps'):.2f} "
+            f"| {_worst(result.read, 'kick_bl_mv'):.3f} | {_worst(result.read, 'kick_blb_mv'):.3f} "
+            f"| {read_ok} | {back_ok} | {margin * 100:.1f} | {figure} |")
+
+    lines += ["", "| wiring | C factor | R factor |", "|---|---|---|"]
+    lines += [f"| {style} | {c_factor:.4f} | {r_factor:.4f} |" for style, (c_factor, r_factor) in factors.items()]
+
+    nominal, styled = offset
+    corner = results[crossing_pick[0]].corner
+    lines += ["", "| offset at | wiring | samples | sigma mV, nominal wiring | sigma mV | limit mV "
+              "| largest abs vos mV |", "|---|---|---|---|---|---|---|",
+              f"| {corner.name} | {corner.wiring} | {len(styled)} | {statistics.stdev(nominal):.2f} "
+              f"| {statistics.stdev(styled):.2f} | {limits['offset_sigma']:g} | {max(map(abs, styled)):.2f} |"]
+
+    nominal, styled = mismatch
+    corner = results[locked_pick[0]].corner
+    not_ok = sum(f["ok"] != 1 for f in styled.values())
+    lines += ["", "| read over mismatch at | wiring | runs | not ok | delay ps, nominal wiring | delay ps | limit ps "
+              "| kick mV |", "|---|---|---|---|---|---|---|---|",
+              f"| {corner.name} | {corner.wiring} | {len(styled)} | {not_ok} "
+              f"| {max(f['delay_ps'] for f in nominal.values()):.2f} | {max(f['delay_ps'] for f in styled.values()):.2f} "
+              f"| {limits['delay']:g} | {max(max(f['kick_bl_mv'], f['kick_blb_mv']) for f in styled.values()):.3f} |"]
+    return lines
+
+
+def amp_faults(results, offset, mismatch, limits):
+    found = [f"{name}: {fault}" for name, result in results.items() for fault in result.faults(limits)]
+    if statistics.stdev(offset[1]) > limits["offset_sigma"]:
+        found.append(f"offset sigma {statistics.stdev(offset[1]):.2f} mV")
+    for (corner, direction, sample), figs in sorted(mismatch[1].items()):
+        if figs["ok"] != 1 or figs["delay_ps"] > limits["delay"]:
+            found.append(f"{corner} dir {direction:+d} sample {sample}: ok {figs['ok']:g}, "
+                         f"delay {figs['delay_ps']:.2f} ps")
+    return found
+
+
+# ---------------------------------------------------------------- the bitline bench
+
+def run_bitline(config, limits_path, build, jobs=JOBS):
+    """c_ff and r_ohm of the bitline bench at the crossings that cross passives with transistors."""
+    crossings, locked = read_corners(config, limits_path)
+    names = [c.name for c in crossings + locked]
+    crossed = [c for c in crossings if (c.process, c.wiring) in (("ss", "bcs"), ("ff", "wcs"))]
+    if not crossed:
+        raise CrossingError(f"{config} crosses no passives with transistors")
+    spec = signoff_sim(["bitline"], [c.name for c in crossed], Path(build), jobs=jobs, config=config)
+    found = {corner: figures(run_log(folder), ("c_ff", "r_ohm"), folder)
+             for corner, params, folder in runs(spec, "bitline", names).values()}
+    if set(found) != {c.name for c in crossed}:
+        raise CrossingError(f"{spec / 'bitline'}: runs at {sorted(found)}")
+    lines = ["| corner | process | VDD V | temp C | passives | c_ff | r_ohm |", "|---|---|---|---|---|---|---|"]
+    lines += [f"| {c.name} | {c.process} | {c.vdd:.2f} | {c.temp:g} | {c.wiring} | {found[c.name]['c_ff']:.2f} "
+              f"| {found[c.name]['r_ohm']:.2f} |" for c in crossed]
+    return lines
+
+
+# ---------------------------------------------------------------- main
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("part", choices=("amp", "bitline"), help="which block's crossings to run")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration with the crossings")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked specification")
+    parser.add_argument("--build", type=Path, default=BUILD, help="run folders and tables")
+    parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    name = AMP if args.part == "amp" else "bitline"
+    table = args.build / f"{name}.md"
+    faults = []
+    try:
+        if args.part == "amp":
+            results, crossing_pick, offset, locked_pick, mismatch, factors, limits = run_amp(
+                args.config, args.limits, args.build / AMP, args.jobs)
+            body = amp_tables(results, crossing_pick, offset, locked_pick, mismatch, factors, limits)
+            faults = amp_faults(results, offset, mismatch, limits)
+        else:
+            body = run_bitline(args.config, args.limits, args.build / "bitline", args.jobs)
+    except CrossingError as err:
+        print(f"crossings: FAILED: {err}", file=sys.stderr)
+        return 1
+    lines = [f"Generated by `{COMMAND} {args.part}` from {os.path.relpath(args.config, ROOT)}; do not edit.", "",
+             *body, ""]
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text("\n".join(lines))
+    print("\n".join(lines))
+    print(f"crossings: wrote {os.path.relpath(table, ROOT)}")
+    for fault in faults:
+        print(f"crossings: FAILS: {fault}", file=sys.stderr)
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
