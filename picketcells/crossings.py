@@ -209,106 +209,231 @@ def accept(returncode, text, open_rows, where):
 
 # ---------------------------------------------------------------- wiring corners
 
-def scale_wiring(text, c_factor, r_factor):
-    """The extracted netlist with every wire capacitor and resistor scaled."""
-    lines, counts = [], {"C": 0, "R": 0}
-    for line in text.splitlines():
-        tokens = line.split()
-        kind = tokens[0][0].upper() if tokens and tokens[0][:2].lower() in ("cw", "rw") else None
-        if kind:
-            if len(tokens) < 4:
-                raise CrossingError(f"extracted element '{line}' has no value")
+def label_names(flat_gds, gds):
+    """{port: labelN} of signoff's flattened layout, by the position of each label in the cell's own GDS."""
+    db = load._klayout_db()
+
+    def texts(path):
+        if not Path(path).is_file():
+            raise CrossingError(f"{path} does not exist")
+        layout = db.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as err:
+            raise CrossingError(f"cannot read {path}: {err}") from err
+        top = layout.top_cell()
+        found = {}
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            shapes = top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                if shapes.shape().is_text():
+                    text = shapes.shape().text.transformed(shapes.trans())
+                    found.setdefault((info.layer, info.datatype, text.x, text.y), set()).add(text.string)
+                shapes.next()
+        return found
+
+    own = texts(gds)
+    ports = {}
+    for place, strings in texts(flat_gds).items():
+        for label in (s for s in strings if re.fullmatch(r"label\d+x", s)):
+            match = own.get(place, set())
+            if len(match) != 1:
+                raise CrossingError(f"{flat_gds}: {label} at {place} matches {sorted(match)} in {gds}")
+            ports[match.pop()] = label
+    if not ports:
+        raise CrossingError(f"{flat_gds} holds no labelN text")
+    return ports
+
+
+def styled_script(script, style):
+    """signoff's extraction script with a wiring style selected after the layout is expanded."""
+    text, count = re.subn(r"^expand$", f"expand\nextract style {style}", script, flags=re.MULTILINE)
+    if count != 1:
+        raise CrossingError(f"the extraction script has {count} 'expand' lines; it needs one")
+    return text
+
+
+def elements(spice, kind):
+    """The C elements of a flat extraction as {node pair: F}, or its R elements as [(node, node, ohm)]."""
+    try:
+        found = load.read_subckt(spice, "flat")
+    except load.LoadError as err:
+        raise CrossingError(str(err)) from err
+    found = [e for e in found if e.name[0].upper() == kind]
+    if not found:
+        raise CrossingError(f"{spice} holds no {kind} element")
+    if kind == "R":
+        return [(a.rstrip("#"), b.rstrip("#"), e.value) for e in found for a, b in [e.nodes]]
+    table = {}
+    for element in found:
+        pair = frozenset(node.rstrip("#") for node in element.nodes)
+        table[pair] = table.get(pair, 0.0) + element.value
+    return table
+
+
+def terminals(spice):
+    """{device: its nodes} of a flat extraction."""
+    try:
+        found = load.read_subckt(spice, "flat")
+    except load.LoadError as err:
+        raise CrossingError(str(err)) from err
+    return {e.name: tuple(n.rstrip("#") for n in e.nodes) for e in found if e.name[0].upper() in "XM"}
+
+
+def reduce_network(resistors, kept):
+    """{node pair: ohm} between the kept nodes once every other node is eliminated (star-mesh)."""
+    import numpy as np
+
+    nodes = sorted({n for a, b, _ in resistors for n in (a, b)})
+    index = {n: i for i, n in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in resistors:
+        if not ohm > 0:
+            raise CrossingError(f"resistor {a}-{b} of {ohm} ohm is not positive")
+        i, j = index[a], index[b]
+        conductance[[i, j], [i, j]] += 1 / ohm
+        conductance[i, j] -= 1 / ohm
+        conductance[j, i] -= 1 / ohm
+    keep = [index[n] for n in nodes if n in kept]
+    drop = [index[n] for n in nodes if n not in kept]
+    reduced = conductance[np.ix_(keep, keep)]
+    if drop:
+        try:
+            inner = np.linalg.solve(conductance[np.ix_(drop, drop)], conductance[np.ix_(drop, keep)])
+        except np.linalg.LinAlgError as err:
+            raise CrossingError("a node to eliminate reaches no kept node") from err
+        reduced = reduced - conductance[np.ix_(keep, drop)] @ inner
+    names = [nodes[i] for i in keep]
+    return {frozenset((names[i], names[j])): -1 / reduced[i, j]
+            for i in range(len(names)) for j in range(i + 1, len(names)) if reduced[i, j] < 0}
+
+
+def extract_styles(cells, style, build):
+    """C by net pair and R by resistor, nominal and in the style, from signoff's own two passes.
+
+    cells is signoff's folder of the cell: extract.tcl is its pass without resistance and
+    rc/extract.tcl its resistance pass, each on its flattened layout."""
+    found = {}
+    for name in dict.fromkeys(("nom", style)):
+        magic_style = load.WIRING[name].magic_style
+        for kind, source in (("C", Path(cells) / "extract.tcl"), ("R", Path(cells) / "rc" / "extract.tcl")):
+            if not source.is_file():
+                raise CrossingError(f"{source} does not exist")
+            folder = Path(build) / f"{name}_{kind.lower()}"
             try:
-                value = load.spice_value(tokens[3])
-            except ValueError as err:
-                raise CrossingError(f"extracted element '{line}': value {tokens[3]} is not a number") from err
-            tokens[3] = repr(value * (c_factor if kind == "C" else r_factor))
-            line = " ".join(tokens)
-            counts[kind] += 1
-        lines.append(line)
-    if not counts["C"] or not counts["R"]:
-        raise CrossingError(f"the netlist holds {counts['C']} wire capacitors and {counts['R']} wire resistors")
-    return "\n".join(lines) + "\n"
+                load.run_magic(styled_script(source.read_text(), magic_style), folder, magic_style, load.kit_dir())
+            except load.LoadError as err:
+                raise CrossingError(str(err)) from err
+            found[name, kind] = elements(folder / "flat.spice", kind)
+            if (name, kind) == ("nom", "R"):
+                found["devices"] = terminals(folder / "flat.spice")
+    return found
 
 
-def _magic_script(gds, cell, style):
-    # Same passes as signoff's R and C extraction, in the style asked for
-    return f"""crashbackups stop
-if {{[catch {{
-drc off
-gds read "{gds}"
-load {cell}
-select top cell
-expand
-extract style {style}
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extresist simplify off
-port makeall
-extract all
-extresist threshold 0
-extresist tolerance 1e-6
-extresist all
-ext2spice extresist on
-ext2spice -o {cell}.spice
-}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\nSCRIPT FINISHED" }}
-quit -noprompt
-"""
+def split_piece(node):
+    """(net, Magic node, Magic piece) of a node of signoff's netlist: snb__a_337_6430t12 is
+    (snb, a_337_6430, a_337_6430.t12); a whole net has no piece."""
+    if "__" not in node:
+        return node, None, None
+    net, piece = node.split("__", 1)
+    match = re.fullmatch(r"(.+?)([tn]\d+)", piece)
+    if not match:
+        raise CrossingError(f"node {node}: '{piece}' is no Magic node and piece number")
+    return net, match.group(1), f"{match.group(1)}.{match.group(2)}"
 
 
-def wiring_totals(gds, cell, style, build):
-    """Total extracted C (F) and R (ohm) of a cell in one Magic wiring style."""
-    magic = shutil.which("magic")
-    if magic is None:
-        raise CrossingError("magic is not on PATH")
-    try:
-        kit = load.kit_dir()
-    except load.LoadError as err:
-        raise CrossingError(str(err)) from err
-    magicrc = kit / "libs.tech" / "magic" / f"{kit.name}.magicrc"
-    if not Path(gds).is_file():
-        raise CrossingError(f"layout {gds} does not exist: run make")
-    magic_style = load.WIRING[style].magic_style
-    folder = Path(build) / style
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "extract.tcl").write_text(_magic_script(Path(gds).resolve(), cell, magic_style))
-    env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent))
-    done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), "extract.tcl"], cwd=folder,
-                          env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
-    (folder / "extract.log").write_text(log)
-    if f'Extraction style is now "{magic_style}"' not in log:
-        raise CrossingError(f"magic in {folder} did not select style {magic_style}; see extract.log")
-    if done.returncode != 0 or "SCRIPT FINISHED" not in log:
-        raise CrossingError(f"magic in {folder} did not finish (exit {done.returncode}); see extract.log")
-    try:
-        elements = load.read_subckt(folder / f"{cell}.spice", cell)
-    except load.LoadError as err:
-        raise CrossingError(str(err)) from err
-    c_total = sum(e.value for e in elements if e.name[0].upper() == "C")
-    r_total = sum(e.value for e in elements if e.name[0].upper() == "R")
-    if not (c_total > 0 and r_total > 0):
-        raise CrossingError(f"{folder}: extracted C {c_total} F and R {r_total} ohm")
-    return c_total, r_total
+def wiring_edit(tables, style, ports):
+    """A netlist edit that moves each wire capacitor by its net pair's ratio and each wire resistor
+    by its own ratio, from nominal to the style.
+
+    signoff's netlist keeps some nodes of Magic's resistor network and eliminates the rest, so both
+    passes are reduced onto the nodes it kept. The nominal pass must give signoff's own values, so a
+    piece that maps to the wrong Magic node fails."""
+    c_nom, c_style = tables["nom", "C"], tables[style, "C"]
+    # Leave alone resistors over 1 Gohm: reduction leaves them between weakly linked pieces.
+    open_ohm = 1e9
+
+    def edit(text):
+        lines = text.splitlines()
+        magic = {port: label for port, label in ports.items()}
+        for line in lines:
+            tokens = line.split()
+            if tokens and tokens[0][0].upper() in "XM":
+                if tokens[0] not in tables["devices"]:
+                    raise CrossingError(f"device {tokens[0]} is not in the nominal pass")
+                for node, twin in zip(tokens[1:], tables["devices"][tokens[0]]):
+                    if magic.setdefault(node, twin) != twin:
+                        raise CrossingError(f"node {node} is both {magic[node]} and {twin} in the nominal pass")
+
+        def piece_of(node):
+            found = magic.get(node) or split_piece(node)[2]
+            if found is None:
+                raise CrossingError(f"node {node} is on no device and names no Magic node")
+            return found
+
+        def root_of(node):
+            return piece_of(node).split(".", 1)[0]
+
+        kept = {piece_of(node) for line in lines if line[:2].lower() == "rw" for node in line.split()[1:3]}
+        r_nom = reduce_network(tables["nom", "R"], kept)
+        r_style = reduce_network(tables[style, "R"], kept)
+
+        out, c_sums = [], {}
+        for line in lines:
+            tokens = line.split()
+            kind = tokens[0][:2].lower() if tokens else ""
+            if kind in ("cw", "rw"):
+                if len(tokens) < 4:
+                    raise CrossingError(f"extracted element '{line}' has no value")
+                try:
+                    value = load.spice_value(tokens[3])
+                except ValueError as err:
+                    raise CrossingError(f"extracted element '{line}': value {tokens[3]} is not a number") from err
+                if kind == "rw" and value < open_ohm:
+                    pair = frozenset(piece_of(n) for n in tokens[1:3])
+                    if pair not in r_nom or abs(r_nom[pair] - value) > 1e-4 * value:
+                        raise CrossingError(f"wire resistor '{line}' is not {sorted(pair)} of the nominal pass "
+                                            f"({r_nom.get(pair, 0.0):.6g} ohm)")
+                    value *= r_style.get(pair, math.inf) / r_nom[pair]
+                elif kind == "cw":
+                    pair = frozenset(root_of(n) for n in tokens[1:3])
+                    c_sums[pair] = c_sums.get(pair, 0.0) + value
+                    if value:
+                        if not c_nom.get(pair):
+                            raise CrossingError(f"wire capacitor '{line}' has no nominal pair {sorted(pair)}")
+                        value *= c_style.get(pair, 0.0) / c_nom[pair]
+                tokens[3] = repr(float(value))
+                line = " ".join(tokens)
+            out.append(line)
+        if not c_sums:
+            raise CrossingError("the netlist holds no wire capacitor")
+        for pair, total in c_sums.items():
+            if abs(total - c_nom.get(pair, 0.0)) > 1e-3 * max(total, 1e-18):
+                raise CrossingError(f"the wire capacitors of {sorted(pair)} add to {total:.4g} F, the nominal pass "
+                                    f"gives {c_nom.get(pair, 0.0):.4g} F")
+        return "\n".join(out) + "\n"
+
+    r_total = sum(ohm for _, _, ohm in tables[style, "R"]) / sum(ohm for _, _, ohm in tables["nom", "R"])
+    c_ratios = [c_style.get(pair, 0.0) / value for pair, value in c_nom.items() if value > 0]
+    edit.ratios = {"C": (sum(c_style.values()) / sum(c_nom.values()), min(c_ratios), max(c_ratios)), "R": (r_total,)}
+    return edit
 
 
-def wiring_factors(gds, cell, build):
-    """{style: (C factor, R factor)} of each wiring style against the nominal one."""
-    totals = {style: wiring_totals(gds, cell, style, build) for style in WIRING_STYLES}
-    c_nom, r_nom = totals["nom"]
-    factors = {style: (c / c_nom, r / r_nom) for style, (c, r) in totals.items()}
-    for style, (c_factor, r_factor) in factors.items():
-        print(f"crossings: {cell} wiring {style}: C x {c_factor:.4f}, R x {r_factor:.4f}", flush=True)
-    return factors
+def wiring_editors(cells, gds, build):
+    """{style: edit} for every wiring style, nominal included."""
+    ports = label_names(Path(cells) / "flat.gds", gds)
+    editors = {}
+    for style in WIRING_STYLES:
+        editors[style] = wiring_edit(extract_styles(cells, style, Path(build) / style), style, ports)
+        (c_total, c_least, c_most), (r_total,) = editors[style].ratios["C"], editors[style].ratios["R"]
+        print(f"crossings: {style} wiring: C x {c_total:.4f} ({c_least:.4f} to {c_most:.4f} by net pair), "
+              f"R x {r_total:.4f} in all", flush=True)
+    return editors
 
 
-def rerun(source, dest, c_factor, r_factor, spiceinit):
-    """A signoff run folder run again with its wiring scaled; returns the run's output."""
+def rerun(source, dest, spiceinit, edit):
+    """A signoff run folder run again with its netlist edited; returns the run's output."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CrossingError("ngspice is not on PATH")
@@ -323,7 +448,7 @@ def rerun(source, dest, c_factor, r_factor, spiceinit):
     dest.mkdir(parents=True)
     shutil.copy(source / "run.sp", dest / "run.sp")
     shutil.copy(spiceinit, dest / ".spiceinit")
-    (dest / "cells.spice").write_text(scale_wiring((source / "cells.spice").read_text(), c_factor, r_factor))
+    (dest / "cells.spice").write_text(edit((source / "cells.spice").read_text()))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run([ngspice, "-b", "run.sp"], cwd=dest, env=env, capture_output=True, text=True)
     (dest / "run.log").write_text(done.stdout + done.stderr)
@@ -400,12 +525,11 @@ def _pool(work, jobs=JOBS):
         return list(pool.map(lambda item: item[0](*item[1:]), work))
 
 
-def _styled(folder, corner, factors, dest, keys, spiceinit):
+def _styled(folder, corner, editors, dest, keys, spiceinit):
     """Figures of one run at the corner's wiring: signoff's own where it is nominal."""
     if corner.wiring == "nom":
         return figures(run_log(folder), keys, folder)
-    c_factor, r_factor = factors[corner.wiring]
-    return figures(rerun(folder, dest, c_factor, r_factor, spiceinit), keys, dest)
+    return figures(rerun(folder, dest, spiceinit, editors[corner.wiring]), keys, dest)
 
 
 def _pick(spec, bench, names, sample=False):
@@ -419,14 +543,14 @@ def _pick(spec, bench, names, sample=False):
     return found
 
 
-def check_rerun(folder, spiceinit, dest):
-    """A rerun at unit wiring must give signoff's own figures."""
+def check_rerun(folder, spiceinit, dest, edit):
+    """A rerun at nominal wiring must give signoff's own figures."""
     own = figures(run_log(folder), READ_KEYS, folder)
-    again = figures(rerun(folder, dest, 1.0, 1.0, spiceinit), READ_KEYS, dest)
+    again = figures(rerun(folder, dest, spiceinit, edit), READ_KEYS, dest)
     for key in ("delay_ps", "kick_bl_mv", "kick_blb_mv"):
         if abs(own[key] - again[key]) > 1e-6 * max(1.0, abs(own[key])):
             raise CrossingError(f"{dest}: the rerun gives {key} {again[key]} against signoff's {own[key]}")
-    print(f"crossings: rerun at unit wiring gives signoff's figures ({folder.name}, delay "
+    print(f"crossings: rerun at nominal wiring gives signoff's figures ({folder.name}, delay "
           f"{own['delay_ps']:.3f} ps)", flush=True)
 
 
@@ -438,24 +562,24 @@ def run_amp(config, limits_path, build, jobs=JOBS):
     by_name = {c.name: c for c in corners}
     build = Path(build)
 
-    # Scale the wiring by Magic's styles
-    factors = wiring_factors(ROOT / "build" / "gds" / f"{AMP}.gds", AMP, build / "wiring")
-
     # Run the extracted amplifier at every corner
     spec = signoff_sim(["read", "backtoback"], [c.name for c in corners], build / "sim", jobs=jobs, config=config)
     spiceinit = spec.parent / "spice" / ".spiceinit"
+
+    # Extract the wiring in Magic's styles
+    editors = wiring_editors(spec.parent / "cells" / AMP, ROOT / "build" / "gds" / f"{AMP}.gds", build / "wiring")
     read_runs, back_runs = _pick(spec, "read", names), _pick(spec, "backtoback", names)
     expected = {(c.name, d) for c in corners for d in (1, -1)}
     for bench, found in (("read", read_runs), ("backtoback", back_runs)):
         if set(found) != expected:
             raise CrossingError(f"{spec / bench}: runs {sorted(found)} are not {sorted(expected)}")
-    check_rerun(read_runs[(crossings[0].name, 1)], spiceinit, build / "rerun_check")
+    check_rerun(read_runs[(crossings[0].name, 1)], spiceinit, build / "rerun_check", editors["nom"])
 
     # Rerun at each corner's wiring
     keys = sorted(expected)
-    work = [(_styled, read_runs[k], by_name[k[0]], factors, build / "styled" / "read" / read_runs[k].name,
+    work = [(_styled, read_runs[k], by_name[k[0]], editors, build / "styled" / "read" / read_runs[k].name,
              READ_KEYS, spiceinit) for k in keys]
-    work += [(_styled, back_runs[k], by_name[k[0]], factors, build / "styled" / "backtoback" / back_runs[k].name,
+    work += [(_styled, back_runs[k], by_name[k[0]], editors, build / "styled" / "backtoback" / back_runs[k].name,
               BACK_KEYS, spiceinit) for k in keys]
     done = _pool(work, jobs)
     read, back = dict(zip(keys, done[:len(keys)])), dict(zip(keys, done[len(keys):]))
@@ -471,15 +595,15 @@ def run_amp(config, limits_path, build, jobs=JOBS):
 
     # Offset at the crossing of least margin
     crossing_pick = least({c.name: results[c.name].margins(limits) for c in crossings})
-    offset = run_offset(by_name[crossing_pick[0]], factors, build / "offset", names, jobs, config)
+    offset = run_offset(by_name[crossing_pick[0]], editors, build / "offset", names, jobs, config)
 
     # Read over mismatch at the locked corner of least margin at its own wiring
     locked_pick = least({c.name: results[c.name].margins(limits) for c in corners if c.locked})
-    mismatch = run_read_mismatch(by_name[locked_pick[0]], factors, build / "read_mismatch", names, jobs, config)
-    return results, crossing_pick, offset, locked_pick, mismatch, factors, limits
+    mismatch = run_read_mismatch(by_name[locked_pick[0]], editors, build / "read_mismatch", names, jobs, config)
+    return results, crossing_pick, offset, locked_pick, mismatch, editors, limits
 
 
-def run_offset(corner, factors, build, names, jobs, config):
+def run_offset(corner, editors, build, names, jobs, config):
     spec = signoff_sim(["offset"], [corner.name], build, samples=SAMPLES, jobs=jobs, config=config)
     spiceinit = spec.parent / "spice" / ".spiceinit"
     samples = {params["sample"]: folder for c, params, folder in runs(spec, "offset", names).values()
@@ -487,7 +611,7 @@ def run_offset(corner, factors, build, names, jobs, config):
     if sorted(samples) != list(range(1, SAMPLES + 1)):
         raise CrossingError(f"{spec / 'offset'}: samples {sorted(samples)}, not 1 to {SAMPLES}")
     nominal = [figures(run_log(samples[s]), ("vos_mv",), samples[s])["vos_mv"] for s in sorted(samples)]
-    work = [(_styled, samples[s], corner, factors, build / "styled" / samples[s].name, ("vos_mv",), spiceinit)
+    work = [(_styled, samples[s], corner, editors, build / "styled" / samples[s].name, ("vos_mv",), spiceinit)
             for s in sorted(samples)]
     styled = [figs["vos_mv"] for figs in _pool(work, jobs)]
     print(f"crossings: offset at {corner.name}: sigma {statistics.stdev(nominal):.2f} mV on signoff's "
@@ -495,16 +619,18 @@ def run_offset(corner, factors, build, names, jobs, config):
     return nominal, styled
 
 
-def run_read_mismatch(corner, factors, build, names, jobs, config):
-    spec = signoff_sim(["read"], [corner.name], build, samples=SAMPLES, jobs=jobs, config=config)
+def run_read_mismatch(corner, editors, build, names, jobs, config):
+    spec = signoff_sim(["read"], [corner.name], build / "sim", samples=SAMPLES, jobs=jobs, config=config)
     spiceinit = spec.parent / "spice" / ".spiceinit"
+    if editors is None:
+        editors = wiring_editors(spec.parent / "cells" / AMP, ROOT / "build" / "gds" / f"{AMP}.gds", build / "wiring")
     found = _pick(spec, "read", names, sample=True)
     expected = {(corner.name, d, s) for d in (1, -1) for s in range(1, SAMPLES + 1)}
     if set(found) != expected:
         raise CrossingError(f"{spec / 'read'}: {len(found)} sample runs, {len(expected)} expected")
     keys = sorted(found)
     nominal = {k: figures(run_log(found[k]), READ_KEYS, found[k]) for k in keys}
-    work = [(_styled, found[k], corner, factors, build / "styled" / found[k].name, READ_KEYS, spiceinit)
+    work = [(_styled, found[k], corner, editors, build / "styled" / found[k].name, READ_KEYS, spiceinit)
             for k in keys]
     styled = dict(zip(keys, _pool(work, jobs)))
     print(f"crossings: read over {SAMPLES} samples at {corner.name}: delay at most "
@@ -519,7 +645,7 @@ def _worst(by_dir, key):
     return max(figs[key] for figs in by_dir.values())
 
 
-def amp_tables(results, crossing_pick, offset, locked_pick, mismatch, factors, limits):
+def amp_tables(results, crossing_pick, offset, locked_pick, mismatch, wiring, limits):
     lines = ["| corner | kind | process | VDD V | temp C | wiring | delay ps, nominal wiring | delay ps "
              "| kick BL mV | kick BLB mV | read ok | back-to-back ok | least margin % | least at |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -534,8 +660,9 @@ def amp_tables(results, crossing_pick, offset, locked_pick, mismatch, factors, l
             f"| {_worst(result.read, 'kick_bl_mv'):.3f} | {_worst(result.read, 'kick_blb_mv'):.3f} "
             f"| {read_ok} | {back_ok} | {margin * 100:.1f} | {figure} |")
 
-    lines += ["", "| wiring | C factor | R factor |", "|---|---|---|"]
-    lines += [f"| {style} | {c_factor:.4f} | {r_factor:.4f} |" for style, (c_factor, r_factor) in factors.items()]
+    lines += ["", "| wiring | C of the cell | C of a net pair, least | most | R of the cell |", "|---|---|---|---|---|"]
+    lines += [f"| {style} | " + " | ".join(f"{value:.4f}" for kind in ("C", "R") for value in edit.ratios[kind]) + " |"
+              for style, edit in wiring.items()]
 
     nominal, styled = offset
     corner = results[crossing_pick[0]].corner
@@ -601,9 +728,9 @@ def main(argv=None):
     faults = []
     try:
         if args.part == "amp":
-            results, crossing_pick, offset, locked_pick, mismatch, factors, limits = run_amp(
+            results, crossing_pick, offset, locked_pick, mismatch, wiring, limits = run_amp(
                 args.config, args.limits, args.build / AMP, args.jobs)
-            body = amp_tables(results, crossing_pick, offset, locked_pick, mismatch, factors, limits)
+            body = amp_tables(results, crossing_pick, offset, locked_pick, mismatch, wiring, limits)
             faults = amp_faults(results, offset, mismatch, limits)
         else:
             body = run_bitline(args.config, args.limits, args.build / "bitline", args.jobs)

@@ -699,25 +699,30 @@ def stack_bl(run_dir: Path) -> tuple[float, tuple[float, float, float]]:
     return c_total, (r01, r12, r02)
 
 
-def magic_stack(wiring: Wiring, stack_gds: Path, kit: Path, build: Path) -> Stack:
+def run_magic(script: str, run_dir: Path, style: str, kit: Path) -> None:
+    """One Magic extraction script in a fresh run folder, which must select the style and finish."""
     magic = _tool("magic")
     magicrc = kit / "libs.tech" / "magic" / f"{kit.name}.magicrc"
     if not magicrc.is_file():
         raise LoadError(f"{magicrc} does not exist")
-    run_dir = build / f"stack_{wiring.name}"
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    (run_dir / "extract.tcl").write_text(_magic_script(stack_gds.resolve(), wiring.magic_style))
+    (run_dir / "extract.tcl").write_text(script)
     env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent))
     proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), "extract.tcl"],
                           cwd=run_dir, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (run_dir / "extract.log").write_text(log)
-    if f'Extraction style is now "{wiring.magic_style}"' not in log:
-        raise LoadError(f"magic in {run_dir} did not select style {wiring.magic_style}; see extract.log")
+    if f'Extraction style is now "{style}"' not in log:
+        raise LoadError(f"magic in {run_dir} did not select style {style}; see extract.log")
     if proc.returncode != 0 or "SCRIPT FINISHED" not in log:
         raise LoadError(f"magic in {run_dir} did not finish (exit {proc.returncode}); see extract.log")
+
+
+def magic_stack(wiring: Wiring, stack_gds: Path, kit: Path, build: Path) -> Stack:
+    run_dir = build / f"stack_{wiring.name}"
+    run_magic(_magic_script(stack_gds.resolve(), wiring.magic_style), run_dir, wiring.magic_style, kit)
     c_f, drains = stack_bl(run_dir)
     stack = Stack(wiring, c_f, drains)
     if not stack.r_line_ohm > 0:

@@ -170,52 +170,112 @@ def test_only_rows_open_in_the_pending_list_may_go_unmeasured(tmp_path):
 
 # ---------------------------------------------------------------- wiring
 
-def test_wiring_is_scaled_by_hand_figures():
-    text = ("* cells\n.subckt a A B\nX1 A B A A sg13_lv_nmos w=1u l=0.13u\n"
-            "Cw1 A B 2e-15\nCw2 A 0 3f\nRw1 A A__1 10\n.ends\n")
-    scaled = x.scale_wiring(text, 1.1, 1.25).splitlines()
-    assert scaled[2] == "X1 A B A A sg13_lv_nmos w=1u l=0.13u"
-    assert float(scaled[3].split()[3]) == pytest.approx(2.2e-15)
-    assert float(scaled[4].split()[3]) == pytest.approx(3.3e-15)
-    assert float(scaled[5].split()[3]) == pytest.approx(12.5)
+def test_a_star_is_reduced_to_its_mesh():
+    star = [("a", "m", 1.0), ("b", "m", 2.0), ("d", "m", 4.0)]
+    reduced = x.reduce_network(star, {"a", "b", "d"})
+    total = 1 / 1.0 + 1 / 2.0 + 1 / 4.0
+    assert reduced == {frozenset(("a", "b")): pytest.approx(1.0 * 2.0 * total),
+                       frozenset(("a", "d")): pytest.approx(1.0 * 4.0 * total),
+                       frozenset(("b", "d")): pytest.approx(2.0 * 4.0 * total)}
 
 
-@pytest.mark.parametrize("text, words", [
-    ("Cw1 A B 1f\n", "0 wire resistors"),
-    ("Rw1 A B 10\n", "0 wire capacitors"),
-    ("Cw1 A B big\nRw1 A B 10\n", "not a number"),
-    ("Cw1 A B\nRw1 A B 10\n", "has no value"),
+def test_a_chain_is_reduced_to_its_sum():
+    chain = [("a", "m", 1.0), ("m", "n", 2.0), ("n", "b", 4.0)]
+    assert x.reduce_network(chain, {"a", "b"}) == {frozenset(("a", "b")): pytest.approx(7.0)}
+
+
+def test_a_negative_resistor_fails():
+    with pytest.raises(x.CrossingError, match="not positive"):
+        x.reduce_network([("a", "b", -1.0)], {"a", "b"})
+
+
+def test_a_piece_splits_into_net_and_magic_node():
+    assert x.split_piece("snb__a_337_6430t12") == ("snb", "a_337_6430", "a_337_6430.t12")
+    assert x.split_piece("BL__label7xn1") == ("BL", "label7x", "label7x.n1")
+    assert x.split_piece("tail") == ("tail", None, None)
+    with pytest.raises(x.CrossingError, match="no Magic node"):
+        x.split_piece("snb__a_337_6430")
+
+
+def test_the_style_goes_after_the_expand_line():
+    assert x.styled_script("load flat\nexpand\nextract all\n", "ngspice(hrhc)") == (
+        "load flat\nexpand\nextract style ngspice(hrhc)\nextract all\n")
+    for script in ("load flat\nextract all\n", "expand\nexpand\n"):
+        with pytest.raises(x.CrossingError, match="'expand' lines"):
+            x.styled_script(script, "ngspice()")
+
+
+TABLES = {
+    "devices": {"X1": ("a_1.t0", "label1x.t0", "a_2.t0", "label0x.t0")},
+    ("nom", "R"): [("a_2.t0", "a_2.n0", 10.0), ("a_2.n0", "a_2.t1", 20.0), ("a_2.n0", "a_2.t2", 40.0)],
+    ("wcs", "R"): [("a_2.t0", "a_2.n0", 15.0), ("a_2.n0", "a_2.t1", 20.0), ("a_2.n0", "a_2.t2", 80.0)],
+    ("nom", "C"): {frozenset(("a_2", "label0x")): 4e-15, frozenset(("a_1", "label1x")): 1e-15},
+    ("wcs", "C"): {frozenset(("a_2", "label0x")): 5e-15, frozenset(("a_1", "label1x")): 1.1e-15},
+}
+PORTS = {"VSS": "label0x", "SE": "label1x"}
+
+
+def small_netlist(r_t0_t1=None, c_tail=4e-15):
+    # The star at a_2.n0 is eliminated, as signoff's netlist does
+    mesh = {frozenset(("t0", "t1")): 10.0 * 20.0 * (1 / 10 + 1 / 20 + 1 / 40),
+            frozenset(("t0", "t2")): 10.0 * 40.0 * (1 / 10 + 1 / 20 + 1 / 40),
+            frozenset(("t1", "t2")): 20.0 * 40.0 * (1 / 10 + 1 / 20 + 1 / 40)}
+    return "\n".join([
+        ".subckt pk_sense_amp SE VSS",
+        "X1 sn SE__label1xt0 tail VSS__label0xt0 sg13_lv_nmos w=1u l=0.13u pre_layout=0",
+        f"Rw1 tail tail__a_2t1 {r_t0_t1 or mesh[frozenset(('t0', 't1'))]!r}",
+        f"Rw2 tail tail__a_2t2 {mesh[frozenset(('t0', 't2'))]!r}",
+        f"Rw3 tail__a_2t1 tail__a_2t2 {mesh[frozenset(('t1', 't2'))]!r}",
+        f"Cw1 tail VSS {c_tail / 2!r}",
+        f"Cw2 tail__a_2t1 VSS {c_tail / 2!r}",
+        "Cw3 sn SE 1e-15",
+        ".ends", ""])
+
+
+def test_each_wire_moves_by_its_own_ratio():
+    edit = x.wiring_edit(TABLES, "wcs", PORTS)
+    assert edit.ratios["C"] == pytest.approx((6.1 / 5, 1.1, 1.25))
+    assert edit.ratios["R"] == pytest.approx((115 / 70,))
+    lines = {line.split()[0]: line.split() for line in edit(small_netlist()).splitlines() if line[:2] in ("Rw", "Cw")}
+    total = 1 / 15 + 1 / 20 + 1 / 80
+    assert float(lines["Rw1"][3]) == pytest.approx(15 * 20 * total)
+    assert float(lines["Rw2"][3]) == pytest.approx(15 * 80 * total)
+    assert float(lines["Rw3"][3]) == pytest.approx(20 * 80 * total)
+    assert float(lines["Cw1"][3]) == pytest.approx(2.5e-15)
+    assert float(lines["Cw2"][3]) == pytest.approx(2.5e-15)
+    assert float(lines["Cw3"][3]) == pytest.approx(1.1e-15)
+
+
+def test_the_nominal_edit_changes_no_value():
+    text = small_netlist()
+    edited = x.wiring_edit(TABLES, "nom", PORTS)(text)
+    for before, after in zip(text.splitlines(), edited.splitlines()):
+        if before[:2] in ("Rw", "Cw"):
+            assert float(after.split()[3]) == pytest.approx(float(before.split()[3]), rel=1e-12)
+
+
+@pytest.mark.parametrize("netlist, words", [
+    (small_netlist(r_t0_t1=36.0), "is not .* of the nominal pass"),
+    (small_netlist(c_tail=3e-15), "add to"),
+    (small_netlist().replace("Cw3 sn SE", "Cw3 sn VSS"), "no nominal pair"),
+    (small_netlist().replace("Cw3 sn SE", "Cw3 sn X_BL"), "names no Magic node"),
+    (small_netlist().replace("X1 ", "X9 "), "device X9 is not in the nominal pass"),
+    (small_netlist().replace("Cw3 sn SE 1e-15", "Cw3 sn SE lots"), "not a number"),
+    (".subckt a\n.ends\n", "no wire capacitor"),
 ])
-def test_a_netlist_without_readable_wiring_fails(text, words):
+def test_a_netlist_unlike_the_nominal_pass_fails(netlist, words):
     with pytest.raises(x.CrossingError, match=words):
-        x.scale_wiring(text, 1.0, 1.0)
+        x.wiring_edit(TABLES, "wcs", PORTS)(netlist)
 
 
-def test_wiring_factors_of_the_amplifier_against_the_bitcell_stack(tmp_path):
-    gds = ROOT / "build" / "gds" / f"{x.AMP}.gds"
-    if not gds.is_file():
-        pytest.fail(f"{gds} is missing: run make")
-    print("crossings: Magic on pk_sense_amp in three wiring styles", flush=True)
-    factors = x.wiring_factors(gds, x.AMP, tmp_path)
-    assert factors["nom"] == (1.0, 1.0)
-    assert factors["bcs"][0] < 1 < factors["wcs"][0]
-    assert factors["bcs"][1] < 1 < factors["wcs"][1]
-
-    # Hold C against the three-cell stack of the bitline load, a second extraction
-    stack = {}
-    for line in (ROOT / "benches" / "bitline_load.spice").read_text().splitlines():
-        if line.startswith("* stack "):
-            fields = line.split()
-            stack[fields[2]] = float(fields[4])
-    for style in ("wcs", "bcs"):
-        ratio = stack[style] / stack["nom"]
-        print(f"crossings: {style} C factor {factors[style][0]:.4f}, bitcell stack {ratio:.4f}", flush=True)
-        assert factors[style][0] == pytest.approx(ratio, rel=0.05)
-
-
-def test_a_missing_layout_fails(tmp_path):
+def test_labels_without_a_layout_fail(tmp_path):
     with pytest.raises(x.CrossingError, match="does not exist"):
-        x.wiring_totals(tmp_path / "none.gds", x.AMP, "nom", tmp_path)
+        x.label_names(tmp_path / "flat.gds", ROOT / "build" / "gds" / f"{x.AMP}.gds")
+
+
+def test_a_missing_extraction_script_fails(tmp_path):
+    with pytest.raises(x.CrossingError, match="extract.tcl does not exist"):
+        x.extract_styles(tmp_path, "wcs", tmp_path / "build")
 
 
 # ---------------------------------------------------------------- margins and the pick
@@ -271,17 +331,59 @@ def test_offset_or_mismatch_just_past_the_limit_fails():
 
 # ---------------------------------------------------------------- a rerun against signoff
 
-def test_a_rerun_at_unit_wiring_gives_signoffs_figures(tmp_path):
+# Ratio of each resistance rule of the kit's Magic styles to the nominal one
+# (ihp-sg13g2-extract.tech: metal1 110, 135, 85; metal2 to metal5 88, 103, 73; diffusion contact
+# 17000, 22000, 8000; poly contact 15000, 20000, 8000; via1 to via4 9000, 20000, 5000)
+RULE_RATIOS = {"wcs": (103 / 88, 20000 / 9000), "bcs": (8000 / 17000, 73 / 88)}
+
+
+def test_the_wiring_styles_against_signoff_and_hand_figures(tmp_path):
     print("crossings: signoff sim read at ss_hot_bcs", flush=True)
     out = ROOT / "build" / "test_crossings" / "sim"
     spec = x.signoff_sim(["read"], ["ss_hot_bcs"], out, jobs=2)
     spiceinit = spec.parent / "spice" / ".spiceinit"
-    runs = x.runs(spec, "read", ("ss_hot_bcs",))
-    folder = runs["ss_hot_bcs_dir_-1"][2]
-    x.check_rerun(folder, spiceinit, tmp_path / "unit")
+    folder = x.runs(spec, "read", ("ss_hot_bcs",))["ss_hot_bcs_dir_-1"][2]
+    gds = ROOT / "build" / "gds" / f"{x.AMP}.gds"
+    cells = spec.parent / "cells" / x.AMP
+    ports = x.label_names(cells / "flat.gds", gds)
+    assert ports["BL"] == "label7x" and len(ports) == 11
+    editors = x.wiring_editors(cells, gds, tmp_path / "wiring")
 
-    # More wire C must slow the read
+    # Repeat signoff's run through the nominal pass
+    x.check_rerun(folder, spiceinit, tmp_path / "nom", editors["nom"])
+
+    # Hold C against the bitcell stack of the load, a second extraction, and R against the rules
+    stack = {}
+    for line in (ROOT / "benches" / "bitline_load.spice").read_text().splitlines():
+        if line.startswith("* stack "):
+            stack[line.split()[2]] = float(line.split()[4])
+    for style in ("wcs", "bcs"):
+        c_ratio, r_ratio = editors[style].ratios["C"][0], editors[style].ratios["R"][0]
+        print(f"crossings: {style} C x {c_ratio:.4f} (bitcell stack {stack[style] / stack['nom']:.4f}), "
+              f"R x {r_ratio:.4f} (rules {RULE_RATIOS[style][0]:.3f} to {RULE_RATIOS[style][1]:.3f})", flush=True)
+        assert c_ratio == pytest.approx(stack[style] / stack["nom"], rel=0.05)
+        assert RULE_RATIOS[style][0] <= r_ratio <= RULE_RATIOS[style][1]
+
+    # Heavier wires read slower, lighter ones faster
     own = x.figures(x.run_log(folder), x.READ_KEYS, folder)
-    slower = x.figures(x.rerun(folder, tmp_path / "more_c", 1.2, 1.0, spiceinit), x.READ_KEYS, "more_c")
-    print(f"crossings: delay {own['delay_ps']:.2f} ps, with 20 % more wire C {slower['delay_ps']:.2f} ps", flush=True)
-    assert slower["delay_ps"] > own["delay_ps"] + 1
+    delays = {style: x.figures(x.rerun(folder, tmp_path / style, spiceinit, editors[style]), x.READ_KEYS,
+                               style)["delay_ps"] for style in ("wcs", "bcs")}
+    print(f"crossings: delay {own['delay_ps']:.2f} ps nominal, {delays['wcs']:.2f} ps at wcs, "
+          f"{delays['bcs']:.2f} ps at bcs", flush=True)
+    assert delays["bcs"] + 5 < own["delay_ps"] < delays["wcs"] - 5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with its wires at wcs, the slow corner ss_hot reads up to "
+                   "257.44 ps over 40 samples (docs/crossings.md); signoff simulates the nominal wiring")
+def test_delay_over_mismatch_at_the_slow_corner_with_its_own_wiring():
+    print("crossings: read over 40 samples at ss_hot, wires at wcs", flush=True)
+    crossings, locked = x.read_corners()
+    corner = next(c for c in locked if c.name == "ss_hot")
+    names = [c.name for c in crossings + locked]
+    nominal, styled = x.run_read_mismatch(corner, None, ROOT / "build" / "test_crossings" / "mismatch", names, 2,
+                                          x.CONFIG)
+    slowest = max(styled.values(), key=lambda figs: figs["delay_ps"])
+    print(f"crossings: slowest {slowest['delay_ps']:.2f} ps at wcs, "
+          f"{max(f['delay_ps'] for f in nominal.values()):.2f} ps on signoff's extraction", flush=True)
+    assert all(figs["ok"] == 1 for figs in styled.values())
+    assert slowest["delay_ps"] <= x.read_limits()["delay"]

@@ -32,6 +32,7 @@ runs in that venv with KLAYOUT_PYTHONPATH pointing at build/klayout-py.
 | `make test` | pytest results, then the signoff run | the terminal |
 | | signoff report with each tool's script and log | build/signoff/readpath/ (report.json) |
 | `make views` | copies of the generated views | sizes.toml, xschem/, netlist/, lef/, benches/bitline_load.spice |
+| `make crossings` | each built block's benches at the corner crossings, run by hand and never by CI (docs/crossings.md) | build/crossings/ |
 
 The committed views in netlist/, lef/, sizes.toml and benches/bitline_load.spice must equal
 what `make` builds, and signoff compares them. After you change a source, run `make views` and
@@ -53,6 +54,6 @@ off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, whi
 | picketcells/tech, primitives, export, cells | technology grids, laygo2 templates, GDS export, cell generators |
 | xschem/, netlist/, lef/ | schematics and symbols, netlists written by xschem, LEF views |
 | benches/ | ngspice decks that signoff runs, and the study scripts |
-| signoff/ | configuration, lock copy, pending list |
-| docs/ | sizing study, bitcell, load, layout notes, interface, review table, CI time |
+| signoff/ | configuration, corner crossings, lock copy, pending list |
+| docs/ | sizing study, bitcell, load, layout notes, interface, corner crossings, review table, CI time |
 | mk/ | Makefile fragments |
