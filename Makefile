@@ -112,12 +112,21 @@ test: all
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory signoff
 
-# Corner crossings, once per block and outside CI (docs/crossings.md)
-crossings: all
+# Corner crossings, once per block and outside CI (docs/crossings.md). `make -k crossings` runs
+# every block even when one of them misses.
+CROSSINGS := crossings-amp crossings-bitline crossings-bitcell crossings-load
+crossings: $(CROSSINGS)
+$(CROSSINGS): all
+crossings-amp:
 	$(PYTHON) -m picketcells.crossings amp
+crossings-bitline:
 	$(PYTHON) -m picketcells.crossings bitline
+crossings-bitcell:
 	$(PYTHON) benches/study/bitcell/study.py --crossings
+crossings-load:
 	$(PYTHON) -m picketcells.load --crossings signoff/crossings.toml --sizes $(VIEWS)/sizes.toml
+.PHONY: $(CROSSINGS)
+.NOTPARALLEL: crossings
 
 clean:
 	rm -rf build
