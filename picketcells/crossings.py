@@ -211,17 +211,11 @@ def accept(returncode, text, open_rows, where):
 
 def label_names(flat_gds, gds):
     """{port: labelN} of signoff's flattened layout, by the position of each label in the cell's own GDS."""
-    db = load._klayout_db()
-
     def texts(path):
-        if not Path(path).is_file():
-            raise CrossingError(f"{path} does not exist")
-        layout = db.Layout()
         try:
-            layout.read(str(path))
-        except RuntimeError as err:
-            raise CrossingError(f"cannot read {path}: {err}") from err
-        top = layout.top_cell()
+            _, layout, top = load._read_layout(path, None)
+        except load.LoadError as err:
+            raise CrossingError(str(err)) from err
         found = {}
         for index in layout.layer_indexes():
             info = layout.get_info(index)

@@ -402,18 +402,19 @@ def _klayout_db():
     return db
 
 
-def _read_layout(path: Path):
+def _read_layout(path: Path, cell: str | None = CELL):
+    """The layout and its cell, or its top cell when cell is None."""
     db = _klayout_db()
     if not Path(path).is_file():
-        raise LoadError(f"layout {path} does not exist: build it with `make build/gds/{CELL}.gds`")
+        raise LoadError(f"layout {path} does not exist: build it with `make build/gds/{cell or CELL}.gds`")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as err:
         raise LoadError(f"layout {path} cannot be read: {err}") from err
-    top = layout.cell(CELL)
+    top = layout.top_cell() if cell is None else layout.cell(cell)
     if top is None:
-        raise LoadError(f"layout {path} has no cell {CELL}")
+        raise LoadError(f"layout {path} has no cell {cell or 'at the top'}")
     return db, layout, top
 
 

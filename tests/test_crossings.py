@@ -338,11 +338,11 @@ RULE_RATIOS = {"wcs": (103 / 88, 20000 / 9000), "bcs": (8000 / 17000, 73 / 88)}
 
 
 def test_the_wiring_styles_against_signoff_and_hand_figures(tmp_path):
-    print("crossings: signoff sim read at ss_hot_bcs", flush=True)
+    print("crossings: signoff sim read at ss_hot", flush=True)
     out = ROOT / "build" / "test_crossings" / "sim"
-    spec = x.signoff_sim(["read"], ["ss_hot_bcs"], out, jobs=2)
+    spec = x.signoff_sim(["read"], ["ss_hot"], out, jobs=2, config=ROOT / "signoff" / "readpath.toml")
     spiceinit = spec.parent / "spice" / ".spiceinit"
-    folder = x.runs(spec, "read", ("ss_hot_bcs",))["ss_hot_bcs_dir_-1"][2]
+    folder = x.runs(spec, "read", ("ss_hot",))["ss_hot_dir_-1"][2]
     gds = ROOT / "build" / "gds" / f"{x.AMP}.gds"
     cells = spec.parent / "cells" / x.AMP
     ports = x.label_names(cells / "flat.gds", gds)
@@ -381,7 +381,7 @@ def test_delay_over_mismatch_at_the_slow_corner_with_its_own_wiring():
     corner = next(c for c in locked if c.name == "ss_hot")
     names = [c.name for c in crossings + locked]
     nominal, styled = x.run_read_mismatch(corner, None, ROOT / "build" / "test_crossings" / "mismatch", names, 2,
-                                          x.CONFIG)
+                                          ROOT / "signoff" / "readpath.toml")
     slowest = max(styled.values(), key=lambda figs: figs["delay_ps"])
     print(f"crossings: slowest {slowest['delay_ps']:.2f} ps at wcs, "
           f"{max(f['delay_ps'] for f in nominal.values()):.2f} ps on signoff's extraction", flush=True)

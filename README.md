@@ -32,7 +32,7 @@ runs in that venv with KLAYOUT_PYTHONPATH pointing at build/klayout-py.
 | `make test` | pytest results, then the signoff run | the terminal |
 | | signoff report with each tool's script and log | build/signoff/readpath/ (report.json) |
 | `make views` | copies of the generated views | sizes.toml, xschem/, netlist/, lef/, benches/bitline_load.spice |
-| `make crossings` | each built block's benches at the corner crossings, run by hand and never by CI (docs/crossings.md) | build/crossings/ |
+| `make -k crossings` | each built block's benches at the corner crossings, run by hand and never by CI (docs/crossings.md) | build/crossings/ |
 
 The committed views in netlist/, lef/, sizes.toml and benches/bitline_load.spice must equal
 what `make` builds, and signoff compares them. After you change a source, run `make views` and

@@ -10,7 +10,7 @@ holds one table per block. Each later block adds its own section here.
 ## The crossings
 The crossings are defined once, in signoff/crossings.toml. That configuration includes
 signoff/readpath.toml, so every cell, bench and row of the sign-off is available at them, and it
-only adds corners. CI never reads it.
+only adds corners. No crossing runs in CI, where tests only read the file.
 
 | corner | transistors | VDD V | temp C | passives | crossing |
 |---|---|---|---|---|---|
@@ -31,21 +31,22 @@ A supply crossing of a locked corner can also be run by hand with `--at vdd=...`
 You run every crossing of the built blocks with:
 
     make
-    make crossings
+    make -k crossings
 
-`make crossings` runs four commands. Each prints its progress, writes its table to
-build/crossings/, and exits 1 when a crossing misses a limit or the design's own rule, so make
-stops there. The whole target took 2 minutes 52 seconds on six cores (`taskset -c 2-7 make
-crossings`, commit 0e36227).
+`make crossings` runs one command for each block. Each prints its progress, writes its table to
+build/crossings/, and exits 1 when a case misses a limit or the design's own rule. With `-k`, make
+goes on to the other blocks after a miss. The run below took 3 minutes 57 seconds on six cores
+(`taskset -c 2-7 make -k crossings`, commit 9e44d37).
 
-| command | block | table |
-|---|---|---|
-| `python -m picketcells.crossings amp` | pk_sense_amp: read and back-to-back benches at every crossing, offset at the crossing of least margin, read over mismatch at the tightest locked corner | build/crossings/pk_sense_amp.md |
-| `python -m picketcells.crossings bitline` | pk_bitcell_6t: the bitline bench at the four crossings of passives against transistors | build/crossings/bitline.md |
-| `python benches/study/bitcell/study.py --crossings` | pk_bitcell_6t: read SNM, hold SNM, write margin and read current | build/crossings/pk_bitcell_6t.md |
-| `python -m picketcells.load --crossings signoff/crossings.toml` | the bitline load at each crossing's transistors and wiring, held against the load file | build/crossings/bitline_load.md |
+| target | command | block | table |
+|---|---|---|---|
+| crossings-amp | `python -m picketcells.crossings amp` | pk_sense_amp: read and back-to-back benches at every crossing and at the locked ss and ff corners at their own wiring, offset at the crossing of least margin, read over mismatch at the locked corner of least margin | build/crossings/pk_sense_amp.md |
+| crossings-bitline | `python -m picketcells.crossings bitline` | pk_bitcell_6t: the bitline bench at the four crossings of passives against transistors | build/crossings/bitline.md |
+| crossings-bitcell | `python benches/study/bitcell/study.py --crossings` | pk_bitcell_6t: read SNM, hold SNM, write margin and read current | build/crossings/pk_bitcell_6t.md |
+| crossings-load | `python -m picketcells.load --crossings signoff/crossings.toml` | the bitline load at each crossing's transistors and wiring, held against the load file | build/crossings/bitline_load.md |
 
-Every figure on this page comes from that run of `make crossings` at commit 0e36227.
+Every figure on this page comes from that run at commit 9e44d37, except the probes of the last
+pk_sense_amp section, which name their own command.
 
 ## Passives and wiring
 A corner's res and cap select the kit's resistor and capacitor model sections. These act on the
@@ -54,27 +55,38 @@ corner on its one nominal extraction. At a crossing that differs from a locked c
 passives, signoff's own figures therefore repeat that corner's to the last digit (ss_hot_bcs and
 ss_hot both read 226.12 ps, for example).
 
-The passives that these cells really have are their wires, so the amplifier is also run at each
-corner's wiring style. Magic extracts pk_sense_amp from its GDS in the kit's three styles
-(ngspice() nominal, ngspice(hrhc) for wcs, ngspice(lrlc) for bcs). The ratios of the total
-capacitance and the total resistance to the nominal style then scale every extracted wire
-capacitor (Cw) and resistor (Rw) of signoff's netlist, and each of signoff's run decks is run
-again on the scaled netlist. Crossings with typical passives keep signoff's own figures.
+The passives that these cells really have are their wires, so the amplifier also runs with its
+wires at each corner's style: wcs is Magic's ngspice(hrhc) style and bcs its ngspice(lrlc)
+style. Signoff builds its netlist from two Magic passes on its flattened layout, C from a pass
+without resistance and R from a resistance pass. `python -m picketcells.crossings amp` runs the
+same two passes again in each style and then moves every wire element of signoff's netlist:
 
-| wiring | C factor | R factor |
-|---|---|---|
-| nom | 1.0000 | 1.0000 |
-| wcs | 1.1095 | 1.2843 |
-| bcs | 0.8735 | 0.8291 |
+- A wire capacitor moves by the ratio of its net pair's capacitance in the style to the nominal
+  one, because signoff spreads each pair's capacitance over the pieces of the two nets.
+- A wire resistor moves by the ratio of its own value in the style to the nominal one. Signoff
+  keeps only some nodes of Magic's resistor network and eliminates the rest (a star of three
+  resistors becomes the triangle between its ends), so both passes are first reduced onto the
+  nodes that signoff kept.
 
-Note that this scales every wire alike, where a real extraction in the corner style would move
-each layer by its own ratio. Two checks hold the method. Each run first repeats one of signoff's
-decks at unit factors and requires signoff's delay and kick to 1 ppm. tests/test_crossings.py
-holds the C factors against the three-cell bitcell stack of the bitline load, a second Magic
-extraction in the same styles (0.8735 against 0.885 and 1.1095 against 1.114), within 5 %.
+The edit requires every reduced nominal resistor to equal signoff's own value within 1e-4, and
+every net pair's capacitors to add up to the nominal pass within 1e-3, so a piece mapped to the
+wrong node fails. Each run then repeats one of signoff's decks through the nominal pass and
+requires signoff's delay and kick to 1 ppm. Crossings with typical passives keep signoff's own
+figures.
 
-The bitline load needs no scaling, because picketcells.load already extracts the bitcell stack in
-each style. It simulates the access drain at the crossing's transistors, temperature and
+| wiring | C of the cell | C of a net pair, least | C of a net pair, most | R of the cell |
+|---|---|---|---|---|
+| wcs | 1.1081 | 1.0833 | 1.1975 | 1.6329 |
+| bcs | 0.8778 | 0.8186 | 0.9242 | 0.5689 |
+
+The resistance moves far more than the capacitance, because the kit's styles move contacts and
+vias most (a Via1 is 2.2 times its nominal resistance at wcs and 0.56 times at bcs, Metal2 1.17
+and 0.83 times). tests/test_crossings.py holds the C ratios against the three-cell bitcell stack of
+the bitline load, a second extraction in the same styles (0.885 and 1.114), within 5 %. It holds
+the R ratios between the least and the most ratio of the kit's resistance rules for each style.
+
+The bitline load needs no such edit, because picketcells.load already extracts the bitcell stack
+in each style. It simulates the access drain at the crossing's transistors, temperature and
 precharge level, and adds the wire of the crossing's style.
 
 ## pk_sense_amp
@@ -87,47 +99,80 @@ least margin is the least over its figures and both polarities.
 
 | corner | kind | VDD V | temp C | wiring | delay ps, nominal wiring | delay ps | kick BL mV | kick BLB mV | read ok | back-to-back ok | least margin % | least at |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | crossing | 1.32 | -40 | wcs | 133.20 | 141.17 | 6.344 | 6.244 | 1 | 1 | 43.5 | delay |
-| ff_hot_lv | crossing | 1.08 | 125 | bcs | 157.42 | 149.67 | 4.807 | 4.779 | 1 | 1 | 40.1 | delay |
+| ss_cold_hv | crossing | 1.32 | -40 | wcs | 133.20 | 149.06 | 6.202 | 6.104 | 1 | 1 | 40.4 | delay |
+| ff_hot_lv | crossing | 1.08 | 125 | bcs | 157.42 | 147.61 | 4.895 | 4.878 | 1 | 1 | 41.0 | delay |
 | sf_cold_lv | crossing | 1.08 | -40 | nom | 165.40 | 165.40 | 5.104 | 5.022 | 1 | 1 | 33.8 | delay |
 | sf_hot_lv | crossing | 1.08 | 125 | nom | 184.83 | 184.83 | 4.486 | 4.377 | 1 | 1 | 26.1 | delay |
 | fs_cold_lv | crossing | 1.08 | -40 | nom | 169.13 | 169.13 | 6.230 | 6.144 | 1 | 1 | 32.3 | delay |
 | fs_hot_lv | crossing | 1.08 | 125 | nom | 189.75 | 189.75 | 4.844 | 4.870 | 1 | 1 | 24.1 | delay |
-| ss_cold_bcs | crossing | 1.08 | -40 | bcs | 201.70 | 190.91 | 5.713 | 5.628 | 1 | 1 | 23.6 | delay |
-| ss_hot_bcs | crossing | 1.08 | 125 | bcs | 226.12 | 214.92 | 4.493 | 4.510 | 1 | 1 | 14.0 | delay |
-| ff_cold_wcs | crossing | 1.32 | -40 | wcs | 99.75 | 105.94 | 6.242 | 6.326 | 1 | 1 | 39.7 | losing output |
-| ff_hot_wcs | crossing | 1.32 | 125 | wcs | 125.43 | 132.31 | 5.803 | 5.657 | 1 | 1 | 47.1 | delay |
-| ss_hot | locked | 1.08 | 125 | wcs | 226.12 | 237.66 | 4.578 | 4.496 | 1 | 1 | 4.9 | delay |
-| ss_cold | locked | 1.08 | -40 | wcs | 201.70 | 213.27 | 5.963 | 5.854 | 1 | 1 | 14.7 | delay |
-| ff_hot | locked | 1.32 | 125 | bcs | 125.43 | 119.11 | 6.380 | 6.294 | 1 | 1 | 52.4 | delay |
-| ff_cold | locked | 1.32 | -40 | bcs | 99.75 | 94.36 | 6.006 | 6.089 | 1 | 1 | 42.0 | losing output |
+| ss_cold_bcs | crossing | 1.08 | -40 | bcs | 201.70 | 187.93 | 5.769 | 5.678 | 1 | 1 | 24.8 | delay |
+| ss_hot_bcs | crossing | 1.08 | 125 | bcs | 226.12 | 212.56 | 4.533 | 4.569 | 1 | 1 | 15.0 | delay |
+| ff_cold_wcs | crossing | 1.32 | -40 | wcs | 99.75 | 112.71 | 6.442 | 6.551 | 1 | 1 | 40.2 | losing output |
+| ff_hot_wcs | crossing | 1.32 | 125 | wcs | 125.43 | 138.51 | 5.433 | 5.224 | 1 | 1 | 44.6 | delay |
+| ss_hot | locked | 1.08 | 125 | wcs | 226.12 | 246.04 | 4.662 | 4.509 | 1 | 1 | 1.6 | delay |
+| ss_cold | locked | 1.08 | -40 | wcs | 201.70 | 223.38 | 5.856 | 5.752 | 1 | 1 | 10.6 | delay |
+| ff_hot | locked | 1.32 | 125 | bcs | 125.43 | 117.13 | 6.531 | 6.465 | 1 | 1 | 53.1 | delay |
+| ff_cold | locked | 1.32 | -40 | bcs | 99.75 | 92.17 | 6.153 | 6.163 | 1 | 1 | 41.8 | losing output |
 
 Every crossing reads correctly in both polarities and after a read of opposite data, with the
-delay and both kicks inside their limits. The slowest crossing is ss_hot_bcs at 214.92 ps, faster
-than the locked ss_hot because its wires are lighter. The kick stays under 6.4 mV everywhere, so
+delay and both kicks inside their limits. The slowest crossing is ss_hot_bcs at 212.56 ps, faster
+than the locked ss_hot because its wires are lighter. The kick stays under 6.6 mV everywhere, so
 no crossing comes near the 10 mV share of the amplifier. On signoff's nominal extraction the
 stretch rows with the 4-section ladder read 6.61 to 13.80 mV at the crossings, the same span as
-at the locked corners. The ladder runs were not repeated at the scaled wiring.
+at the locked corners. The ladder runs were not repeated with the wires at the corner styles.
 
 The offset bench then ran over the 40 fixed samples at the crossing of least margin, ss_hot_bcs:
 
 | offset at | wiring | samples | sigma mV, nominal wiring | sigma mV | limit mV | largest abs vos mV |
 |---|---|---|---|---|---|---|
-| ss_hot_bcs | bcs | 40 | 8.94 | 8.93 | 12 | 18.50 |
+| ss_hot_bcs | bcs | 40 | 8.94 | 8.98 | 12 | 18.50 |
 
 ### The locked slow corner at its own wiring
-The tightest case is no crossing but the locked ss_hot corner with its wires at wcs, which
-signoff never simulates. Its least margin is 4.9 %, so the read bench also ran there over the
-40 fixed samples in both polarities:
+The tightest case is no crossing but the locked ss_hot corner with its wires at wcs, which signoff
+never simulates. The locked delay row holds there nominally (246.04 ps), with a least margin of
+1.6 %, so the read bench also ran over the 40 fixed samples in both polarities:
 
 | read over mismatch at | wiring | runs | not ok | delay ps, nominal wiring | delay ps | limit ps | kick mV |
 |---|---|---|---|---|---|---|---|
-| ss_hot | wcs | 80 | 0 | 236.97 | 248.88 | 250 | 4.783 |
+| ss_hot | wcs | 80 | 0 | 236.97 | 257.44 | 250 | 4.864 |
 
-Every sample reads correctly, and the slowest is 1.12 ps inside the limit. The row delay_mismatch
-reads 236.97 ps on signoff's nominal extraction. Nothing fails, so nothing was mended, but the
-amplifier has almost no delay left for a slower extraction, and the wcs figure rests on the
-uniform scaling above. The review table lists this weakness.
+Every sample reads correctly, but 14 of the 80 runs take longer than 250 ps (slowest 257.44 ps,
+sample 17 at dir -1). The project's own row delay_mismatch holds the same runs to 250 ps on
+signoff's nominal extraction, where the slowest is 236.97 ps. This case misses and is not mended
+in this step. It stands as a listed miss in tests/test_crossings.py (an expected failure that
+runs the same 80 reads in CI) and in signoff/pending under delay_mismatch, with a reason that
+starts with 'tool:', because signoff cannot run a corner's wiring.
+
+The probes below show where the time goes and why a wider tail is no cure. They come from
+`build/venv/bin/python benches/study/wiring.py` (run after the crossings above, commit 9e44d37),
+which edits the wcs netlist of ss_hot at dir -1 (246.04 ps).
+
+| wires at wcs, but | delay ps | change ps |
+|---|---|---|
+| every resistor at nominal | 234.11 | -11.93 |
+| every capacitor at nominal | 237.64 | -8.40 |
+| the resistors of VSS at nominal | 240.52 | -5.52 |
+| the resistors of tail at nominal | 242.55 | -3.49 |
+| the resistors of VDD at nominal | 244.72 | -1.32 |
+| the resistors of SE at nominal | 245.32 | -0.72 |
+| the resistors of snb at nominal | 245.41 | -0.63 |
+
+Most of the resistance's share sits in the path from the tail switch's sources to the VSS pin and
+from its drains to the sources of the input and latch pairs. Both paths pass single vias where a
+device row's Metal2 track meets a Metal3 column, and the wcs style makes a via 2.2 times more
+resistive.
+
+| tail finger um | tail um | ss_hot wcs delay ps, dir -1 | ff_cold bcs kick mV | fs losing output, most of 80 samples x VDD | fs not ok |
+|---|---|---|---|---|---|
+| 1.1 (as drawn) | 4.4 | 246.04 | 6.16 | 0.440 | 0 |
+| 1.25 | 5.0 | 237.09 | 6.67 | 0.464 | 0 |
+| 1.4 | 5.6 | 230.27 | 7.10 | 0.483 | 0 |
+
+A wider tail buys about 9 ps for every 0.6 um, which would bring the slowest sample near 248 ps at
+5.0 um. It also lifts the losing output of the worst fs sample towards the 50 % of VDD at which
+read_50mv fails (0.483 at 5.6 um), and raises the kick. The cure at the cause is less resistance
+in the tail and VSS paths (more vias where the tracks meet the columns). That is a change to the
+amplifier's routing, and this step leaves it open.
 
 ## pk_bitcell_6t
 The study decks ran the chosen sizing (MPD 0.75/0.13, MPG 0.30/0.13, MPU 0.30/0.13 um) on the
@@ -195,7 +240,7 @@ reverse bias and holds more capacitance than at the locked ff corners.
 ## Not run
 - Mismatch at the crossings, but for the offset at ss_hot_bcs and the read at ss_hot with wcs
   wiring.
-- A real extraction of the amplifier in each wiring style. The wires are scaled alike.
+- The back-to-back bench and the offset bench over mismatch at the locked corners' own wiring.
 - The bitcell's margins after extraction, or over mismatch, at the crossings.
 - No temperature coefficient is applied to wire resistance, because the kit's Magic rules give
   none for these layers.

@@ -29,7 +29,7 @@ order of work builds the part).
 | R3 the detector needs half the amplifier's offset | Step 4 (pk_fault_detector), threshold study first. | later |
 | R4 CI outgrows 60 minutes once the slice and faults land | "CI time", section Step 2: run count through the last step. A slice-size read run takes about 2.9 s on one core. Through step 10 the count is 108.7 core-minutes, 57 minutes on two cores, and through step 11 about 218 core-minutes, because the array test alone costs about 109. Four savings listed there bring step 10 to 70.2 core-minutes. | open: over 100 core-minutes from step 10 unless the savings are applied; the array needs its own timing |
 | R5 load and precharge level settled after the rows that depend on them | The precharge level is fixed at VDD by a sweep on the extracted amplifier ("pk_sense_amp: schematic sizing study", section Precharge level), and sizes.toml feeds it to every bench through benches/bitline_load.spice. In step 3 pk_bitcell_6t is drawn, signed off (DRC, LVS, extraction, LEF, width) and extracted, and picketcells/load.py computes the load from its extracted access device and wire, with the resistance and wiring corners from a three-cell stack ("Bitline load"). cbl_min rose from 258.7 fF to 416.1 fF, so the kick fell (6.21 mV), and every met row stayed met. The bitline bench (benches/bitline.sp) holds the load file within 0.001 % in C at seven corners (tests/test_bitline_bench.py). The sizing faults' width scaling comes in step 6. | answered for the precharge level and the load; the fault scaling in step 6 |
-| C1 corner crossings never in the plan | signoff/crossings.toml defines ten crossings (slow and cold at high supply, fast and hot at low supply, sf and fs at both temperatures at low supply, ss with bcs and ff with wcs passives at both temperatures), and `make crossings` runs them outside CI ("Corner crossings"). pk_sense_amp: read and back-to-back benches at every crossing after extraction, with its wiring at each crossing's style; offset over 40 samples at ss_hot_bcs, the crossing of least margin (8.93 mV). pk_bitcell_6t: read SNM, hold SNM, write margin and read current at every crossing (least write margin 19.5 % of VDD at sf_cold_lv, least read SNM 18.3 % at ff_hot_wcs); the bitline bench at the four passives crossings; the load at each crossing's wiring inside the bench's bounds. No crossing fails. tests/test_crossings.py, tests/test_bitcell_crossings.py and tests/test_load_crossings.py hold the readers, pickers and bound checks. | answered for pk_sense_amp and pk_bitcell_6t; each later block adds its table, and unbuilt:study:crossings stays pending until the last one |
+| C1 corner crossings never in the plan | signoff/crossings.toml defines ten crossings (slow and cold at high supply, fast and hot at low supply, sf and fs at both temperatures at low supply, ss with bcs and ff with wcs passives at both temperatures), and `make -k crossings` runs them outside CI ("Corner crossings"). pk_sense_amp: read and back-to-back benches at every crossing after extraction, with its wires moved to each crossing's wiring style from signoff's own two Magic passes; offset over 40 samples at ss_hot_bcs, the crossing of least margin (8.98 mV). pk_bitcell_6t: read SNM, hold SNM, write margin and read current at every crossing (least write margin 19.5 % of VDD at sf_cold_lv, least read SNM 18.3 % at ff_hot_wcs); the bitline bench at the four passives crossings; the load at each crossing's wiring inside the bench's bounds. No crossing fails. The locked ss_hot corner with its own wcs wiring, which signoff never simulates, misses delay over mismatch (14 of 80 samples over 250 ps, slowest 257.44 ps). tests/test_crossings.py, tests/test_bitcell_crossings.py and tests/test_load_crossings.py hold the readers, pickers, wiring edit and bound checks. | answered for the crossings of pk_sense_amp and pk_bitcell_6t; open for ss_hot at its own wiring (listed miss, 'tool:' row under delay_mismatch); each later block adds its table, and unbuilt:study:crossings stays pending until the last one |
 | C2 a named layout target fails on a fresh clone | Repair issue "a named layout target fails on a fresh clone". | later |
 
 ## Listed misses and known weaknesses
@@ -56,11 +56,14 @@ order of work builds the part).
   Magic's low-C and high-R wiring styles at the ff and ss corners, so the bitline bench is compared
   with the file's nominal-wire figures, not with cbl_min and cbl_max.
 - Signoff simulates every corner on one nominal extraction, and the corners' res and cap act only on
-  the kit's resistor and capacitor devices, which no cell holds. With pk_sense_amp's wires scaled to
-  the wcs style, the locked ss_hot corner reads 237.66 ps nominal and 248.88 ps in the slowest of its
-  40 fixed samples, 1.12 ps inside the 250 ps limit, where signoff's delay_mismatch reads 236.97 ps
-  ("Corner crossings", section The locked slow corner at its own wiring). The scaling moves every
-  wire alike, so a real extraction in the wcs style may read a little faster or slower.
+  the kit's resistor and capacitor devices, which no cell holds. With pk_sense_amp's wires moved to
+  the wcs style, the locked ss_hot corner reads 246.04 ps nominal, and 14 of its 80 fixed-sample
+  reads take longer than 250 ps (slowest 257.44 ps), where signoff's delay_mismatch reads 236.97 ps
+  ("Corner crossings", section The locked slow corner at its own wiring).
+  tests/test_crossings.py::test_delay_over_mismatch_at_the_slow_corner_with_its_own_wiring is an
+  expected failure (strict), and signoff/pending holds the case under delay_mismatch with a 'tool:'
+  reason. A wider tail trades the losing output's margin at fs for the delay; the cure at the cause
+  is less via resistance in the tail and VSS paths, which this step leaves open.
 - pk_bitcell_6t's read and write margins are from the schematic study without parasitics, and
   over mismatch only for the read SNM at tt ("pk_bitcell_6t: sizing, layout and extraction",
   section Not run).
