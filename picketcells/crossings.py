@@ -162,12 +162,15 @@ def run_log(folder):
 
 
 def pending_rows(path=PENDING, name="readpath"):
-    """Rows of the specification that the pending list holds open."""
+    """Rows of the specification that the pending list holds open as not built or not met.
+
+    A 'tool:' row stands for a fault of signoff's, under a row that signoff does measure."""
     try:
         text = Path(path).read_text()
     except OSError as err:
         raise CrossingError(f"cannot read {path}: {err}") from err
-    return set(re.findall(rf"^{name}:spec:(\w+)\s", text, re.MULTILINE))
+    return {row for row, reason in re.findall(rf"^{name}:spec:(\w+)\s+(.*)$", text, re.MULTILINE)
+            if not reason.startswith("tool:")}
 
 
 def unmeasured(log):

@@ -153,6 +153,7 @@ def test_a_missing_bench_folder_or_log_fails(tmp_path):
 
 def test_only_rows_open_in_the_pending_list_may_go_unmeasured(tmp_path):
     pending = write(tmp_path, "pending", "readpath:spec:valid_on_read     not met yet\n"
+                                         "readpath:spec:delay_mismatch    tool: signoff runs no wiring corner\n"
                                          "unbuilt:cell:pk_sense_slice  later\n")
     open_rows = x.pending_rows(pending)
     assert open_rows == {"valid_on_read"}
@@ -160,6 +161,8 @@ def test_only_rows_open_in_the_pending_list_may_go_unmeasured(tmp_path):
     x.accept(1, log, open_rows, "log")
     with pytest.raises(x.CrossingError, match="not pending: delay"):
         x.accept(1, log + "row delay, not measured: 2 of 2 runs\n", open_rows, "log")
+    with pytest.raises(x.CrossingError, match="not pending: delay_mismatch"):
+        x.accept(1, log + "row delay_mismatch, not measured: 80 of 80 runs\n", open_rows, "log")
     with pytest.raises(x.CrossingError, match="exit 1"):
         x.accept(1, "row delay, missed\n", open_rows, "log")
     with pytest.raises(x.CrossingError, match="exit 2"):

@@ -35,8 +35,8 @@ You run every crossing of the built blocks with:
 
 `make crossings` runs one command for each block. Each prints its progress, writes its table to
 build/crossings/, and exits 1 when a case misses a limit or the design's own rule. With `-k`, make
-goes on to the other blocks after a miss. The run below took 3 minutes 57 seconds on six cores
-(`taskset -c 2-7 make -k crossings`, commit 9e44d37).
+goes on to the other blocks after a miss. The run below took 3 minutes 43 seconds on six cores
+(`taskset -c 2-7 make -k crossings`, commit 37f5759).
 
 | target | command | block | table |
 |---|---|---|---|
@@ -45,7 +45,7 @@ goes on to the other blocks after a miss. The run below took 3 minutes 57 second
 | crossings-bitcell | `python benches/study/bitcell/study.py --crossings` | pk_bitcell_6t: read SNM, hold SNM, write margin and read current | build/crossings/pk_bitcell_6t.md |
 | crossings-load | `python -m picketcells.load --crossings signoff/crossings.toml` | the bitline load at each crossing's transistors and wiring, held against the load file | build/crossings/bitline_load.md |
 
-Every figure on this page comes from that run at commit 9e44d37, except the probes of the last
+Every figure on this page comes from that run at commit 37f5759, except the probes of the last
 pk_sense_amp section, which name their own command.
 
 ## Passives and wiring
@@ -144,7 +144,7 @@ runs the same 80 reads in CI) and in signoff/pending under delay_mismatch, with 
 starts with 'tool:', because signoff cannot run a corner's wiring.
 
 The probes below show where the time goes and why a wider tail is no cure. They come from
-`build/venv/bin/python benches/study/wiring.py` (run after the crossings above, commit 9e44d37),
+`build/venv/bin/python benches/study/wiring.py` (run after the crossings above, commit 37f5759),
 which edits the wcs netlist of ss_hot at dir -1 (246.04 ps).
 
 | wires at wcs, but | delay ps | change ps |
