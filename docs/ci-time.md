@@ -221,3 +221,20 @@ must time an array stand-in before its pattern test is written.
 - DRC 16 s, LVS 1 s, extraction 2 s, now for two cells.
 - The run count through the last step (section Step 2: run count through the last step) is
   unchanged: the bitline bench and the bitcell's checks take seconds.
+
+## Step 3b: the whole CI run (commit 6b2744e, corner crossings)
+- Run: a clean clone with a copy of shared/ beside it, `CI=true taskset -c 0,1 bash .ci/run`.
+- 810 s wall on 2 cores (13.5 minutes), 24.5 core-minutes of user and system time. Step 3 took
+  965 s.
+- signoff spec: 571 s with 2 jobs, the same runs as in step 3, which took 833 s. The cause of the
+  difference was not looked into.
+- pytest: 204 s (251 passed, 2 expected failures), against 87 s in step 3. No crossing runs in
+  CI, but two new tests simulate. The wiring test runs the read bench at ss_hot (4 runs), six
+  Magic passes and three reruns. The listed miss at ss_hot with its wires at wcs runs the read
+  bench over 40 samples (124 runs, the dir 0 runs of the valid rows included) and reruns the 80
+  reads at dir +1 and -1. The two took 119 s together on two cores
+  (`taskset -c 0,1 pytest tests/test_crossings.py -k "slow_corner or wiring_styles"`).
+- `make -k crossings` takes 3 minutes 43 seconds on six cores outside CI ("Corner crossings").
+- The run count through the last step (section Step 2: run count through the last step) grows by
+  the listed miss, 204 runs of the single amplifier, about 5 core-minutes, until the case is mended
+  and the test becomes a row.
