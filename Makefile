@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 XSCHEM ?= xschem
 HOST_PYTHON ?= python3
 
-CELLS := pk_sense_amp pk_bitcell_6t
+CELLS := pk_sense_amp pk_bitcell_6t pk_fault_detector
 VIEWS := build/views
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 

@@ -72,7 +72,63 @@ BITCELL_6T = [
     Device("MPU_R", "pmos", 0.3, 0.13, 1, "twin of MPU_L"),
 ]
 
-CELLS = {"pk_sense_amp": SENSE_AMP, "pk_bitcell_6t": BITCELL_6T}
+# pk_fault_detector: two comparators against a reference sampled from VPRE while SE is low and
+# stepped down by SE's rise through MC; ISVALID = F_BL.H_BLB + H_BL.F_BLB (docs/detector.md).
+def _comparator(side: str) -> list[Device]:
+    return [
+        Device(f"MT_{side}", "nmos", 2.0, 0.13, 2, "tail switch, fired by sed"),
+        Device(f"MIS_{side}", "nmos", 1.0, 0.5, 1, "bitline input: 0.5 um2, the most that the 15 mV kick row leaves"),
+        Device(f"MIR_{side}", "nmos", 1.0, 0.5, 1, "reference input, matched to MIS"),
+        Device(f"MDI1_{side}", "nmos", 1.0, 0.5, 1, "dummy at the input pair's end"),
+        Device(f"MDI2_{side}", "nmos", 1.0, 0.5, 1, "dummy at the input pair's other end"),
+        Device(f"MLNA_{side}", "nmos", 2.0, 0.3, 2, "NMOS latch: resolves by the read time at ss_cold"),
+        Device(f"MLNB_{side}", "nmos", 2.0, 0.3, 2, "twin of MLNA"),
+        Device(f"MDN1_{side}", "nmos", 1.0, 0.3, 1, "dummy at the NMOS latch's end"),
+        Device(f"MDN2_{side}", "nmos", 1.0, 0.3, 1, "dummy at the NMOS latch's other end"),
+        Device(f"MLPA_{side}", "pmos", 2.0, 0.15, 2, "PMOS latch"),
+        Device(f"MLPB_{side}", "pmos", 2.0, 0.15, 2, "twin of MLPA"),
+        Device(f"MDP1_{side}", "pmos", 1.0, 0.15, 1, "dummy at the PMOS latch's end"),
+        Device(f"MDP2_{side}", "pmos", 1.0, 0.15, 1, "dummy at the PMOS latch's other end"),
+        Device(f"MPA_{side}", "pmos", 0.5, 0.13, 1, "precharge of a while SE is low"),
+        Device(f"MPB_{side}", "pmos", 0.5, 0.13, 1, "precharge of b"),
+        Device(f"MPP_{side}", "pmos", 0.5, 0.13, 1, "precharge of p"),
+        Device(f"MPQ_{side}", "pmos", 0.5, 0.13, 1, "precharge of q"),
+        Device(f"MPT_{side}", "pmos", 0.5, 0.13, 1, "precharge of t: resets t and u within the SE-low time at ss_cold"),
+        Device(f"MEQ_{side}", "pmos", 0.5, 0.13, 1, "equalises a and b, so that the last decision leaves no imbalance"),
+        Device(f"MSR_{side}", "pmos", 4.0, 0.13, 4, "samples VPRE onto vr within the 400 ps SE-low time"),
+        Device(f"MHR_{side}", "nmos", 8.0, 3.6, 4, "holds vr: near the bitline's pin capacitance, so the tail kicks both inputs alike"),
+        Device(f"MC_{side}", "pmos", 4.0, 0.4, 4, "step capacitor: inverts when seb falls and pulls vr down"),
+        Device(f"MKS_{side}", "nmos", 0.4, 0.5, 1, "kick canceller on the bitline, released late by u"),
+        Device(f"MKR_{side}", "nmos", 0.4, 0.5, 1, "kick canceller on vr, released late by u"),
+        Device(f"MKE_{side}", "nmos", 0.4, 0.5, 1, "kick canceller on the bitline, released early by sed"),
+        Device(f"MKF_{side}", "nmos", 0.4, 0.5, 1, "kick canceller on vr, released early by sed"),
+        Device(f"MUP_{side}", "pmos", 4.0, 0.13, 4, "u = not t: high threshold, so u rises as the input's channel forms"),
+        Device(f"MUN_{side}", "nmos", 1.0, 0.13, 1, "pull-down of u"),
+        Device(f"MOPF_{side}", "pmos", 0.3, 0.13, 1, "F from b: skewed low, rests low while SE is low"),
+        Device(f"MONF_{side}", "nmos", 0.6, 0.13, 1, "pull-down of F"),
+        Device(f"MOPH_{side}", "pmos", 0.3, 0.13, 1, "H from a"),
+        Device(f"MONH_{side}", "nmos", 0.6, 0.13, 1, "pull-down of H"),
+    ]
+
+
+FAULT_DETECTOR = _comparator("BL") + _comparator("BLB") + [
+    Device("MSBP", "pmos", 3.0, 0.13, 3, "seb drives the four step capacitors"),
+    Device("MSBN", "nmos", 2.0, 0.13, 2, "pull-down of seb"),
+    Device("MSDP", "pmos", 1.2, 0.13, 1, "sed drives the two tails"),
+    Device("MSDN", "nmos", 0.6, 0.13, 1, "pull-down of sed"),
+    Device("MXN1", "nmos", 0.6, 0.13, 1, "AOI22: F_BL and H_BLB"),
+    Device("MXN2", "nmos", 0.6, 0.13, 1, "AOI22: F_BL and H_BLB"),
+    Device("MXN3", "nmos", 0.6, 0.13, 1, "AOI22: H_BL and F_BLB"),
+    Device("MXN4", "nmos", 0.6, 0.13, 1, "AOI22: H_BL and F_BLB"),
+    Device("MXP1", "pmos", 0.6, 0.13, 1, "AOI22 pull-up"),
+    Device("MXP2", "pmos", 0.6, 0.13, 1, "AOI22 pull-up"),
+    Device("MXP3", "pmos", 0.6, 0.13, 1, "AOI22 pull-up"),
+    Device("MXP4", "pmos", 0.6, 0.13, 1, "AOI22 pull-up"),
+    Device("MVP", "pmos", 0.6, 0.13, 1, "ISVALID driver"),
+    Device("MVN", "nmos", 0.3, 0.13, 1, "ISVALID pull-down"),
+]
+
+CELLS = {"pk_sense_amp": SENSE_AMP, "pk_bitcell_6t": BITCELL_6T, "pk_fault_detector": FAULT_DETECTOR}
 
 
 class SizingError(ValueError):

@@ -20,6 +20,12 @@ def _amp(**change):
     return [replace(d, **change) if d.name == name else d for d in sizing.SENSE_AMP]
 
 
+def _detector(**change):
+    """The fault detector's table with one device changed."""
+    name = change.pop("name")
+    return [replace(d, **change) if d.name == name else d for d in sizing.FAULT_DETECTOR]
+
+
 def test_table_passes():
     sizing.check(sizing.SENSE_AMP)
 
@@ -97,9 +103,11 @@ def test_missing_schematic_fails(tmp_path, capsys):
 def test_committed_views_match_the_table(tmp_path):
     assert sizing.main(["--root", str(ROOT), "--out", str(tmp_path)]) == 0
     assert (tmp_path / "sizes.toml").read_text() == (ROOT / "sizes.toml").read_text()
-    assert (tmp_path / "xschem" / "pk_sense_amp.sch").read_text() == (
-        ROOT / "xschem" / "pk_sense_amp.sch"
-    ).read_text()
+    for cell in sizing.CELLS:
+        print(f"committed schematic of {cell}")
+        assert (tmp_path / "xschem" / f"{cell}.sch").read_text() == (
+            ROOT / "xschem" / f"{cell}.sch"
+        ).read_text()
 
 
 def test_hand_offset_of_the_input_pair():
@@ -108,3 +116,52 @@ def test_hand_offset_of_the_input_pair():
     area = by["MI_BL"].w_um * by["MI_BL"].l_um
     hand = 1.41421356 * 3.9 / math.sqrt(area)
     assert sizing.hand_predictions(sizing.SENSE_AMP)["input_pair_sigma_mv"] == pytest.approx(hand, rel=1e-6)
+
+
+# Fault detector
+def test_detector_table_passes():
+    sizing.check(sizing.FAULT_DETECTOR)
+
+
+def test_detector_length_just_below_minimum_is_refused():
+    with pytest.raises(SizingError, match=r"MT_BLB: l 0.125 um is below the kit minimum 0.13 um"):
+        sizing.check(_detector(name="MT_BLB", l_um=0.125))
+
+
+def test_detector_finger_width_just_below_minimum_is_refused():
+    # 0.29 um over 2 fingers is 0.145 um a finger.
+    with pytest.raises(SizingError, match=r"MVN: finger width 0.145 um is below"):
+        sizing.check(_detector(name="MVN", w_um=0.29, ng=2))
+
+
+def test_detector_off_grid_size_is_refused():
+    with pytest.raises(SizingError, match=r"MHR_BL: l 3.602 um is off the 5 nm grid"):
+        sizing.check(_detector(name="MHR_BL", l_um=3.602))
+
+
+def test_detector_schematic_missing_a_device_is_refused():
+    sch = (ROOT / "xschem" / "pk_fault_detector.sch").read_text()
+    instance = r"^C \{sg13g2_pr/sg13_lv_nmos\.sym\} [^{]*\{name=MKR_BLB\n[^}]*\}\n"
+    cut, removed = re.subn(instance, "", sch, flags=re.M)
+    assert removed == 1
+    with pytest.raises(SizingError, match="not in the schematic: MKR_BLB"):
+        sizing.stamp(cut, sizing.FAULT_DETECTOR)
+
+
+def test_detector_unknown_instance_is_refused():
+    sch = (ROOT / "xschem" / "pk_fault_detector.sch").read_text()
+    with pytest.raises(SizingError, match="MSDN: in the schematic but not in the sizing table"):
+        sizing.stamp(sch, [d for d in sizing.FAULT_DETECTOR if d.name != "MSDN"])
+
+
+def test_detector_refusal_writes_nothing(tmp_path, monkeypatch, capsys):
+    (tmp_path / "xschem").mkdir()
+    for cell in sizing.CELLS:
+        shutil.copy(ROOT / "xschem" / f"{cell}.sch", tmp_path / "xschem")
+    before = {p.name: p.read_text() for p in (tmp_path / "xschem").iterdir()}
+    monkeypatch.setitem(sizing.CELLS, "pk_fault_detector", _detector(name="MIS_BL", l_um=0.1))
+    out = tmp_path / "out"
+    assert sizing.main(["--root", str(tmp_path), "--out", str(out)]) == 1
+    assert "MIS_BL: l 0.1 um is below the kit minimum" in capsys.readouterr().err
+    assert not out.exists()
+    assert {p.name: p.read_text() for p in (tmp_path / "xschem").iterdir()} == before

@@ -7,7 +7,7 @@ try:
 except ImportError:
     import klayout.db as db
 
-METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30)]
+METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50)]
 DRAWING, PIN, TEXT, BOUNDARY = 0, 2, 25, (189, 4)
 # Pin directions of the interface; any other label is INOUT.
 DIRECTION = {"BL": "INPUT", "BLB": "INPUT", "SE": "INPUT", "VPRE": "INPUT",

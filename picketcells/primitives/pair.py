@@ -24,7 +24,7 @@ def _divisors(n):
     return [k for k in range(1, n + 1) if n % k == 0]
 
 
-def pair_rows(tech, a, b, width, dummies=(), what="pair"):
+def pair_rows(tech, a, b, width, dummies=(), what="pair", low=()):
     """Rows of units for matched devices a and b within `width` nm.
 
     Preference: one row A B B A, then A B / B A, then finer common-centroid cuts; a single
@@ -55,7 +55,7 @@ def pair_rows(tech, a, b, width, dummies=(), what="pair"):
                 d0, d1 = dummies[0], dummies[-1]
                 seq = [MosUnit(tech, d0.kind, d0.wf, d0.l, d0.ng, d0.d, d0.g, d0.s, "%s.%d" % (d0.name, r))] + seq + \
                       [MosUnit(tech, d1.kind, d1.wf, d1.l, d1.ng, d1.d, d1.g, d1.s, "%s.%d" % (d1.name, r), True)]
-            rows.append(Row(tech, seq))
+            rows.append(Row(tech, seq, low))
         w = max(r.width for r in rows)
         if w <= width:
             return rows

@@ -56,3 +56,26 @@ def guard_ring(tech, name, kind, x1, y1, x2, y2):
         dw.box("NWell.drawing", x1 - e, y1 - e, x2 + e, y2 + e)
     dw.ring = dict(kind=kind, outer=(x1, y1, x2, y2), width=RING_W)
     return dw
+
+
+def tap_strip(tech, name, kind, x1, y1, x2):
+    """One side of a ring on its own: a p+ substrate tap or an n+ well tap, RING_W tall from y1.
+
+    An n+ strip draws no NWell; the block's own NWell must enclose it by NW.e (0.24 um).
+    """
+    if kind not in ("p", "n"):
+        raise LayoutError("tap kind must be p or n")
+    if x2 - x1 < 500:
+        raise LayoutError("tap %s is too short" % name)
+    dw = Drawing(name)
+    y2 = y1 + RING_W
+    dw.box("Activ.drawing", x1, y1, x2, y2)
+    dw.box("Metal1.drawing", x1, y1, x2, y2)
+    off = (RING_W - CONT) // 2
+    for xc in _run(x1 + off, x2 - off):
+        dw.box("Cont.drawing", xc, y1 + off, xc + CONT, y1 + off + CONT)
+    if kind == "p":
+        e = tech.rule["pSD.c1"]
+        dw.box("pSD.drawing", x1 - e, y1 - e, x2 + e, y2 + e)
+    dw.tap = dict(kind=kind, box=(x1, y1, x2, y2))
+    return dw

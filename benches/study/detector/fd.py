@@ -1,0 +1,185 @@
+"""Schematic study harness for pk_fault_detector"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import sa  # noqa: E402
+
+ROOT = sa.ROOT
+RUNS = Path(os.environ.get("FD_RUNS", ROOT / "build" / "study" / "detector"))
+PINS = "BL BLB VPRE SE VDD VSS ISVALID X_BL X_BLB X_DOUT X_DOUTB X_ISVALID"
+
+
+def comparator_tail(side, sig):
+    """One comparator on a tail switch: (type, d, g, s, b) by name; side is _bl or _blb."""
+    s = side
+    return {
+        f"MT{s}": ("n", f"t{s}", "sed", "VSS", "VSS"),
+        f"MIS{s}": ("n", f"p{s}", sig, f"t{s}", "VSS"),
+        f"MIR{s}": ("n", f"q{s}", f"vr{s}", f"t{s}", "VSS"),
+        f"MLNA{s}": ("n", f"a{s}", f"b{s}", f"p{s}", "VSS"),
+        f"MLNB{s}": ("n", f"b{s}", f"a{s}", f"q{s}", "VSS"),
+        f"MLPA{s}": ("p", f"a{s}", f"b{s}", "VDD", "VDD"),
+        f"MLPB{s}": ("p", f"b{s}", f"a{s}", "VDD", "VDD"),
+        f"MPA{s}": ("p", f"a{s}", "SE", "VDD", "VDD"),
+        f"MPB{s}": ("p", f"b{s}", "SE", "VDD", "VDD"),
+        f"MPP{s}": ("p", f"p{s}", "SE", "VDD", "VDD"),
+        f"MPQ{s}": ("p", f"q{s}", "SE", "VDD", "VDD"),
+        f"MSR{s}": ("p", f"vr{s}", "SE", "VPRE", "VDD"),
+        f"MHR{s}": ("n", "VSS", f"vr{s}", "VSS", "VSS"),
+        f"MC{s}": ("p", "seb", f"vr{s}", "seb", "seb"),
+        # kick cancellers on both inputs, driven by the tail's gate
+        f"MKS{s}": ("n", "sed", sig, "sed", "VSS"),
+        f"MKR{s}": ("n", "sed", f"vr{s}", "sed", "VSS"),
+        f"MOPF{s}": ("p", f"f{s}", f"b{s}", "VDD", "VDD"),
+        f"MONF{s}": ("n", f"f{s}", f"b{s}", "VSS", "VSS"),
+        f"MOPH{s}": ("p", f"h{s}", f"a{s}", "VDD", "VDD"),
+        f"MONH{s}": ("n", f"h{s}", f"a{s}", "VSS", "VSS"),
+    }
+
+
+def comparator_drain(side, sig):
+    """One comparator switched at the inputs' drains: (type, d, g, s, b) by name."""
+    s = side
+    dev = {
+        # inputs with sources on VSS; SE reaches them through drain switches
+        f"MIS{s}": ("n", f"p2{s}", sig, "VSS", "VSS"),
+        f"MIR{s}": ("n", f"q2{s}", f"vr{s}", "VSS", "VSS"),
+        f"MWA{s}": ("n", f"p{s}", "sed", f"p2{s}", "VSS"),
+        f"MWB{s}": ("n", f"q{s}", "sed", f"q2{s}", "VSS"),
+        f"MLNA{s}": ("n", f"a{s}", f"b{s}", f"p{s}", "VSS"),
+        f"MLNB{s}": ("n", f"b{s}", f"a{s}", f"q{s}", "VSS"),
+        f"MLPA{s}": ("p", f"a{s}", f"b{s}", "VDD", "VDD"),
+        f"MLPB{s}": ("p", f"b{s}", f"a{s}", "VDD", "VDD"),
+        f"MPA{s}": ("p", f"a{s}", "SE", "VDD", "VDD"),
+        f"MPB{s}": ("p", f"b{s}", "SE", "VDD", "VDD"),
+        f"MPP{s}": ("p", f"p{s}", "SE", "VDD", "VDD"),
+        f"MPQ{s}": ("p", f"q{s}", "SE", "VDD", "VDD"),
+        # reference sampled from VPRE while SE is low, held on a bitline-sized capacitor
+        f"MSR{s}": ("p", f"vr{s}", "SE", "VPRE", "VDD"),
+        f"MHR{s}": ("n", "VSS", f"vr{s}", "VSS", "VSS"),
+        # step capacitor from SEB onto the reference, accumulation mode in its own well
+        f"MC{s}": ("p", "seb", f"vr{s}", "seb", "seb"),
+        # F from the reference side's node, H from the bitline side's
+        f"MOPF{s}": ("p", f"f{s}", f"b{s}", "VDD", "VDD"),
+        f"MONF{s}": ("n", f"f{s}", f"b{s}", "VSS", "VSS"),
+        f"MOPH{s}": ("p", f"h{s}", f"a{s}", "VDD", "VDD"),
+        f"MONH{s}": ("n", f"h{s}", f"a{s}", "VSS", "VSS"),
+    }
+    return dev
+
+
+def comparator_header(side, sig):
+    """Inputs with sources on VSS, latch fired from VDD by a header; nodes reset low while SE is low."""
+    s = side
+    return {
+        f"MH{s}": ("p", f"s{s}", "seb", "VDD", "VDD"),
+        f"MLPA{s}": ("p", f"a{s}", f"b{s}", f"s{s}", "VDD"),
+        f"MLPB{s}": ("p", f"b{s}", f"a{s}", f"s{s}", "VDD"),
+        f"MLNA{s}": ("n", f"a{s}", f"b{s}", f"p{s}", "VSS"),
+        f"MLNB{s}": ("n", f"b{s}", f"a{s}", f"q{s}", "VSS"),
+        f"MIS{s}": ("n", f"p{s}", sig, "VSS", "VSS"),
+        f"MIR{s}": ("n", f"q{s}", f"vr{s}", "VSS", "VSS"),
+        f"MRA{s}": ("n", f"a{s}", "seb", "VSS", "VSS"),
+        f"MRB{s}": ("n", f"b{s}", "seb", "VSS", "VSS"),
+        f"MSR{s}": ("p", f"vr{s}", "SE", "VPRE", "VDD"),
+        f"MHR{s}": ("n", "VSS", f"vr{s}", "VSS", "VSS"),
+        f"MC{s}": ("p", f"vr{s}", "seb", f"vr{s}", "VDD"),
+        # F = a and H = b through skewed buffers that rise only on a resolved node
+        f"MB1PF{s}": ("p", f"fn{s}", f"a{s}", "VDD", "VDD"),
+        f"MB1NF{s}": ("n", f"fn{s}", f"a{s}", "VSS", "VSS"),
+        f"MB2PF{s}": ("p", f"f{s}", f"fn{s}", "VDD", "VDD"),
+        f"MB2NF{s}": ("n", f"f{s}", f"fn{s}", "VSS", "VSS"),
+        f"MB1PH{s}": ("p", f"hn{s}", f"b{s}", "VDD", "VDD"),
+        f"MB1NH{s}": ("n", f"hn{s}", f"b{s}", "VSS", "VSS"),
+        f"MB2PH{s}": ("p", f"h{s}", f"hn{s}", "VDD", "VDD"),
+        f"MB2NH{s}": ("n", f"h{s}", f"hn{s}", "VSS", "VSS"),
+    }
+
+
+TOPOLOGY = {"tail": comparator_tail, "drain": comparator_drain, "header": comparator_header}
+
+
+def detector_devices(conn=None, topology="tail"):
+    dev = {}
+    dev |= TOPOLOGY[topology]("_bl", "BL")
+    dev |= TOPOLOGY[topology]("_blb", "BLB")
+    dev |= {
+        # SE buffers: seb early, sed late
+        "MSBP": ("p", "seb", "SE", "VDD", "VDD"),
+        "MSBN": ("n", "seb", "SE", "VSS", "VSS"),
+        **({} if topology == "header" else {
+            "MSDP": ("p", "sed", "seb", "VDD", "VDD"),
+            "MSDN": ("n", "sed", "seb", "VSS", "VSS")}),
+        # AOI22: nval low when F_BL.H_BLB or H_BL.F_BLB
+        "MXN1": ("n", "nval", "f_bl", "x1", "VSS"),
+        "MXN2": ("n", "x1", "h_blb", "VSS", "VSS"),
+        "MXN3": ("n", "nval", "h_bl", "x2", "VSS"),
+        "MXN4": ("n", "x2", "f_blb", "VSS", "VSS"),
+        "MXP1": ("p", "y1", "f_bl", "VDD", "VDD"),
+        "MXP2": ("p", "y1", "h_blb", "VDD", "VDD"),
+        "MXP3": ("p", "nval", "h_bl", "y1", "VDD"),
+        "MXP4": ("p", "nval", "f_blb", "y1", "VDD"),
+        "MVP": ("p", "ISVALID", "nval", "VDD", "VDD"),
+        "MVN": ("n", "ISVALID", "nval", "VSS", "VSS"),
+    }
+    dev |= (conn or {})
+    return dev
+
+
+def pair_names(dev):
+    return {n[:-3] if n.endswith("_bl") else n[:-4] if n.endswith("_blb") else n for n in dev}
+
+
+def size_of(table, name):
+    for key in (name, re.sub(r"_blb?$", "", name)):
+        if key in table:
+            return table[key]
+    raise KeyError(name)
+
+
+def cell(table, conn=None, drop=(), mm_off=(), extra="", topology="tail"):
+    dev = detector_devices(conn, topology)
+    lines = [f".subckt pk_fault_detector {PINS}"]
+    for name, (kind, d, g, s, b) in dev.items():
+        if name in drop:
+            continue
+        w, l, ng = size_of(table, name)
+        off = " mm_ok=0" if any(name.startswith(m) for m in mm_off) else ""
+        lines.append(f"X{name} {d} {g} {s} {b} sg13_lv_{'nmos' if kind == 'n' else 'pmos'} "
+                     f"w={w:g}u l={l:g}u ng={ng}{off}")
+    lines.append(extra)
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def folder(tag="fd"):
+    RUNS.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix=tag + "_", dir=RUNS))
+    shutil.copy(f"{sa.PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+    with open(d / ".spiceinit", "a") as f:
+        f.write("set num_threads=1\n")
+    (d / "bitline_load.spice").write_text((ROOT / "benches" / "bitline_load.spice").read_text())
+    return d
+
+
+def run(dut, bench, corner="tt", seed=None, params=None, keep=False):
+    over = "".join(f".param {k}={v}\n" for k, v in {"vdd": sa.CORNERS[corner]["vdd"], **(params or {})}.items())
+    text = (f"* detector study {corner} seed={seed}\n" + sa.header(corner, seed) + dut
+            + sa.bench_body(bench) + "\n" + over + ".end\n")
+    d = folder()
+    (d / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=sa.PDK_ROOT)
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=d, env=env)
+    (d / "run.log").write_text(r.stdout + r.stderr)
+    out = sa.parse(r.stdout)
+    out["_dir"] = str(d)
+    out["_log"] = r.stdout
+    if not keep:
+        shutil.rmtree(d, ignore_errors=True)
+    return out

@@ -55,5 +55,5 @@ off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, whi
 | xschem/, netlist/, lef/ | schematics and symbols, netlists written by xschem, LEF views |
 | benches/ | ngspice decks that signoff runs, and the study scripts |
 | signoff/ | configuration, corner crossings, lock copy, pending list |
-| docs/ | sizing study, bitcell, load, layout notes, interface, corner crossings, review table, CI time |
+| docs/ | sizing study, bitcell, load, fault detector study, layout notes, interface, corner crossings, review table, CI time |
 | mk/ | Makefile fragments |

@@ -97,3 +97,61 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 ## Sizes
 - picketcells.cells.sense_amp.load_sizes reads [pk_sense_amp.NAME] tables with w_um, l_um and ng (or w and l as '2u'), or a SPICE netlist of the cell.
 - A missing sizes file, invalid TOML, a missing device or a bad length stops the build with the file's name.
+
+# Layout of pk_fault_detector
+
+The fault detector sits below the amplifier in the sense slice, so the bitlines of both columns and the amplifier's outputs pass through it from the south edge to the north edge. It is built by `make gds lef` from picketcells/cells/fault_detector.py and the same primitives as pk_sense_amp, and it reads [pk_fault_detector.NAME] from the sizes file. Its device list follows netlist/pk_fault_detector.spice, which the tests compare with the generator's table.
+
+## Size
+- Width: 8.000 um, prBoundary from the origin.
+- Height: 113.580 um with the sizes of sizes.toml; it follows the sizes.
+
+## Pins (x in um from the west edge)
+
+| Pin | Layer | Place |
+|---|---|---|
+| BL | Metal3 | x 1.16, one pin shape from the south edge to the north edge |
+| BLB | Metal3 | x 2.84, one pin shape from the south edge to the north edge |
+| ISVALID | Metal3 | x 2.00, from its driver to the north edge |
+| X_BL, X_DOUT, X_ISVALID, X_DOUTB, X_BLB | Metal3 | x 5.16, 5.58, 6.00, 6.42, 6.84, south to north edge, no device |
+| VSS, VPRE, SE, VDD | Metal2 | full-width rails, pins on the west and east edges |
+
+- x 1.58 and 2.42, where the amplifier's DOUT and DOUTB come down in the slice, hold no Metal3.
+- MIS_BL and MKS_BL (MIS_BLB and MKS_BLB) take their gates from the BL (BLB) column.
+
+## Rails (Metal2, 0.38 um tall; y in um from the south edge)
+- The rails keep the amplifier's geometry: VSS at 0.00 to 0.38, VPRE at 0.80 to 1.18, SE at 1.60 to 1.98, VDD the top 0.38 um.
+- Note that the detector's VDD rail on its north edge meets the amplifier's VSS rail on its south edge when you abut the two cells directly. The slice must keep them apart.
+
+## Columns
+- VDD at 0.74 and VSS at 3.26 run the full height beside BL and BLB, so no switching net runs next to a bitline.
+- Beside X_BL and X_BLB, 4.74 and 7.26 carry VDD or VSS wherever the nets above them leave room.
+- VPRE runs in Metal3 at 2.00, between the bitlines, from its rail to the pmos islands. ISVALID takes the same column above it.
+- Each comparator's latch nodes (a, b) sit at 3.68 and 4.32 and its latch sources (p, q) at 0.32 and 7.68, mirror images about the cell's middle.
+- The long nets run in Metal4: SE on the cell's middle at 4.00 (its vias step aside to 3.68, 4.32 or 4.74), f_bl at 0.32 and h_bl at 7.68 up to the AOI22, seb and sed over 4.74 and 7.26 between the two pmos islands.
+- The LEF covers Metal4 with OBS.
+- After extraction p and q of each comparator carry 7.3 and 8.3 fF of wiring and a and b about 14 fF each. The comparator's threshold moves about 30 mV per fF of difference within such a pair, so this layout does not yet work ("pk_fault_detector: threshold study, layout and benches", After extraction).
+- The internal nets f_bl, h_bl, f_blb, h_blb, vr_bl, vr_blb, t_bl and t_blb are labelled on Metal2 in the top cell, so you can probe v(xdut.f_bl) in an extracted netlist.
+
+## Blocks, south to north
+- BL comparator, from the south edge in: MONF_BL and MONH_BL; MOPF_BL and MOPH_BL; the PMOS latch pair; the precharge row (MPA, MPP, MEQ, MPQ, MPB); the NMOS latch pair; the input pair; the nmos row block (MHR, MKR, MKS, MUN, MT, MKE, MKF, with MSBN and MSDN); the pmos island (MSR, MC, MUP, MPT, with MSBP and MSDP).
+- BLB comparator, from the middle out, in the reverse order, so the two pmos islands meet in the middle and seb, sed and VPRE stay short.
+- AOI22 on top: MXN1 to MXN4 and MVN, then MXP1 to MXP4 and MVP.
+- Plain rows are packed widest device first and drawn in the order of their device list. MPB, MPQ, MOPH and MONH are drawn mirrored.
+- Consecutive pmos blocks share one NWell across the cell's width. The PMOS latch rings tie theirs; the two islands and the AOI22's pmos row get an n+ well tap strip (subcells pk_fault_detector_tap_*).
+
+## Matched pairs
+- Each comparator has three ringed pairs, six rings in all, each in its own subcell:
+
+| Subcell | Pair | Dummies | Ring |
+|---|---|---|---|
+| pk_fault_detector_ring_input_S | MIS_S, MIR_S | MDI1_S, MDI2_S | p+ |
+| pk_fault_detector_ring_latch_n_S | MLNA_S, MLNB_S | MDN1_S, MDN2_S | p+ |
+| pk_fault_detector_ring_latch_p_S | MLPA_S, MLPB_S | MDP1_S, MDP2_S | n+ in NWell |
+
+- S is BL or BLB. The arrangement is chosen as for pk_sense_amp. With sizes.toml the input pair (one finger each) is D A B D in one row, and the latch pairs are D A B D over D B A D.
+- In the BLB input pair the tail takes the row's lowest track, so its column can end below the start of p's.
+
+## Sizes
+- picketcells.cells.fault_detector.load_sizes reads [pk_fault_detector.NAME] with w_um, l_um and ng.
+- A missing sizes file, invalid TOML, a missing device, a bad ng, or a size that fits nowhere stops the build with the file's or the overflow's figures, and no GDS is written.

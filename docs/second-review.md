@@ -11,9 +11,13 @@ An open word line leaves both bitlines at VPRE, and both comparators of the faul
 then resolve "not fallen". If each comparator had one output, mismatch would make the two
 outputs fall at different times, and an XOR of them would pulse.
 
-No run shows this yet, because the fault detector is not built. The rule stands in the pending
-row of pk_fault_detector: ISVALID stays 0 through sense and precharge when neither bitline
-falls. The detector's own bench must read the peak of ISVALID over a neither-fall read.
+pk_fault_detector answers the race with the architecture's output form. Each comparator gives F
+and H, both low while SE is low, and ISVALID = F_BL.H_BLB + H_BL.F_BLB. With the two comparators
+411 ps apart on a neither-fall read, ISVALID peaks at 0.16 % of VDD ("pk_fault_detector:
+threshold study, layout and benches", Output form). The own row fd_isvalid_glitch holds its peak
+under 10 % on both-fall and neither-fall reads after extraction. A comparator whose threshold
+lies outside the window in a given sample still raises ISVALID, which is the open pass rule of
+that document.
 
 ## Case 2: the kick budget leaves out the detector's inputs
 The detector's comparators put two more input gates on the same bitlines. You can see the
@@ -36,8 +40,10 @@ With the chosen sizing g4, the amplifier's kick rows read 4.6 to 10.05 mV after 
 ff_cold, where BLB reads 10.05 mV and the worst of 40 samples reads 10.3 mV. With a 4-section
 ladder in place of the pi, the same amplifier reads up to 15.9 mV at ff_cold (own stretch rows
 kickback_bl_ladder and kickback_blb_ladder), so the budget is thinner than the locked pi shows.
-The detector's share goes into its threshold and kickback study, which runs with the amplifier
-attached, as the pending row of pk_fault_detector says.
+With the detector drawn, the amplifier and detector together read at most 12.58 mV on the pi
+after extraction at seven corners (rows fd_kick_bl and fd_kick_blb, binding), and the detector's
+share on schematic at ff_cold is 2.6 mV ("pk_fault_detector: threshold study, layout and
+benches", Kick).
 
 ## Case 3: coupling between staggered slices is never simulated
 In the tile, X_BL and X_BLB of the upper row pass over the switching nodes of the lower slice.
