@@ -18,14 +18,15 @@ def row(m, side, d):
     second = d[f"second_ss_cold_{side}"]
     undecided = sum(d[k]["of"] - d[k]["n"] for k in d if k.endswith(f"_{side}") and isinstance(d[k], dict) and "n" in d[k])
     idle = max(v[0] for v in d["idle_na"].values())
+    idle_vpre = max(v[1] for v in d["idle_na"].values())
     return (f"| {NAMES[m]} | {side.upper()} | {corners} | {tt['sigma']:.1f} | {worst[0]} | {worst[1]} | "
-            f"{idle:.0f} | {second['mean']:.1f} ({second['sigma']:.1f}) against {d[f'mc_ss_cold_{side}']['mean']:.1f} | {undecided} |")
+            f"{idle:.0f} / {idle_vpre:.0f} | {second['mean']:.1f} ({second['sigma']:.1f}) against {d[f'mc_ss_cold_{side}']['mean']:.1f} | {undecided} |")
 
 
 if __name__ == "__main__":
     print("| mechanism | comparator | threshold at tt / ss_hot / ss_cold / ff_hot / ff_cold / sf / fs (mV) "
           "| sigma of 40 at tt (mV) | 40 at ss_cold, least to most (mV) | 40 at ff_hot (mV) "
-          "| most supply current, SE low (nA) | second read at ss_cold, mean (sigma) against one read (mV) "
+          "| most current from VDD / VPRE, SE low (nA) | second read at ss_cold, mean (sigma) against one read (mV) "
           "| samples undecided |")
     print("|---|---|---|---|---|---|---|---|---|")
     for m in ("step", "sized"):

@@ -238,3 +238,33 @@ must time an array stand-in before its pattern test is written.
 - The run count through the last step (section Step 2: run count through the last step) grows by
   the listed miss, 204 runs of the single amplifier, about 5 core-minutes, until the case is mended
   and the test becomes a row.
+
+## Step 4: the whole CI run (commit 29af088, pk_fault_detector)
+- Run: a clean clone with a copy of shared/ beside it,
+  `CI=true taskset -c 0,1 bash .ci/run` under `/usr/bin/time -v`. The study's Monte Carlo and a
+  layout helper ran on the other six cores at the same time.
+- 1572 s wall on 2 cores (26.2 minutes), 46.7 core-minutes of user and system time. Step 3b took
+  810 s.
+- signoff spec: 1117 s with 2 jobs, against 571 s in step 3b. The new runs are the detector bench
+  at 7 corners and the detector_read bench at 42 points (7 corners, dir +1, -1, 0 and 2 on the pi,
+  dir +1 and -1 on the ladder), all nominal.
+- pytest: 407 s (291 passed, 2 expected failures), against 204 s. The detector's bench tests run
+  the threshold bench 9 times on schematic, the sweep 6 transients, and the layout tests build
+  the detector's GDS several times.
+- DRC 15 s, LVS 2 s, extraction 3 s, now for three cells.
+
+One run of each new bench, alone on one core (`env PDK=ihp-sg13g2 taskset -c 7 ngspice -b run.sp`
+in a copy of the CI run's folder with the kit's .spiceinit and `set num_threads=1`, twice each):
+
+| bench, point | wall s | what it simulates |
+|---|---|---|
+| read, ss_hot dir +1 | 1.24 to 1.25 | extracted pk_sense_amp alone |
+| detector_read, ff_cold dir +1 | 8.30 to 8.65 | extracted pk_sense_amp and pk_fault_detector (2844 netlist lines, 1066 wiring resistors) |
+| detector, tt | 42.3 to 48.2 | extracted pk_fault_detector, 10 transients of 1.75 ns |
+
+The detector adds about 11 core-minutes: 42 x 8.5 s and 7 x 45 s. The run count through the last
+step (section Step 2) assumed a slice read run of 2.9 s. The extracted amplifier and detector
+together take 8.5 s, three times that, so the slice's 868 read runs would cost about 123
+core-minutes on their own, over the 100 core-minute budget. Step 5 must bring the slice's run
+time down (for example a lighter extraction of the detector's wiring, or the same number of
+wiring resistors merged) or cut runs before the read bench moves to the slice.

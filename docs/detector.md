@@ -124,20 +124,22 @@ the threshold bench th.sp: a bisection on the bitline level below VPRE, 8 steps 
 results/sized.json (`python3 study.py step`, `python3 study.py sized '{"mir_w_um": 0.92}'`,
 seeds 1 to 40).
 
-| mechanism | comparator | threshold at tt / ss_hot / ss_cold / ff_hot / ff_cold / sf / fs (mV) | sigma of 40 at tt (mV) | 40 at ss_cold, least to most (mV) | 40 at ff_hot (mV) | most supply current, SE low (nA) | second read at ss_cold, mean (sigma) against one read (mV) | samples undecided |
+| mechanism | comparator | threshold at tt / ss_hot / ss_cold / ff_hot / ff_cold / sf / fs (mV) | sigma of 40 at tt (mV) | 40 at ss_cold, least to most (mV) | 40 at ff_hot (mV) | most current from VDD / VPRE, SE low (nA) | second read at ss_cold, mean (sigma) against one read (mV) | samples undecided |
 |---|---|---|---|---|---|---|---|---|
-| sampled reference, capacitor step | BL | 32.5 / 28.5 / 25.5 / 40.5 / 38.5 / 34.5 / 30.5 | 16.2 | -2.5 to 60.5 | -11.5 to 83.5 | 217 | 24.3 (14.3) against 23.7 | 0 |
-| sampled reference, capacitor step | BLB | 32.5 / 28.5 / 25.5 / 41.5 / 38.5 / 34.5 / 30.5 | 15.9 | -20.5 to 51.5 | -3.5 to 63.5 | 217 | 23.1 (15.4) against 22.4 | 0 |
-| input sizing alone | BL | 30.5 / 27.5 / 20.5 / 43.5 / 37.5 / 30.5 / 30.5 | 16.4 | -8.5 to 55.5 | -1.5 to 91.5 | 217 | 19.1 (14.6) against 19.1 | 0 |
-| input sizing alone | BLB | 30.5 / 27.5 / 20.5 / 43.5 / 37.5 / 30.5 / 30.5 | 14.4 | -10.5 to 42.5 | -6.5 to 80.5 | 217 | 18.0 (12.9) against 18.0 | 2 |
+| sampled reference, capacitor step | BL | 32.5 / 28.5 / 25.5 / 40.5 / 38.5 / 34.5 / 30.5 | 16.2 | -2.5 to 60.5 | -11.5 to 83.5 | 217 / 316 | 24.3 (14.3) against 23.7 | 0 |
+| sampled reference, capacitor step | BLB | 32.5 / 28.5 / 25.5 / 41.5 / 38.5 / 34.5 / 30.5 | 15.9 | -20.5 to 51.5 | -3.5 to 63.5 | 217 / 316 | 23.1 (15.4) against 22.4 | 0 |
+| input sizing alone | BL | 30.5 / 27.5 / 20.5 / 43.5 / 37.5 / 30.5 / 30.5 | 16.4 | -8.5 to 55.5 | -1.5 to 91.5 | 217 / 0 | 19.1 (14.6) against 19.1 | 0 |
+| input sizing alone | BLB | 30.5 / 27.5 / 20.5 / 43.5 / 37.5 / 30.5 / 30.5 | 14.4 | -10.5 to 42.5 | -6.5 to 80.5 | 217 / 0 | 18.0 (12.6) against 18.0 | 0 |
 
 The capacitor step holds its mean tighter over the corners (25.5 to 41.5 mV) than sizing alone
 (20.5 to 43.5 mV, close to the 21.8 to 43.8 mV of the design review, finding B3), because the
 step is a fixed share of VDD while the sized input pair's offset follows its overdrive. Neither
 cancels mismatch: the sigma over 40 samples at tt is 14 to 17 mV in both. Offset storage while
 SE is low would cancel it, but it holds each comparator biased, with current flowing, in the
-array's idle state. It was not simulated in this step. Neither simulated mechanism draws more
-than 217 nA with SE low (ff_hot, leakage).
+array's idle state. It was not simulated in this step. With SE low, neither mechanism draws more
+than 217 nA from VDD (ff_hot, leakage). The sampled reference also draws up to 316 nA from VPRE
+at ff_hot, the gate leakage of the hold and step capacitors through the sampler; sizing alone
+draws none.
 
 ## Pass rule
 For each comparator, the worst sample at ss_cold and at ff_hot must lie above 0 mV plus the kick
@@ -237,26 +239,41 @@ results/wiring_first_layout.json):
 As a check of that model at one point, the lumped wiring gives 59.5 mV at tt for the BL
 comparator where the full extraction of the same layout gave 51.75 mV.
 
-One change was tried on the drawn layout and not kept: firing the tails from SE itself, with
-larger SE, output and ISVALID drivers and a larger step capacitor. On the lumped model it decided
-at every corner at twice the compact wiring, but after extraction its kick reached 16.84 mV at
-ff_hot and its thresholds rose to 48 to 92 mV, so the drawn cell keeps the sizes above. A compact
-layout in which each comparator is mirrored about one axis, so that p, q, a and b carry equal
-and short wiring, is the next step for this cell; the pass rule needs a new mechanism as well.
+A mirrored layout was tried as well and not kept. Each pair was drawn in one row (dummy, A, B,
+dummy) with A on the west and B mirrored on the east, and four columns were run on past their
+last track to trim the lighter node. After extraction p and q then matched within 0.05 fF and a
+and b within 0.05 fF in both comparators (5.7 and 10.2 fF), but h_bl still carried 6.3 fF more
+than f_bl, where seb's Metal4 runs beside it. The BLB threshold fell to 1.75 to 5.25 mV, because
+b_blb couples more than a_blb to the nets that switch (SE, f_blb), neither comparator decided at
+ss_hot and ss_cold, and on a neither-fall read at ff_cold ISVALID reached 101 % of VDD. Equal
+totals are therefore not enough: the coupling of each latch node to switching nets must match as
+well. These figures come from `signoff run signoff/readpath.toml --only drc,lvs,pex,lef` and
+`signoff sim signoff/readpath.toml detector_read detector -j 3` on a scratch copy of this tree
+with that generator, which was not committed.
+
+One change of the circuit was tried on the drawn layout and not kept: firing the tails from SE
+itself, with larger SE, output and ISVALID drivers and a larger step capacitor. On the lumped
+model it decided at every corner at twice the compact wiring (setail.py), but after extraction its kick reached
+16.84 mV at ff_hot (`signoff sim signoff/readpath.toml detector_read detector -j 4`) and its thresholds rose to 48 to 92 mV, so the drawn cell keeps the sizes above.
+
+The next attempt for this cell needs a layout in which each latch node sees the same neighbours
+as its twin, not only the same total, with every internal net near the compact wiring above, and
+faster output and SE drivers for the ss corners. The pass rule needs a new mechanism as well.
 
 ## Benches
 | bench | deck | what it prints | rows |
 |---|---|---|---|
 | detector | benches/detector.sp | th_bl_mv, th_blb_mv: the bitline level below VPRE at which each comparator changes from H to F | detector_th_bl, detector_th_blb (locked, stretch) |
-| detector_read | benches/detector_read.sp | kick_bl_mv, kick_blb_mv, valid, isvalid_rd_pct, isvalid_peak_pct, dout_bit, doutb_bit | fd_kick_bl, fd_kick_blb (binding); fd_kick_bl_ladder, fd_kick_blb_ladder, fd_valid_on_read, fd_valid_both_fall, fd_isvalid_glitch (stretch) |
+| detector_read | benches/detector_read.sp | kick_bl_mv, kick_blb_mv, valid, isvalid_rd_pct, isvalid_peak_pct, dout_bit, doutb_bit | fd_kick_bl, fd_kick_blb, fd_valid_both_fall, fd_isvalid_glitch (binding, met after extraction in this step); fd_kick_bl_ladder, fd_kick_blb_ladder, fd_valid_on_read (stretch) |
 
 The detector bench bisects both comparators at once in 8 steps over 0 to 128 mV (0.5 mV), then
 checks that each comparator has fully decided at the read time 10 mV either side of its result.
 A comparator that never changes its decision over the range, or that has not decided, prints no
 figure. With `sweep = 1` the same deck steps both bitlines in 1 mV steps instead. At tt on
-schematic the bisection reads 32.75 mV for both comparators and the sweep first reads F at
+schematic the bisection reads 32.25 mV for both comparators and the sweep first reads F at
 33 mV, within 1 mV (tests/test_detector_bench.py). Moving the VPRE pin by -10 and +10 mV moves
-both thresholds by +9.5 and -10.0 mV, which catches a swapped sign.
+both thresholds by +10.0 and -9.5 mV, which catches a swapped sign. The study's own bench th.sp
+reads 32.5 mV at the same point, a second simulation of the study's threshold figure.
 
 The read bench takes the amplifier and the detector on the pi loads of the locked read bench,
 with dir +1 (BLB falls 50 mV), -1 (BL falls), 0 (both fall) and 2 (neither falls). valid is

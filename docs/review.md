@@ -27,7 +27,7 @@ order of work builds the part).
 | R1 a met row cannot return to the pending list | Step 2 changed the precharge level, the cancellers and the tail, and kept every met row met after extraction: delay 226.4 ps, kick 9.05 mV, read_50mv 560 of 560, read_after_opposite at every corner ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). offset_sigma left signoff/pending once met (9.26 mV), and the own row delay_mismatch became binding once met (237.2 ps, the slowest of 160 samples). Step 3 changed the bitline load and the benches' bitline drive and kept them all met: delay 226.12 ps, kick 6.21 mV, read_50mv 560 of 560, offset_sigma 9.22 mV, delay_mismatch 236.97 ps, read_after_opposite at every corner (same document, section Step 3). bitcell_width left signoff/pending once met. | answered for steps 2 and 3; every later step must hold it |
 | R2 removing the DC path can cost the delay and kick rows | Schematic study ("pk_sense_amp: schematic sizing study", section The DC path while SE is high, benches/study/dcpath.py). A source-side cut (dc1), a drain-side cut (dc2) and a cut of both inputs by NOR(DOUT, DOUTB) (dc3), each with its own canceller, all remove the path (at most 2.1 uA), but cost 60 to 90 ps at ss_hot on schematic and raise the offset sigma to 14 to 19 mV. A 12 um tail buys back the delay but not the kick, the offset or the reads at ff_cold. No candidate was taken to layout, and the topology stays. | open: i_hold stays a stretch row, missed at every corner (285 to 852 uA after extraction), with the attempts recorded |
 | R3 the detector needs half the amplifier's offset | Same document, section Pass rule: the inputs carry 10.7 mV of the sigma and cannot grow, because 1.0 um2 inputs put the kick of amplifier and detector at 19.7 mV on schematic. The back-to-back part of R3 is answered: after opposite data and 400 ps of SE low, the second read's threshold at ss_cold matches the first within 1 mV, nominal and over 40 samples. | open: offset cancellation or inputs whose channel does not switch are needed |
-| R4 CI outgrows 60 minutes once the slice and faults land | "CI time", section Step 2: run count through the last step. A slice-size read run takes about 2.9 s on one core. Through step 10 the count is 108.7 core-minutes, 57 minutes on two cores, and through step 11 about 218 core-minutes, because the array test alone costs about 109. Four savings listed there bring step 10 to 70.2 core-minutes. | open: over 100 core-minutes from step 10 unless the savings are applied; the array needs its own timing |
+| R4 CI outgrows 60 minutes once the slice and faults land | "CI time", section Step 2: run count through the last step. A slice-size read run takes about 2.9 s on one core. Through step 10 the count is 108.7 core-minutes, 57 minutes on two cores, and through step 11 about 218 core-minutes, because the array test alone costs about 109. Four savings listed there bring step 10 to 70.2 core-minutes. In step 4 an extracted amplifier-and-detector run took 8.5 s on one core, three times the 2.9 s assumed, so the slice's 868 read runs alone would cost about 123 core-minutes ("CI time", section Step 4). | open: over 100 core-minutes from step 5 unless the slice's run time or run count comes down; the array needs its own timing |
 | R5 load and precharge level settled after the rows that depend on them | The precharge level is fixed at VDD by a sweep on the extracted amplifier ("pk_sense_amp: schematic sizing study", section Precharge level), and sizes.toml feeds it to every bench through benches/bitline_load.spice. In step 3 pk_bitcell_6t is drawn, signed off (DRC, LVS, extraction, LEF, width) and extracted, and picketcells/load.py computes the load from its extracted access device and wire, with the resistance and wiring corners from a three-cell stack ("Bitline load"). cbl_min rose from 258.7 fF to 416.1 fF, so the kick fell (6.21 mV), and every met row stayed met. The bitline bench (benches/bitline.sp) holds the load file within 0.001 % in C at seven corners (tests/test_bitline_bench.py). The sizing faults' width scaling comes in step 6. | answered for the precharge level and the load; the fault scaling in step 6 |
 | C1 corner crossings never in the plan | signoff/crossings.toml defines ten crossings (slow and cold at high supply, fast and hot at low supply, sf and fs at both temperatures at low supply, ss with bcs and ff with wcs passives at both temperatures), and `make -k crossings` runs them outside CI ("Corner crossings"). pk_sense_amp: read and back-to-back benches at every crossing after extraction, with its wires moved to each crossing's wiring style from signoff's own two Magic passes; offset over 40 samples at ss_hot_bcs, the crossing of least margin (8.98 mV). pk_bitcell_6t: read SNM, hold SNM, write margin and read current at every crossing (least write margin 19.5 % of VDD at sf_cold_lv, least read SNM 18.3 % at ff_hot_wcs); the bitline bench at the four passives crossings; the load at each crossing's wiring inside the bench's bounds. No crossing fails. The locked ss_hot corner with its own wcs wiring, which signoff never simulates, misses delay over mismatch (14 of 80 samples over 250 ps, slowest 257.44 ps). tests/test_crossings.py, tests/test_bitcell_crossings.py and tests/test_load_crossings.py hold the readers, pickers, wiring edit and bound checks. | answered for the crossings of pk_sense_amp and pk_bitcell_6t; open for ss_hot at its own wiring (listed miss, 'tool:' row under delay_mismatch); each later block adds its table, and unbuilt:study:crossings stays pending until the last one |
 | C2 a named layout target fails on a fresh clone | Repair issue "a named layout target fails on a fresh clone". | later |
