@@ -252,6 +252,9 @@ must time an array stand-in before its pattern test is written.
   the threshold bench 9 times on schematic, the sweep 6 transients, and the layout tests build
   the detector's GDS several times.
 - DRC 15 s, LVS 2 s, extraction 3 s, now for three cells.
+- A second whole run of the same configuration (commit 0be1d0f, the detector's both-fall and
+  glitch rows made binding) took 1439 s wall (24.0 minutes), with signoff spec at 1069 s and
+  pytest at 328 s.
 
 One run of each new bench, alone on one core (`env PDK=ihp-sg13g2 taskset -c 7 ngspice -b run.sp`
 in a copy of the CI run's folder with the kit's .spiceinit and `set num_threads=1`, twice each):

@@ -44,8 +44,9 @@ step lands before the comparison starts.
 The kick of the inputs is cancelled by two sets of small NMOS devices on the bitline and on vr
 (MKS, MKR and MKE, MKF). The first set is released by u, an inverter of t with a high switching
 point, so it follows the input's channel as it forms. The second is released by sed, which
-leads it. Either set alone left a transient of 14 to 25 mV on the bitline; the two together
-halve it (benches/study/detector/split.py and kgrid.py).
+leads it. With the earlier 2.0 / 0.5 um inputs on the detector alone at ff_cold, either set alone
+left a peak of more than 20 mV on the bitline and the two together 14.5 mV (split.py, kick.py).
+kgrid.py sized the two sets for the inputs of the cell.
 
 The output form is the architecture's. F = not b and H = not a rest low while SE is low, because
 a and b are precharged high, and exactly one of them rises when the latch resolves. An AOI22 and
@@ -73,6 +74,8 @@ sizes come from picketcells/sizing.py, which writes sizes.toml and stamps the sc
 xschem/pk_fault_detector.sch. The netlist is written by xschem (`make netlist`).
 
 ### Choices made on the way
+The first two items below come from runs of an earlier session of this step, whose scripts were
+not kept; the others name their scripts.
 - An earlier reference was a small floating capacitor with no hold device. Its charge moved by
   hundreds of mV when the tail fired, so MHR was added at about the bitline pin's capacitance,
   which lets the tail kick both inputs alike.
@@ -81,12 +84,13 @@ xschem/pk_fault_detector.sch. The netlist is written by xschem (`make netlist`).
 - A comparator with the inputs' sources on VSS and the tail moved to their drains (the "drain"
   variant in fd.py) kicked only 4.5 mV at ff_cold and spread only 22.5 to 30.5 mV over the
   corners, but its inputs work in the triode region, where their current mismatch counts at the
-  full overdrive, and 9 of 16 samples at tt did not decide at all (dvar.py).
+  full overdrive, and 9 of 16 samples at tt did not change their decision between 0 and 128 mV (dvar.py).
 - A comparator fired from VDD through a header, with its nodes reset low and its inputs' channels
   always formed (the "header" variant), kicked only 2 mV, but its latch sat at half VDD for up to
   a nanosecond and its threshold ranged from 13.5 to 67.5 mV over the corners (hvar.py).
 - The first PMOS step capacitor sat in its own NWell tied to seb. A PMOS in the common VDD well,
-  inverted by seb, gives the same corner spread at 4.0 um (mcvar.py), so the cell needs one well.
+  inverted by seb, gives a similar corner spread at 4.0 um (15 mV, against 18 mV), so the cell
+  needs one well (mcvar.py).
 - Back-to-back reads at ss_cold first read 36 mV high after opposite data, because t and the
   latch nodes had not been reset in the 400 ps of SE low. MPT and MEQ were added, and the second
   read now matches the first within 1 mV at ss_cold and ff_hot (second.py).
@@ -138,8 +142,8 @@ cancels mismatch: the sigma over 40 samples at tt is 14 to 17 mV in both. Offset
 SE is low would cancel it, but it holds each comparator biased, with current flowing, in the
 array's idle state. It was not simulated in this step. With SE low, neither mechanism draws more
 than 217 nA from VDD (ff_hot, leakage). The sampled reference also draws up to 316 nA from VPRE
-at ff_hot, the gate leakage of the hold and step capacitors through the sampler; sizing alone
-draws none.
+at ff_hot, most likely the gate leakage of the hold and step capacitors through the sampler (not
+traced further); sizing alone draws none.
 
 ## Pass rule
 For each comparator, the worst sample at ss_cold and at ff_hot must lie above 0 mV plus the kick
@@ -177,7 +181,8 @@ hold.py runs the amplifier and detector with the detector on its own supply and 
 reads at most 390 nA (ff_hot, leakage) and under 30 nA at every other corner, so once a
 comparator has resolved no path is left from VDD to VSS. A sample at one time point instead of
 an average read up to 26 uA at ff_cold, which is the solver's ringing on the large capacitors
-(MHR, the bitlines), not supply current: its sign changed with any edit of the netlist.
+(MHR, the bitlines), not supply current: its size and sign changed when any one of many devices
+was removed from the netlist.
 
 ## Kick
 Kick is the peak change of each bitline at the pin from its level just before SE rises, over
