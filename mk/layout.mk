@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES ?= sizes.toml
-LAYOUT_SRC := $(wildcard picketcells/primitives/*.py picketcells/export/*.py)
+LAYOUT_SRC := $(wildcard picketcells/primitives/*.py picketcells/export/*.py) picketcells/cells/sizes_file.py
 
 .PHONY: tech gds lef
 

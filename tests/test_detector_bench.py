@@ -1,11 +1,11 @@
 """Detector threshold bench."""
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from decks import patched, assert_plain_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "study" / "detector"))
@@ -13,22 +13,12 @@ import fd  # noqa: E402
 
 BENCH = ROOT / "benches" / "detector.sp"
 NETLIST = ROOT / "netlist" / "pk_fault_detector.spice"
-CASES = ROOT / "tests" / "cases"
 SIDES = ("bl", "blb")
 
 # A missing ngspice fails these tests (tests/conftest.py); it never skips them.
 pytestmark = pytest.mark.usefixtures("ngspice")
 
 
-def patched(tmp_path, original, patch_name):
-    """A copy of a project file with a deliberate bug from tests/cases applied."""
-    copy = tmp_path / original.relative_to(ROOT)
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(original, copy)
-    result = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(CASES / patch_name)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, f"{patch_name} no longer applies: {result.stdout}{result.stderr}"
-    return copy
 
 
 def detector():
@@ -50,11 +40,7 @@ def drawn():
 
 
 def test_deck_has_title_and_control():
-    text = BENCH.read_text().split("\n")
-    assert text[0].startswith("*")
-    assert any(line.strip() == ".control" for line in text)
-    assert not any(line.lower().startswith(".lib") for line in text), "signoff supplies the models"
-    assert not any(line.lower().startswith(".temp") for line in text), "signoff supplies the temperature"
+    assert_plain_deck(BENCH)
 
 
 def test_prints_both_thresholds(drawn):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from decks import assert_plain_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "study" / "detector"))
 import fd  # noqa: E402
@@ -42,11 +44,7 @@ def runs():
 
 
 def test_deck_has_title_and_control():
-    text = BENCH.read_text().split("\n")
-    assert text[0].startswith("*")
-    assert any(line.strip() == ".control" for line in text)
-    assert not any(line.lower().startswith(".lib") for line in text), "signoff supplies the models"
-    assert not any(line.lower().startswith(".temp") for line in text), "signoff supplies the temperature"
+    assert_plain_deck(BENCH)
 
 
 @pytest.mark.parametrize("direction", (1, -1, 0, 2))

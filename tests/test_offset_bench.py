@@ -1,10 +1,10 @@
 """Offset bench."""
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from decks import patched
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "study"))
@@ -13,21 +13,11 @@ import sa  # noqa: E402
 
 BENCH = ROOT / "benches" / "offset.sp"
 NETLIST = ROOT / "netlist" / "pk_sense_amp.spice"
-CASES = ROOT / "tests" / "cases"
 SEED = 7
 
 pytestmark = pytest.mark.usefixtures("ngspice")
 
 
-def patched(tmp_path, original, patch_name):
-    """A copy of a project file with a deliberate bug from tests/cases applied."""
-    copy = tmp_path / original.relative_to(ROOT)
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(original, copy)
-    result = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(CASES / patch_name)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, f"{patch_name} no longer applies: {result.stdout}{result.stderr}"
-    return copy
 
 
 def vos(seed=None, netlist=NETLIST, bench=BENCH, params=None):

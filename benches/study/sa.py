@@ -102,9 +102,10 @@ def bench_body(bench=BENCH):
     return "\n".join(l for l in lines if l.strip().lower() != ".end")
 
 
-def folder(tag="run"):
-    RUNS.mkdir(parents=True, exist_ok=True)
-    d = Path(tempfile.mkdtemp(prefix=tag + "_", dir=RUNS))
+def folder(tag="run", runs=None):
+    runs = Path(runs or RUNS)
+    runs.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix=tag + "_", dir=runs))
     shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", d / ".spiceinit")
     with open(d / ".spiceinit", "a") as f:
         f.write("set num_threads=1\n")

@@ -44,17 +44,8 @@ class SizesError(Exception):
 
 def load_sizes(path):
     """{name: (w_nm, l_nm)} of the six devices from sizes.toml [pk_bitcell_6t.NAME]."""
-    import tomllib
-    if not os.path.isfile(path):
-        raise SizesError("sizes file %s not found" % path)
-    try:
-        with open(path, "rb") as f:
-            data = tomllib.load(f)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
-        raise SizesError("sizes file %s is not valid TOML: %s" % (path, e))
-    table = data.get(CELL)
-    if not isinstance(table, dict):
-        raise SizesError("sizes file %s has no [%s] tables" % (path, CELL))
+    from picketcells.cells.sizes_file import cell_table
+    table = cell_table(path, CELL, SizesError)
     sizes = {}
     for name in DEVICES:
         entry = table.get(name)

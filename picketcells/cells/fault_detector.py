@@ -164,17 +164,8 @@ class SizesError(Exception):
 
 def load_sizes(path):
     """{name: (w_nm, l_nm, ng)} of every instance from sizes.toml [pk_fault_detector.NAME]."""
-    import tomllib
-    if not os.path.isfile(path):
-        raise SizesError("sizes file %s not found" % path)
-    try:
-        with open(path, "rb") as f:
-            data = tomllib.load(f)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
-        raise SizesError("sizes file %s is not valid TOML: %s" % (path, e))
-    table = data.get(CELL)
-    if not isinstance(table, dict):
-        raise SizesError("sizes file %s has no [%s] tables" % (path, CELL))
+    from picketcells.cells.sizes_file import cell_table
+    table = cell_table(path, CELL, SizesError)
     sizes = {}
     for name, (kind, _, _, _) in TOPOLOGY.items():
         entry = table.get(name)
@@ -198,19 +189,9 @@ def load_sizes(path):
 
 def packed_rows(tech, devices, width, what):
     """Rows for single devices: each cut into the fewest units that fit, then packed first fit, widest first."""
-    from picketcells.primitives.mos import LayoutError, Row
-    from picketcells.primitives.pair import _divisors
-    units = []
-    for dev in devices:
-        for k in _divisors(dev.ng):
-            us = dev.units(tech, k)
-            if us[0].width <= width:
-                units.extend(us)
-                break
-        else:
-            one = dev.units(tech, dev.ng)[0].width
-            raise LayoutError("%s: %s does not fit: one finger is %.3f um wide, %.3f um over the %.3f um row"
-                              % (what, dev.name, one / 1000, (one - width) / 1000, width / 1000))
+    from picketcells.primitives.mos import Row
+    from picketcells.primitives.pair import fitted_units
+    units = fitted_units(tech, devices, width, what)
     bins = []
     for u in sorted(units, key=lambda u: -u.width):
         for b in bins:

@@ -1,6 +1,4 @@
-"""Arrangements: matched pairs (interdigitated or common-centroid, dummies at both ends)
-and rows of single devices, each fitted into a given width or refused with the overflow in um.
-"""
+"""Matched pairs and device rows"""
 from .mos import LayoutError, MosUnit, Row
 
 
@@ -64,6 +62,22 @@ def pair_rows(tech, a, b, width, dummies=(), what="pair", low=()):
                       " inside its ring" % (what, a.name, b.name, best / 1000, (best - width) / 1000, width / 1000))
 
 
+def fitted_units(tech, devices, width, what):
+    """Each device cut into the fewest parallel units of fewer fingers that fit `width`."""
+    units = []
+    for dev in devices:
+        for k in _divisors(dev.ng):
+            us = dev.units(tech, k)
+            if us[0].width <= width:
+                units.extend(us)
+                break
+        else:
+            one = dev.units(tech, dev.ng)[0].width
+            raise LayoutError("%s: %s does not fit: one finger is %.3f um wide, %.3f um over the %.3f um row"
+                              % (what, dev.name, one / 1000, (one - width) / 1000, width / 1000))
+    return units
+
+
 def device_rows(tech, groups, width, what="devices", low=()):
     """Rows for single devices, filled in order; a group starts a new row when it does not fit whole.
 
@@ -75,17 +89,7 @@ def device_rows(tech, groups, width, what="devices", low=()):
         return sum(u.width for u in units) + Row.GAP * (len(units) - 1)
 
     for group in groups:
-        units = []
-        for dev in group:
-            for k in _divisors(dev.ng):
-                us = dev.units(tech, k)
-                if us[0].width <= width:
-                    units.extend(us)
-                    break
-            else:
-                one = dev.units(tech, dev.ng)[0].width
-                raise LayoutError("%s: %s does not fit: one finger is %.3f um wide, %.3f um over the %.3f um row"
-                                  % (what, dev.name, one / 1000, (one - width) / 1000, width / 1000))
+        units = fitted_units(tech, group, width, what)
         if current and cur_width(current + units) > width:
             rows.append(Row(tech, current, low))
             current = []

@@ -1,8 +1,4 @@
-"""Guard ring: a closed annulus of Activ (with pSD for p+), contacts along it, and Metal1 over it.
-
-Drawn as its own subcell so that the ring check finds it; its hole holds a matched pair.
-An n+ ring also carries the NWell that holds it and the pair.
-"""
+"""Guard ring"""
 from .geom import Drawing
 from .mos import LayoutError
 
@@ -25,7 +21,11 @@ def _run(lo, hi):
 
 
 def guard_ring(tech, name, kind, x1, y1, x2, y2):
-    """Ring whose Activ outer edge is the box (x1, y1, x2, y2); returns the subcell drawing."""
+    """Ring whose Activ outer edge is the box (x1, y1, x2, y2); returns the subcell drawing.
+
+    The ring is its own subcell so that the ring check finds it, and an n+ ring also carries the
+    NWell of the pair it holds.
+    """
     if kind not in ("p", "n"):
         raise LayoutError("ring kind must be p or n")
     if x2 - x1 < 2 * RING_W + 500 or y2 - y1 < 2 * RING_W + 500:

@@ -1,10 +1,4 @@
-"""Routing on the laygo2 grids: each row's Metal2 tracks join through Metal3 columns.
-
-A net with points in more than one place gets one Metal3 column on the m3_v grid. Nets whose
-vertical spans do not meet may share a column. Pins hold fixed columns; reserved columns stay empty.
-A router given upper columns may also run a net in Metal4 over them, with a Via2, Metal3 pad and
-Via3 stack at each of its points.
-"""
+"""Routing on the laygo2 grids"""
 from .mos import LayoutError, Track
 from .tech import scalar
 

@@ -158,21 +158,11 @@ def cell(table, conn=None, drop=(), mm_off=(), extra="", topology="tail"):
     return "\n".join(lines) + "\n"
 
 
-def folder(tag="fd"):
-    RUNS.mkdir(parents=True, exist_ok=True)
-    d = Path(tempfile.mkdtemp(prefix=tag + "_", dir=RUNS))
-    shutil.copy(f"{sa.PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", d / ".spiceinit")
-    with open(d / ".spiceinit", "a") as f:
-        f.write("set num_threads=1\n")
-    (d / "bitline_load.spice").write_text((ROOT / "benches" / "bitline_load.spice").read_text())
-    return d
-
-
 def run(dut, bench, corner="tt", seed=None, params=None, keep=False):
     over = "".join(f".param {k}={v}\n" for k, v in {"vdd": sa.CORNERS[corner]["vdd"], **(params or {})}.items())
     text = (f"* detector study {corner} seed={seed}\n" + sa.header(corner, seed) + dut
             + sa.bench_body(bench) + "\n" + over + ".end\n")
-    d = folder()
+    d = sa.folder("fd", RUNS)
     (d / "deck.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=sa.PDK_ROOT)
     r = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=d, env=env)
