@@ -73,7 +73,8 @@ $(VIEWS)/netlist/%.spice: $(VIEWS)/xschem/%.sch xschem/%.sym
 .NOTPARALLEL: netlist
 
 # Extracted bitcell: signoff's Magic extraction, matched against the committed netlist
-build/extracted/pk_bitcell_6t.spice: build/gds/pk_bitcell_6t.gds netlist/pk_bitcell_6t.spice signoff/readpath.toml
+build/extracted/pk_bitcell_6t.spice: build/gds/pk_bitcell_6t.gds netlist/pk_bitcell_6t.spice signoff/readpath.toml \
+  signoff/readpath.limits.toml
 	signoff extract signoff/readpath.toml pk_bitcell_6t
 	@test -s $@ || { echo "signoff extract wrote no $@" >&2; exit 1; }
 

@@ -20,19 +20,18 @@ picketcells/tech/sg13g2.yaml: picketcells/tech/derive.py
 	$(KLAYOUT) -zz -r picketcells/tech/derive.py
 
 gds: build/gds/pk_sense_amp.gds build/gds/pk_bitcell_6t.gds build/gds/pk_fault_detector.gds
-# A missing sizes file reaches the generator, which names it.
-build/gds/pk_sense_amp.gds: picketcells/cells/sense_amp.py picketcells/tech/sg13g2.yaml $(wildcard $(SIZES)) $(LAYOUT_SRC)
+# Each GDS names its sizes file outright, so that it builds alone on a fresh clone.
+build/gds/pk_sense_amp.gds: picketcells/cells/sense_amp.py picketcells/tech/sg13g2.yaml $(SIZES) $(LAYOUT_SRC)
 	$(need_klayout)
 	@mkdir -p $(@D)
 	PK_SIZES=$(SIZES) PK_GDS=$@ $(KLAYOUT) -zz -r picketcells/cells/sense_amp.py
 
 lef: build/lef/pk_sense_amp.lef build/lef/pk_bitcell_6t.lef build/lef/pk_fault_detector.lef
-build/gds/pk_bitcell_6t.gds: picketcells/cells/bitcell.py picketcells/tech/sg13g2.yaml $(wildcard $(SIZES)) $(LAYOUT_SRC)
+build/gds/pk_bitcell_6t.gds: picketcells/cells/bitcell.py picketcells/tech/sg13g2.yaml $(SIZES) $(LAYOUT_SRC)
 	$(need_klayout)
 	@mkdir -p $(@D)
 	PK_SIZES=$(SIZES) PK_GDS=$@ $(KLAYOUT) -zz -r picketcells/cells/bitcell.py
 
-# The detector names its sizes file outright, so that it builds alone on a fresh clone.
 build/gds/pk_fault_detector.gds: picketcells/cells/fault_detector.py picketcells/tech/sg13g2.yaml $(SIZES) $(LAYOUT_SRC)
 	$(need_klayout)
 	@mkdir -p $(@D)

@@ -65,6 +65,15 @@ def test_missing_sizes_file_is_refused(generator, tmp_path):
         generator.load_sizes(str(tmp_path / "sizes.toml"))
 
 
+@needs_klayout
+@pytest.mark.parametrize("script", ["sense_amp", "bitcell", "fault_detector"])
+def test_the_generator_run_alone_names_a_missing_sizes_file(script, tmp_path):
+    gds = tmp_path / "x.gds"
+    run = run_klayout("picketcells/cells/%s.py" % script, PK_SIZES=tmp_path / "none.toml", PK_GDS=gds)
+    assert run.returncode == 2 and "none.toml not found" in run.stderr, run.stderr
+    assert not gds.exists()
+
+
 @pytest.mark.parametrize("generator", [sense_amp, bitcell], ids=["pk_sense_amp", "pk_bitcell_6t"])
 def test_garbled_sizes_file_is_refused(generator, tmp_path):
     bad = tmp_path / "sizes.toml"

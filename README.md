@@ -34,6 +34,11 @@ runs in that venv with KLAYOUT_PYTHONPATH pointing at build/klayout-py.
 | `make views` | copies of the generated views | sizes.toml, xschem/, netlist/, lef/, benches/bitline_load.spice |
 | `make -k crossings` | each built block's benches at the corner crossings, run by hand and never by CI (docs/crossings.md) | build/crossings/ |
 
+You can also build a single view by naming its file, for example
+`make build/gds/pk_sense_amp.gds` or `make build/lef/pk_bitcell_6t.lef`. Make first builds what
+that view reads (the Python set-up, the sizes and, for the load, the extracted bitcell), also on
+a fresh clone, and rebuilds the view when one of those inputs changes.
+
 The committed views in netlist/, lef/, sizes.toml and benches/bitline_load.spice must equal
 what `make` builds, and signoff compares them. After you change a source, run `make views` and
 commit the copies with it.
