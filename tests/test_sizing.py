@@ -150,8 +150,8 @@ def test_detector_schematic_missing_a_device_is_refused():
 
 def test_detector_unknown_instance_is_refused():
     sch = (ROOT / "xschem" / "pk_fault_detector.sch").read_text()
-    with pytest.raises(SizingError, match="MSDN: in the schematic but not in the sizing table"):
-        sizing.stamp(sch, [d for d in sizing.FAULT_DETECTOR if d.name != "MSDN"])
+    with pytest.raises(SizingError, match="MSDN_BLB: in the schematic but not in the sizing table"):
+        sizing.stamp(sch, [d for d in sizing.FAULT_DETECTOR if d.name != "MSDN_BLB"])
 
 
 def test_detector_refusal_writes_nothing(tmp_path, monkeypatch, capsys):

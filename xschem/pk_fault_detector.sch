@@ -517,16 +517,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MIS_BL
-l=0.5u
-w=1u
+l=0.25u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 1 {name=MIR_BL
-l=0.5u
-w=1u
+l=0.25u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -566,8 +566,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 400 0 0 {name=MT_BL
 l=0.13u
-w=2u
-ng=2
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -582,7 +582,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MC_BL
 l=0.4u
-w=4u
+w=3.2u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -646,7 +646,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=MOPF_BL
 l=0.13u
-w=0.3u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -662,7 +662,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=MOPH_BL
 l=0.13u
-w=0.3u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -677,16 +677,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 680 0 0 {name=MDI1_BL
-l=0.5u
-w=1u
+l=0.25u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 680 0 0 {name=MDI2_BL
-l=0.5u
-w=1u
+l=0.25u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -773,16 +773,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MIS_BLB
-l=0.5u
-w=1u
+l=0.25u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3360 200 0 1 {name=MIR_BLB
-l=0.5u
-w=1u
+l=0.25u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -822,8 +822,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3160 400 0 0 {name=MT_BLB
 l=0.13u
-w=2u
-ng=2
+w=4u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -838,7 +838,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 3980 0 0 0 {name=MC_BLB
 l=0.4u
-w=4u
+w=3.2u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -902,7 +902,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -200 0 0 {name=MOPF_BLB
 l=0.13u
-w=0.3u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -918,7 +918,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 200 0 0 {name=MOPH_BLB
 l=0.13u
-w=0.3u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -933,16 +933,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 680 0 0 {name=MDI1_BLB
-l=0.5u
-w=1u
+l=0.25u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 680 0 0 {name=MDI2_BLB
-l=0.5u
-w=1u
+l=0.25u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -980,7 +980,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=MSBP
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=MSBP_BL
 l=0.13u
 w=3u
 ng=3
@@ -988,25 +988,25 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=MSBN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=MSBN_BL
 l=0.13u
-w=2u
+w=1.5u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1300 0 0 {name=MSDP
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1300 0 0 {name=MSDP_BL
 l=0.13u
-w=1.2u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1500 0 0 {name=MSDN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1500 0 0 {name=MSDN_BL
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1046,47 +1046,47 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1700 0 0 {name=MXN1
 l=0.13u
-w=0.6u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 1700 0 0 {name=MXN3
 l=0.13u
-w=0.6u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1900 0 0 {name=MXN2
 l=0.13u
-w=0.6u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2620 1900 0 0 {name=MXN4
 l=0.13u
-w=0.6u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1500 0 0 {name=MVP
 l=0.13u
-w=0.6u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1700 0 0 {name=MVN
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1113,7 +1113,7 @@ C {lab_pin.sym} 940 400 0 0 {name=l18 sig_type=std_logic lab=a_bl}
 C {lab_pin.sym} 1020 340 0 1 {name=l19 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 940 280 0 0 {name=l20 sig_type=std_logic lab=b_bl}
 C {lab_pin.sym} 860 340 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 400 0 0 {name=l22 sig_type=std_logic lab=sed}
+C {lab_pin.sym} 400 400 0 0 {name=l22 sig_type=std_logic lab=sed_bl}
 C {lab_pin.sym} 480 460 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -280 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -100 0 0 {name=l25 sig_type=std_logic lab=a_bl}
@@ -1124,7 +1124,7 @@ C {lab_pin.sym} 320 300 0 0 {name=l29 sig_type=std_logic lab=t_bl}
 C {lab_pin.sym} 1220 -200 0 0 {name=l30 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 1300 -260 0 1 {name=l31 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 1380 -200 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 0 0 0 {name=l33 sig_type=std_logic lab=seb}
+C {lab_pin.sym} 1220 0 0 0 {name=l33 sig_type=std_logic lab=seb_bl}
 C {lab_pin.sym} 1380 0 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 200 0 0 {name=l35 sig_type=std_logic lab=vr_bl}
 C {lab_pin.sym} 1490 0 0 1 {name=l36 sig_type=std_logic lab=vr_bl}
@@ -1142,7 +1142,7 @@ C {lab_pin.sym} 1700 620 0 0 {name=l47 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1860 620 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 820 0 0 {name=l49 sig_type=std_logic lab=vr_bl}
 C {lab_pin.sym} 1860 820 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1930 560 0 1 {name=l51 sig_type=std_logic lab=sed}
+C {lab_pin.sym} 1930 560 0 1 {name=l51 sig_type=std_logic lab=sed_bl}
 C {lab_pin.sym} 2220 -260 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 60 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2140 -100 0 0 {name=l54 sig_type=std_logic lab=b_bl}
@@ -1174,7 +1174,7 @@ C {lab_pin.sym} 3640 400 0 0 {name=l79 sig_type=std_logic lab=a_blb}
 C {lab_pin.sym} 3720 340 0 1 {name=l80 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 3640 280 0 0 {name=l81 sig_type=std_logic lab=b_blb}
 C {lab_pin.sym} 3560 340 0 0 {name=l82 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3100 400 0 0 {name=l83 sig_type=std_logic lab=sed}
+C {lab_pin.sym} 3100 400 0 0 {name=l83 sig_type=std_logic lab=sed_blb}
 C {lab_pin.sym} 3180 460 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2660 -280 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 -100 0 0 {name=l86 sig_type=std_logic lab=a_blb}
@@ -1185,7 +1185,7 @@ C {lab_pin.sym} 3020 300 0 0 {name=l90 sig_type=std_logic lab=t_blb}
 C {lab_pin.sym} 3920 -200 0 0 {name=l91 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 4000 -260 0 1 {name=l92 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 4080 -200 0 1 {name=l93 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3920 0 0 0 {name=l94 sig_type=std_logic lab=seb}
+C {lab_pin.sym} 3920 0 0 0 {name=l94 sig_type=std_logic lab=seb_blb}
 C {lab_pin.sym} 4080 0 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3920 200 0 0 {name=l96 sig_type=std_logic lab=vr_blb}
 C {lab_pin.sym} 4190 0 0 1 {name=l97 sig_type=std_logic lab=vr_blb}
@@ -1203,7 +1203,7 @@ C {lab_pin.sym} 4400 620 0 0 {name=l108 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 4560 620 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4400 820 0 0 {name=l110 sig_type=std_logic lab=vr_blb}
 C {lab_pin.sym} 4560 820 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4630 560 0 1 {name=l112 sig_type=std_logic lab=sed}
+C {lab_pin.sym} 4630 560 0 1 {name=l112 sig_type=std_logic lab=sed_blb}
 C {lab_pin.sym} 4920 -260 0 1 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4920 60 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4840 -100 0 0 {name=l115 sig_type=std_logic lab=b_blb}
@@ -1219,8 +1219,8 @@ C {lab_pin.sym} 1520 1560 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440 1400 0 0 {name=l125 sig_type=std_logic lab=SE}
 C {lab_pin.sym} 1840 1240 0 1 {name=l126 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1840 1560 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1900 1400 0 1 {name=l128 sig_type=std_logic lab=sed}
-C {lab_wire.sym} 1700 1400 0 1 {name=l129 sig_type=std_logic lab=seb}
+C {lab_pin.sym} 1900 1400 0 1 {name=l128 sig_type=std_logic lab=sed_bl}
+C {lab_wire.sym} 1700 1400 0 1 {name=l129 sig_type=std_logic lab=seb_bl}
 C {lab_pin.sym} 2200 1300 0 0 {name=l130 sig_type=std_logic lab=f_bl}
 C {lab_pin.sym} 2280 1240 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2560 1300 0 0 {name=l132 sig_type=std_logic lab=h_blb}
@@ -1256,3 +1256,64 @@ C {iopin.sym} -420 20 0 0 {name=p9 lab=X_BLB}
 C {iopin.sym} -420 60 0 0 {name=p10 lab=X_DOUT}
 C {iopin.sym} -420 100 0 0 {name=p11 lab=X_DOUTB}
 C {iopin.sym} -420 140 0 0 {name=p12 lab=X_ISVALID}
+N 1440 1800 1480 1800 {}
+N 1480 1700 1480 1800 {}
+N 1480 1800 1480 1900 {}
+N 1520 1640 1520 1670 {}
+N 1520 1670 1520 1700 {}
+N 1520 1730 1520 1800 {}
+N 1520 1800 1520 1870 {}
+N 1520 1800 1580 1800 {}
+N 1520 1900 1520 1930 {}
+N 1520 1930 1520 1960 {}
+N 1580 1800 1700 1800 {}
+N 1700 1800 1760 1800 {}
+N 1760 1800 1800 1800 {}
+N 1800 1700 1800 1800 {}
+N 1800 1800 1800 1900 {}
+N 1840 1640 1840 1670 {}
+N 1840 1670 1840 1700 {}
+N 1840 1730 1840 1800 {}
+N 1840 1800 1840 1870 {}
+N 1840 1800 1900 1800 {}
+N 1840 1900 1840 1930 {}
+N 1840 1930 1840 1960 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1700 0 0 {name=MSBP_BLB
+l=0.13u
+w=3u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1900 0 0 {name=MSBN_BLB
+l=0.13u
+w=1.5u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1700 0 0 {name=MSDP_BLB
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1900 0 0 {name=MSDN_BLB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1640 0 1 {name=l400 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1960 0 1 {name=l401 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 1800 0 0 {name=l402 sig_type=std_logic lab=SE}
+C {lab_pin.sym} 1840 1640 0 1 {name=l403 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1840 1960 0 1 {name=l404 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 1800 0 1 {name=l405 sig_type=std_logic lab=sed_blb}
+C {lab_wire.sym} 1700 1800 0 1 {name=l406 sig_type=std_logic lab=seb_blb}

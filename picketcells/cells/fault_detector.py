@@ -8,7 +8,7 @@ if __name__ in ("__main__", "pya") or "pya" in sys.modules:
 CELL = "pk_fault_detector"
 WIDTH = 8000                      # nm; two 4.0 um columns
 RAIL_W = 380                      # Metal2 rails, as in pk_sense_amp
-EDGE_RING = 320                   # ring Activ from the cell's west and east edges
+EDGE_RING = 310                   # ring Activ from the cell's west and east edges
 RING_GAP = 300                    # ring Activ to the pair's Activ, Metal1 and pSD
 BLOCK_GAP = 400                   # between stacked blocks
 ROW_GAP = 200                     # between rows
@@ -32,8 +32,9 @@ FILLS = [("VDD", 4.74), ("VSS", 7.26)]
 # row and ends below the start of p's column, which it shares.
 OPEN_X = (0.32, 3.68, 4.32, 7.68)
 WANTED = {"a": (3.68, 3.68), "b": (4.32, 4.32), "p": (0.32, 0.32), "q": (7.68, 7.68),
-          "vr": (0.32, 4.32), "t": (7.68, 0.32), "u": (4.32, 3.68)}
-LOW = ("t_blb",)
+          "vr": (4.32, 4.32), "t": (3.68, 3.68), "u": (7.68, 7.68), "sed": (0.32, 0.32),
+          "h": (None, 0.32), "f": (None, 7.68)}
+LOW = ()
 # VPRE runs between the bitlines, where it shields one from the other, up to the pmos islands.
 QUIET_X = 2.00
 # Nets that switch while the comparators decide; they never run beside a bitline or its twin in Metal3.
@@ -43,12 +44,16 @@ FAST = ("t_", "u_", "p_", "q_", "sed", "seb")
 # tails hold low by the time they switch; seb and sed, which stay within the pmos islands and the
 # nmos blocks beside them, over the twins' shields.
 AXIS_X = 4.00
-LIFTED = {"SE": [AXIS_X], "f_bl": [0.32], "h_bl": [7.68]}
+LIFTED = {"SE": [AXIS_X], "h_bl": [0.32], "f_bl": [7.68], "seb_bl": [7.26], "seb_blb": [7.26]}
 LIFT_X = (4.74, 7.26)
 # Rails, bottom edge of each from the cell's south edge (um), as in pk_sense_amp; VDD on top.
 RAILS = {"VSS": 0.0, "VPRE": 0.80, "SE": 1.60}
 # Plain-row devices drawn mirrored, so that a and b, and p and q, see the same wiring
 MIRRORED = ("MPB_", "MPQ_", "MOPH_", "MONH_")
+# Between the two devices of a mirrored row of two
+PAIR_GAP = 1200
+# The middle device of a mirrored row whose source takes the west side
+CENTRE_FLIP = ("MEQ_",)
 # Internal nets labelled in the top cell, so that benches can probe them after extraction
 PROBES = ("f_bl", "h_bl", "f_blb", "h_blb", "vr_bl", "vr_blb", "t_bl", "t_blb")
 
@@ -57,7 +62,7 @@ def _comparator(side):
     s = side.lower()
     n = lambda net: "%s_%s" % (net, s)
     return {
-        "MT_" + side: ("nmos", n("t"), "sed", "VSS"),
+        "MT_" + side: ("nmos", n("t"), n("sed"), "VSS"),
         "MIS_" + side: ("nmos", n("p"), side, n("t")),
         "MIR_" + side: ("nmos", n("q"), n("vr"), n("t")),
         "MDI1_" + side: ("nmos", "VSS", "VSS", "VSS"),
@@ -76,11 +81,15 @@ def _comparator(side):
         "MPQ_" + side: ("pmos", n("q"), "SE", "VDD"),
         "MSR_" + side: ("pmos", n("vr"), "SE", "VPRE"),
         "MHR_" + side: ("nmos", "VSS", n("vr"), "VSS"),
-        "MC_" + side: ("pmos", n("vr"), "seb", n("vr")),
+        "MC_" + side: ("pmos", n("vr"), n("seb"), n("vr")),
         "MKS_" + side: ("nmos", n("u"), side, n("u")),
         "MKR_" + side: ("nmos", n("u"), n("vr"), n("u")),
-        "MKE_" + side: ("nmos", "sed", side, "sed"),
-        "MKF_" + side: ("nmos", "sed", n("vr"), "sed"),
+        "MKE_" + side: ("nmos", n("sed"), side, n("sed")),
+        "MKF_" + side: ("nmos", n("sed"), n("vr"), n("sed")),
+        "MSBP_" + side: ("pmos", n("seb"), "SE", "VDD"),
+        "MSBN_" + side: ("nmos", n("seb"), "SE", "VSS"),
+        "MSDP_" + side: ("pmos", n("sed"), n("seb"), "VDD"),
+        "MSDN_" + side: ("nmos", n("sed"), n("seb"), "VSS"),
         "MPT_" + side: ("pmos", n("t"), "SE", "VDD"),
         "MEQ_" + side: ("pmos", n("a"), "SE", n("b")),
         "MUP_" + side: ("pmos", n("u"), n("t"), "VDD"),
@@ -95,10 +104,6 @@ def _comparator(side):
 # Instance: (kind, d, g, s); bulk is VSS for nmos and VDD for pmos.
 TOPOLOGY = dict(_comparator("BL"), **_comparator("BLB"))
 TOPOLOGY.update({
-    "MSBP": ("pmos", "seb", "SE", "VDD"),
-    "MSBN": ("nmos", "seb", "SE", "VSS"),
-    "MSDP": ("pmos", "sed", "seb", "VDD"),
-    "MSDN": ("nmos", "sed", "seb", "VSS"),
     "MXN1": ("nmos", "nval", "f_bl", "x1"),
     "MXN2": ("nmos", "x1", "h_blb", "VSS"),
     "MXN3": ("nmos", "nval", "h_bl", "x2"),
@@ -113,27 +118,39 @@ TOPOLOGY.update({
 
 
 def _side_blocks(side, first):
-    """Blocks of one comparator from its outer end in: (name, kind, devices) or (name, ring, pair, dummies)."""
+    """Blocks of one comparator from its outer end in.
+
+    (name, kind, devices) is packed; (name, ring, pair, dummies, twins) and (name, kind, devices,
+    twins) are mirrored about the cell's middle, twin nets on shared tracks.
+    """
     s = lambda name: "%s_%s" % (name, side)
+    n = lambda net: "%s_%s" % (net, side.lower())
+    node = {n("b"): n("a"), n("q"): n("p"), n("f"): n("h")}
     return [
-        ("island_" + side, "pmos", [s("MSR"), s("MC"), s("MUP"), s("MPT")] + (["MSBP", "MSDP"] if first else [])),
-        ("cap_" + side, "nmos", [s("MHR"), s("MKR"), s("MKS"), s("MUN"), s("MT"), s("MKE"), s("MKF")]
-         + (["MSBN", "MSDN"] if first else [])),
-        ("input_" + side, "p", (s("MIS"), s("MIR")), (s("MDI1"), s("MDI2"))),
-        ("latch_n_" + side, "p", (s("MLNA"), s("MLNB")), (s("MDN1"), s("MDN2"))),
-        ("precharge_" + side, "pmos", [s("MPA"), s("MPP"), s("MEQ"), s("MPQ"), s("MPB")]),
-        ("latch_p_" + side, "n", (s("MLPA"), s("MLPB")), (s("MDP1"), s("MDP2"))),
-        ("out_p_" + side, "pmos", [s("MOPF"), s("MOPH")]),
-        ("out_n_" + side, "nmos", [s("MONF"), s("MONH")]),
+        ("out_n_" + side, "nmos", [s("MONH"), s("MONF")], (node, {n("b"): n("a")})),
+        ("out_p_" + side, "pmos", [s("MOPH"), s("MOPF")], (node, {n("b"): n("a")})),
+        ("latch_p_" + side, "n", (s("MLPA"), s("MLPB")), (s("MDP1"), s("MDP2")), (node, {})),
+        ("precharge_" + side, "pmos", [s("MPP"), s("MPA"), s("MEQ"), s("MPB"), s("MPQ")], (node, None)),
+        ("latch_n_" + side, "p", (s("MLNA"), s("MLNB")), (s("MDN1"), s("MDN2")), (node, {})),
+        ("input_" + side, "p", (s("MIS"), s("MIR")), (s("MDI1"), s("MDI2")), (node, {n("vr"): side})),
+        ("cap_" + side, "nmos", [s("MKR"), s("MKS"), s("MUN"), s("MT"), s("MKE"), s("MKF")]
+         + [s("MSBN"), s("MSDN")]),
+        ("island_" + side, "pmos", [s("MSR"), s("MC"), s("MUP"), s("MPT"), s("MSBP"), s("MSDP")]),
+        ("hold_" + side, "nmos", [s("MHR")]),
     ]
 
 
 # Blocks, south to north: the BL comparator from the south edge in, the BLB comparator from the
-# middle out, the AOI22 and ISVALID's driver on top. The two comparators' pmos islands meet in the
-# middle, so that seb, sed and VPRE stay short; f_bl and h_bl run up to the AOI22.
-BLOCKS = _side_blocks("BL", True)[::-1] + _side_blocks("BLB", False) + [
-    ("aoi_n", "nmos", ["MXN1", "MXN2", "MXN3", "MXN4", "MVN"]),
-    ("aoi_p", "pmos", ["MXP1", "MXP2", "MXP3", "MXP4", "MVP"]),
+# middle out, then the AOI22 and ISVALID's driver on top. Each comparator's latch sits at its
+# outer end, so that its nodes stay short. F_BL and H_BL run up in Metal4 to the topmost gate rows,
+# over the Metal3 of F_BLB and H_BLB, which end in the rows below.
+BLOCKS = _side_blocks("BL", True) + _side_blocks("BLB", False)[::-1] + [
+    ("aoi_n_blb", "nmos", ["MXN2", "MXN4"]),
+    ("aoi_p_blb", "pmos", ["MXP2", "MXP4"]),
+    ("aoi_p_bl", "pmos", ["MXP1", "MXP3"]),
+    ("aoi_n_bl", "nmos", ["MXN1", "MXN3"]),
+    ("valid_p", "pmos", ["MVP"]),
+    ("valid_n", "nmos", ["MVN"]),
 ]
 
 
@@ -148,13 +165,14 @@ def _choices():
     """Columns to try, best first: Metal4 ones of the long nets, and the BLB comparator's own."""
     from itertools import permutations
     from picketcells.primitives.tech import nm
-    wanted = {"%s_%s" % (n, side): x for n, xs in WANTED.items() for side, x in zip(("bl", "blb"), xs)}
+    wanted = {"%s_%s" % (n, side): x for n, xs in WANTED.items() for side, x in zip(("bl", "blb"), xs)
+              if x is not None}
     lower = [dict(zip(("vr_blb", "t_blb", "u_blb"), xs)) for xs in permutations(OPEN_X, 3)]
     lower.sort(key=lambda c: [c[n] != wanted[n] for n in ("vr_blb", "t_blb", "u_blb")])
+    lower = lower[:1]
     for own in lower:
-        for xs in (LIFT_X[::-1], LIFT_X):
+        for xs in [LIFT_X]:
             lifted = {n: [nm(x) for x in v] for n, v in LIFTED.items()}
-            lifted.update(seb=[nm(xs[0])], sed=[nm(xs[1])])
             yield lifted, {n: nm(x) for n, x in dict(wanted, **own).items()}
 
 
@@ -208,13 +226,30 @@ def packed_rows(tech, devices, width, what):
     return [Row(tech, sorted(b, key=lambda u: (order[u.name.rsplit(".", 1)[0]], u.name))) for b in bins]
 
 
+def mirrored_row(tech, devices, width, twins, what):
+    """One row in the order given, each device whole; the second half is the first's mirror image."""
+    from picketcells.primitives.mos import LayoutError, Row
+    units = [d.units(tech, 1)[0] for d in devices]
+    half = len(units) // 2
+    for i, u in enumerate(units):
+        u.flip = i >= half if len(units) % 2 == 0 or i != half else u.name.startswith(CENTRE_FLIP)
+    row = Row(tech, units, (), *twins)
+    if len(units) == 2:
+        # Two twins stand apart, so that their gate tracks keep M2.b across the middle
+        row.GAP = PAIR_GAP
+    if row.width > width:
+        raise LayoutError("%s: %.3f um wide, %.3f um over the %.3f um row"
+                          % (what, row.width / 1000, (row.width - width) / 1000, width / 1000))
+    return row
+
+
 def build(sizes, tech):
     """The pk_fault_detector drawing; raises LayoutError naming the overflow in um."""
     from picketcells.primitives.geom import Drawing
     from picketcells.primitives.mos import LayoutError, Track
     from picketcells.primitives.pair import Device, pair_rows
     from picketcells.primitives.ring import RING_W, guard_ring, tap_strip
-    from picketcells.primitives.route import Router, VIA_HALF
+    from picketcells.primitives.route import END, Router, VIA_HALF
     from picketcells.primitives.tech import nm
 
     for name, layer in (("Metal4.drawing", (50, 0)), ("Via3.drawing", (49, 0))):
@@ -232,8 +267,12 @@ def build(sizes, tech):
         if kind in ("p", "n"):
             a, b = (dev[n] for n in names)
             dummies = tuple(dev[n] for n in rest[0])
-            rows = pair_rows(tech, a, b, ring_inner, dummies, what="%s pair" % name.replace("_", " "), low=LOW)
+            rows = pair_rows(tech, a, b, ring_inner, dummies, what="%s pair" % name.replace("_", " "),
+                             low=LOW, mirror=rest[1])
             blocks.append((name, kind, rows, names + rest[0]))
+        elif rest:
+            rows = [mirrored_row(tech, [dev[n] for n in names], row_width, rest[0], name.replace("_", " "))]
+            blocks.append((name, kind, rows, tuple(names)))
         else:
             rows = packed_rows(tech, [dev[n] for n in names], row_width, "%s rows" % name.replace("_", " "))
             blocks.append((name, kind, rows, tuple(names)))
@@ -247,6 +286,10 @@ def build(sizes, tech):
             end = next((j for j, k in enumerate(group) if not is_p(k)), len(group))
             if "n" not in group[:end]:
                 tapped.add(name)
+    # Substrate: an nmos block with no p+ ring beside it gets a substrate tap at its foot (LU.b).
+    for i, (name, kind, _, _) in enumerate(blocks):
+        if kind == "nmos" and all(blocks[j][1] != "p" for j in (i - 1, i + 1) if 0 <= j < len(blocks)):
+            tapped.add(name)
 
     y = nm(RAILS["SE"]) + RAIL_W + BLOCK_GAP
     router_tracks, rings, wells, well_bottom, spans = [], [], [], None, []
@@ -259,11 +302,12 @@ def build(sizes, tech):
         if name in tapped:
             x1, x2 = EDGE_ROW, WIDTH - EDGE_ROW
             ty = y + TAP_EDGE
-            top.place(tap_strip(tech, "%s_tap_%s" % (CELL, name), "n", x1, ty, x2))
+            tap = "n" if is_p(kind) else "p"
+            top.place(tap_strip(tech, "%s_tap_%s" % (CELL, name), tap, x1, ty, x2))
             xs = list(range(x1 + 300, x2 - 200, 1000))
             for x in xs:
                 top.box("Via1.drawing", x - VIA_HALF, ty + RING_W // 2 - VIA_HALF, x + VIA_HALF, ty + RING_W // 2 + VIA_HALF)
-            router_tracks.append(Track("VDD", ty + RING_W // 2, xs))
+            router_tracks.append(Track("VDD" if tap == "n" else "VSS", ty + RING_W // 2, xs))
             ry = ty + RING_W + TAP_GAP
         for row in rows:
             x0 = (WIDTH - row.width) // 2 // 10 * 10
@@ -351,6 +395,14 @@ def build(sizes, tech):
         choice = fallback
     router = router_for(*choice)
     placed, columns = router.route(top)
+
+    # Mirror of each SE via step that crosses a latch node's column, so that a and b see SE alike
+    axis = nm(AXIS_X)
+    nodes = [c for n in ("a_bl", "b_bl", "a_blb", "b_blb") for c in placed.get(n, [])]
+    for y, px in router.padded.get(("SE", axis), {}).items():
+        if px != axis and any(c[1] <= y <= c[2] for c in nodes):
+            top.box("Metal4.drawing", 2 * axis - px - (END if px > axis else -END), y - 100,
+                    axis + (100 if px > axis else -100), y + 100)
 
     # Pins of the bitlines over their whole length, labelled at both ends
     for net in ("BL", "BLB"):

@@ -72,23 +72,27 @@ class Track:
 class Row:
     GAP = 300          # between units: Activ, Metal1 pads and pSD with margin
 
-    def __init__(self, tech, units, low=()):
+    def __init__(self, tech, units, low=(), twins=None, gate_twins=None):
         if not units:
             raise LayoutError("empty row")
         kinds = {u.kind for u in units}
         if len(kinds) != 1:
             raise LayoutError("a row holds one device kind, got %s" % sorted(kinds))
         self.tech, self.units, self.kind = tech, units, units[0].kind
+        # Twin nets of a mirrored row share one track height, one at each end of the row
+        self.twin = dict(twins or {})
+        self.gate_twin = self.twin if gate_twins is None else dict(gate_twins)
         self.wmax = max(u.h for u in units)
         self.sd_nets, self.gate_nets, count = [], [], {}
         for u in units:
             for j in range(u.ng + 1):
-                net = u.strip_net(j)
+                net = self.twin.get(u.strip_net(j), u.strip_net(j))
                 if net not in self.sd_nets:
                     self.sd_nets.append(net)
                 count[net] = count.get(net, 0) + 1
-            if u.g not in self.gate_nets:
-                self.gate_nets.append(u.g)
+            g = self.gate_twin.get(u.g, u.g)
+            if g not in self.gate_nets:
+                self.gate_nets.append(g)
         # The nets with the most strips get tracks over the diffusion, where they cost no height;
         # nets named low take the lowest tracks, so that their columns end below the others' start.
         self.sd_nets.sort(key=lambda n: (n in low, -count[n]))
@@ -105,7 +109,7 @@ class Row:
         self.top = -(-max(self.bar_bot + 300, self.bar_mid + (len(self.gate_nets) - 1) * p + 145) // 10) * 10
 
     def sd_track(self, y0, net):
-        k = self.sd_nets.index(net)
+        k = self.sd_nets.index(self.twin.get(net, net))
         if k < self.n_inside:
             return y0 + self.inside0 + k * self.tech.m2_pitch
         return self.tech.track_y(y0 + self.sd0, -(k - self.n_inside))
@@ -155,7 +159,7 @@ class Row:
             dw.box("GatPoly.drawing", gxs[0] - half, uy + self.bar_mid - 160, gxs[-1] + half, uy + self.bar_mid + 160)
             dw.box("Metal1.drawing", gxs[0] - 160, uy + self.bar_bot, gxs[-1] + 160, uy + self.bar_bot + 300)
             cx = (gxs[0] + gxs[-1]) // 2 // 5 * 5
-            ty = t.track_y(y0 + self.bar_mid, self.gate_nets.index(u.g))
+            ty = t.track_y(y0 + self.bar_mid, self.gate_nets.index(self.gate_twin.get(u.g, u.g)))
             if ty > uy + self.bar_mid:
                 dw.box("Metal1.drawing", cx - 105, uy + self.bar_bot, cx + 105, ty + 145)
             dw.box("Via1.drawing", cx - VIA_HALF, ty - VIA_HALF, cx + VIA_HALF, ty + VIA_HALF)

@@ -22,11 +22,13 @@ def _divisors(n):
     return [k for k in range(1, n + 1) if n % k == 0]
 
 
-def pair_rows(tech, a, b, width, dummies=(), what="pair", low=()):
+def pair_rows(tech, a, b, width, dummies=(), what="pair", low=(), mirror=None):
     """Rows of units for matched devices a and b within `width` nm.
 
     Preference: one row A B B A, then A B / B A, then finer common-centroid cuts; a single
     row A B only when nothing symmetric fits. Each row ends in dummies when given.
+    mirror: (twins, gate_twins) draws one row A B, with B the mirror image of A and the twin
+    nets of the two halves on shared tracks.
     """
     if (a.kind, a.w, a.l, a.ng) != (b.kind, b.w, b.l, b.ng):
         raise LayoutError("%s: %s and %s must have equal sizes" % (what, a.name, b.name))
@@ -36,6 +38,9 @@ def pair_rows(tech, a, b, width, dummies=(), what="pair", low=()):
             if (2 * k) % per_row == 0 and not (k == 1 and per_row == 4):
                 options.append((0 if k > 1 else 1, 2 * k // per_row, k, per_row))
     options.sort()
+    if mirror is not None:
+        options = [(1, 1, 1, 2)]
+    twins, gate_twins = mirror or (None, None)
     best = None
     for _, rows_n, k, per_row in options:
         ua, ub = a.units(tech, k), b.units(tech, k, flip=True)
@@ -53,7 +58,7 @@ def pair_rows(tech, a, b, width, dummies=(), what="pair", low=()):
                 d0, d1 = dummies[0], dummies[-1]
                 seq = [MosUnit(tech, d0.kind, d0.wf, d0.l, d0.ng, d0.d, d0.g, d0.s, "%s.%d" % (d0.name, r))] + seq + \
                       [MosUnit(tech, d1.kind, d1.wf, d1.l, d1.ng, d1.d, d1.g, d1.s, "%s.%d" % (d1.name, r), True)]
-            rows.append(Row(tech, seq, low))
+            rows.append(Row(tech, seq, low, twins, gate_twins))
         w = max(r.width for r in rows)
         if w <= width:
             return rows

@@ -147,13 +147,21 @@ class Router:
 
     def _draw(self, dw, boxes, net, x, y1, y2):
         if (net, x) in self.metal4:
+            pads = {}
             for y in self._points(net, y1, y2):
                 px = self.padded[(net, x)][y]
                 dw.box("Metal3.drawing", px - 100, y - PAD_HALF, px + 100, y + PAD_HALF)
+                pads.setdefault(px, []).append(y)
                 dw.box("Via3.drawing", px - VIA_HALF, y - VIA_HALF, px + VIA_HALF, y + VIA_HALF)
                 if px != x:
                     # The step's end past the via keeps M4.c1's 0.05 um endcap.
                     dw.box("Metal4.drawing", min(x - 100, px - END), y - 100, max(x + 100, px + END), y + 100)
+            # Pads of one net closer than M3.b join into one bar
+            for px, ys in pads.items():
+                ys.sort()
+                for lo, hi in zip(ys, ys[1:]):
+                    if hi - lo < 2 * PAD_HALF + 210:
+                        dw.box("Metal3.drawing", px - 100, lo, px + 100, hi)
             dw.box("Metal4.drawing", x - 100, y1, x + 100, y2)
         else:
             dw.box("Metal3.drawing", x - 100, y1, x + 100, y2)
