@@ -115,7 +115,7 @@ test: all
 
 # Corner crossings, once per block and outside CI (docs/crossings.md). `make -k crossings` runs
 # every block even when one of them misses.
-CROSSINGS := crossings-amp crossings-bitline crossings-bitcell crossings-load
+CROSSINGS := crossings-amp crossings-bitline crossings-bitcell crossings-load crossings-detector
 crossings: $(CROSSINGS)
 $(CROSSINGS): all
 crossings-amp:
@@ -126,6 +126,8 @@ crossings-bitcell:
 	$(PYTHON) benches/study/bitcell/study.py --crossings
 crossings-load:
 	$(PYTHON) -m picketcells.load --crossings signoff/crossings.toml --sizes $(VIEWS)/sizes.toml
+crossings-detector:
+	$(PYTHON) -m picketcells.crossings detector
 .PHONY: $(CROSSINGS)
 .NOTPARALLEL: crossings
 

@@ -178,12 +178,12 @@ def unmeasured(log):
     return set(re.findall(r"^row (\w+), not measured:", log, re.MULTILINE))
 
 
-def signoff_sim(benches, corners, out, samples=0, jobs=JOBS, config=CONFIG, pending=None):
+def signoff_sim(benches, corners, out, samples=0, jobs=JOBS, config=CONFIG, pending=None, unread=()):
     """One `signoff sim` of the benches at the corners; returns its spec folder.
 
     signoff exits 1 when a row gave no value. That is accepted only where every such row is open in
-    the pending list (the valid rows wait for the fault detector); the figures read later must
-    still be there."""
+    the pending list (the valid rows wait for the fault detector) or named in unread, a row whose
+    runs the caller reads and judges itself; the figures read later must still be there."""
     tool = shutil.which("signoff")
     if tool is None:
         raise CrossingError("signoff is not on PATH")
@@ -195,7 +195,8 @@ def signoff_sim(benches, corners, out, samples=0, jobs=JOBS, config=CONFIG, pend
     out.parent.mkdir(parents=True, exist_ok=True)
     log = out.parent / f"{out.name}.log"
     log.write_text(done.stdout + done.stderr)
-    accept(done.returncode, done.stdout, pending_rows() if pending is None else pending, log)
+    open_rows = pending_rows() if pending is None else pending
+    accept(done.returncode, done.stdout, set(open_rows) | set(unread), log)
     return out / "spec"
 
 
@@ -212,8 +213,11 @@ def accept(returncode, text, open_rows, where):
 
 # ---------------------------------------------------------------- wiring corners
 
-def label_names(flat_gds, gds):
-    """{port: labelN} of signoff's flattened layout, by the position of each label in the cell's own GDS."""
+def label_names(flat_gds, gds, nodes=None):
+    """{port: labelN} of signoff's flattened layout, by the position of each label in the cell's own GDS.
+
+    A port labelled at both ends of its track has two labelN texts, of which Magic names the net
+    by one. nodes, the Magic nodes of the nominal pass, picks that one."""
     def texts(path):
         try:
             _, layout, top = load._read_layout(path, None)
@@ -231,15 +235,26 @@ def label_names(flat_gds, gds):
         return found
 
     own = texts(gds)
-    ports = {}
+    labels = {}
     for place, strings in texts(flat_gds).items():
         for label in (s for s in strings if re.fullmatch(r"label\d+x", s)):
             match = own.get(place, set())
             if len(match) != 1:
                 raise CrossingError(f"{flat_gds}: {label} at {place} matches {sorted(match)} in {gds}")
-            ports[match.pop()] = label
-    if not ports:
+            labels.setdefault(match.pop(), set()).add(label)
+    if not labels:
         raise CrossingError(f"{flat_gds} holds no labelN text")
+
+    # Keep the label that names each net
+    ports = {}
+    for port, found in sorted(labels.items()):
+        if len(found) > 1 and nodes is not None:
+            found = found & set(nodes)
+        if len(found) != 1:
+            raise CrossingError(f"{flat_gds}: port {port} has labels {sorted(labels[port])}, "
+                                + ("none of them a node of the nominal pass" if not found
+                                   else "and nothing picks the one that names the net"))
+        ports[port] = found.pop()
     return ports
 
 
@@ -325,7 +340,37 @@ def extract_styles(cells, style, build):
             found[name, kind] = elements(folder / "flat.spice", kind)
             if (name, kind) == ("nom", "R"):
                 found["devices"] = terminals(folder / "flat.spice")
+            elif kind == "R":
+                found[name, kind] = align_pieces(found["nom", "R"], found["devices"], found[name, kind],
+                                                 terminals(folder / "flat.spice"), folder / "flat.spice")
     return found
+
+
+def align_pieces(nominal, devices, resistors, style_devices, where):
+    """A style's resistor network with its pieces named as in the nominal pass.
+
+    Magic numbers a net's device terminals (NODE.t3) differently from one run to the next, even on
+    the same layout, so each terminal piece takes the nominal name of the same terminal of the same
+    device. The other pieces keep
+    their names, and the network must then join exactly the pieces that the nominal one joins."""
+    if set(style_devices) != set(devices):
+        raise CrossingError(f"{where}: the devices differ from the nominal pass "
+                            f"({len(style_devices)} against {len(devices)})")
+    names = {}
+    for device, nodes in style_devices.items():
+        for node, twin in zip(nodes, devices[device], strict=True):
+            if node.split(".", 1)[0] != twin.split(".", 1)[0]:
+                raise CrossingError(f"{where}: device {device} has {node} where the nominal pass has {twin}")
+            if names.setdefault(node, twin) != twin:
+                raise CrossingError(f"{where}: piece {node} is both {names[node]} and {twin} of the nominal pass")
+    renamed = [(names.get(a, a), names.get(b, b), ohm) for a, b, ohm in resistors]
+    joined = {frozenset((a, b)) for a, b, _ in renamed}
+    nominal_joined = {frozenset((a, b)) for a, b, _ in nominal}
+    if joined != nominal_joined:
+        odd = sorted(sorted(pair) for pair in joined ^ nominal_joined)
+        raise CrossingError(f"{where}: {len(odd)} resistors join other pieces than the nominal pass, "
+                            f"such as {odd[0]}")
+    return renamed
 
 
 def split_piece(node):
@@ -419,10 +464,12 @@ def wiring_edit(tables, style, ports):
 
 def wiring_editors(cells, gds, build):
     """{style: edit} for every wiring style, nominal included."""
-    ports = label_names(Path(cells) / "flat.gds", gds)
+    tables = {style: extract_styles(cells, style, Path(build) / style) for style in WIRING_STYLES}
+    nodes = {node for pair in tables["nom"]["nom", "C"] for node in pair}
+    ports = label_names(Path(cells) / "flat.gds", gds, nodes)
     editors = {}
     for style in WIRING_STYLES:
-        editors[style] = wiring_edit(extract_styles(cells, style, Path(build) / style), style, ports)
+        editors[style] = wiring_edit(tables[style], style, ports)
         (c_total, c_least, c_most), (r_total,) = editors[style].ratios["C"], editors[style].ratios["R"]
         print(f"crossings: {style} wiring: C x {c_total:.4f} ({c_least:.4f} to {c_most:.4f} by net pair), "
               f"R x {r_total:.4f} in all", flush=True)
@@ -522,11 +569,17 @@ def _pool(work, jobs=JOBS):
         return list(pool.map(lambda item: item[0](*item[1:]), work))
 
 
+def _styled_log(folder, corner, editors, dest, spiceinit):
+    """(output, folder) of one run at the corner's wiring: signoff's own where it is nominal."""
+    if corner.wiring == "nom":
+        return run_log(folder), folder
+    return rerun(folder, dest, spiceinit, editors[corner.wiring]), dest
+
+
 def _styled(folder, corner, editors, dest, keys, spiceinit):
     """Figures of one run at the corner's wiring: signoff's own where it is nominal."""
-    if corner.wiring == "nom":
-        return figures(run_log(folder), keys, folder)
-    return figures(rerun(folder, dest, spiceinit, editors[corner.wiring]), keys, dest)
+    text, where = _styled_log(folder, corner, editors, dest, spiceinit)
+    return figures(text, keys, where)
 
 
 def _pick(spec, bench, names, sample=False):
@@ -710,17 +763,163 @@ def run_bitline(config, limits_path, build, jobs=JOBS):
     return lines
 
 
+# ---------------------------------------------------------------- the fault detector
+
+DETECTOR = "pk_fault_detector"
+THRESHOLDS = {"th_bl_mv": "BL", "th_blb_mv": "BLB"}
+# A held bitline must not read F with its kick on it: fd_kick_bl and fd_kick_blb read at most
+# 8.80 mV after extraction at the locked corners.
+HELD_KICK_MV = 9.0
+WINDOW_MV = 50.0
+
+
+def thresholds(text, where):
+    """{figure: mV, or None where the bench says it printed none} of one detector run."""
+    found = {}
+    for key, comparator in THRESHOLDS.items():
+        printed = re.findall(rf"^\s*{key}\s*=", text, re.MULTILINE)
+        withheld = re.findall(rf"^detector: the {comparator} comparator .*so no {key} is printed", text, re.MULTILINE)
+        if len(printed) + len(withheld) != 1:
+            raise CrossingError(f"{where}: {len(printed)} '{key}' lines and {len(withheld)} notes that none is "
+                                f"printed; the bench ends with exactly one")
+        found[key] = figures(text, (key,), where)[key] if printed else None
+    return found
+
+
+def window_margin(value):
+    """mV inside the window from the held bitline's kick to 50 mV; minus infinity when not decided."""
+    if value is None:
+        return -math.inf
+    return min(value - HELD_KICK_MV, WINDOW_MV - value)
+
+
+def window_faults(found):
+    """A comparator that did not decide, or whose threshold leaves 0 to 50 mV."""
+    faults = []
+    for key, value in found.items():
+        if value is None:
+            faults.append(f"{THRESHOLDS[key]} comparator not decided")
+        elif not 0 < value < WINDOW_MV:
+            faults.append(f"{key} {value:.2f} mV outside 0 to {WINDOW_MV:g} mV")
+    return faults
+
+
+@dataclass
+class DetectorCorner:
+    corner: Corner
+    nominal: dict  # thresholds on signoff's extraction
+    styled: dict  # thresholds at the corner's wiring
+
+    def margins(self):
+        return {key: window_margin(value) for key, value in self.styled.items()}
+
+    def faults(self):
+        found = [f"{fault} on signoff's extraction" for fault in window_faults(self.nominal)]
+        if self.corner.wiring != "nom":
+            found += [f"{fault} at {self.corner.wiring} wiring" for fault in window_faults(self.styled)]
+        return found
+
+
+def _detector_styled(folder, corner, editors, dest, spiceinit):
+    text, where = _styled_log(folder, corner, editors, dest, spiceinit)
+    return thresholds(text, where)
+
+
+def check_detector_rerun(folder, spiceinit, dest, edit):
+    """A rerun at nominal wiring must give signoff's own thresholds."""
+    own = thresholds(run_log(folder), folder)
+    again = thresholds(rerun(folder, dest, spiceinit, edit), dest)
+    if own != again:
+        raise CrossingError(f"{dest}: the rerun gives {again} against signoff's {own}")
+    print(f"crossings: rerun at nominal wiring gives signoff's thresholds ({folder.name}, "
+          f"{own['th_bl_mv']:.2f} and {own['th_blb_mv']:.2f} mV)", flush=True)
+
+
+def run_detector(config, limits_path, build, jobs=JOBS):
+    crossings, locked = read_corners(config, limits_path)
+    corners = crossings + locked
+    names = [c.name for c in corners]
+    build = Path(build)
+
+    # Run the extracted detector at every corner
+    spec = signoff_sim(["detector"], names, build / "sim", jobs=jobs, config=config,
+                       unread=("detector_th_bl", "detector_th_blb"))
+    spiceinit = spec.parent / "spice" / ".spiceinit"
+    found = {corner: folder for corner, params, folder in runs(spec, "detector", names).values() if not params}
+    if sorted(found) != sorted(names):
+        raise CrossingError(f"{spec / 'detector'}: runs at {sorted(found)}, not {sorted(names)}")
+    nominal = {name: thresholds(run_log(found[name]), found[name]) for name in names}
+
+    # Extract the wiring in Magic's styles
+    editors = wiring_editors(spec.parent / "cells" / DETECTOR, ROOT / "build" / "gds" / f"{DETECTOR}.gds",
+                             build / "wiring")
+    decided = next((name for name in names if None not in nominal[name].values()), None)
+    if decided is None:
+        raise CrossingError("no corner decided on signoff's extraction, so no rerun can be held against it")
+    check_detector_rerun(found[decided], spiceinit, build / "rerun_check", editors["nom"])
+
+    # Rerun at each corner's wiring
+    styled = _pool([(_detector_styled, found[c.name], c, editors, build / "styled" / c.name, spiceinit)
+                    for c in corners], jobs)
+    results = {c.name: DetectorCorner(c, nominal[c.name], figs) for c, figs in zip(corners, styled)}
+    for name, result in results.items():
+        shown = ", ".join(f"{key} {_mv(value)}" for key, value in result.styled.items())
+        print(f"crossings: {name} ({result.corner.wiring} wiring): {shown}", flush=True)
+    return results, editors
+
+
+def _mv(value):
+    return "not decided" if value is None else f"{value:.2f}"
+
+
+def detector_tables(results, editors):
+    lines = ["| corner | kind | process | VDD V | temp C | wiring | th_bl_mv, nominal wiring "
+             "| th_blb_mv, nominal wiring | th_bl_mv | th_blb_mv | least margin mV | least at |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results.values():
+        c = result.corner
+        _, key, margin = least({c.name: result.margins()})
+        lines.append(
+            f"| {c.name} | {'locked' if c.locked else 'crossing'} | {c.process} | {c.vdd:.2f} | {c.temp:g} "
+            f"| {c.wiring} | {_mv(result.nominal['th_bl_mv'])} | {_mv(result.nominal['th_blb_mv'])} "
+            f"| {_mv(result.styled['th_bl_mv'])} | {_mv(result.styled['th_blb_mv'])} "
+            f"| {'not decided' if margin == -math.inf else f'{margin:.2f}'} | {_edge(key, result.styled[key])} |")
+
+    lines += ["", "| cases | least margin mV | corner | least at |", "|---|---|---|---|"]
+    for cases, locked in (("crossings", False), ("locked corners", True)):
+        name, key, margin = least({n: r.margins() for n, r in results.items() if r.corner.locked == locked})
+        shown = "not decided" if margin == -math.inf else f"{margin:.2f}"
+        lines.append(f"| {cases} | {shown} | {name} | {_edge(key, results[name].styled[key])} |")
+
+    lines += ["", "| wiring | C of the cell | C of a net pair, least | most | R of the cell |", "|---|---|---|---|---|"]
+    lines += [f"| {style} | " + " | ".join(f"{value:.4f}" for kind in ("C", "R") for value in edit.ratios[kind]) + " |"
+              for style, edit in editors.items()]
+    return lines
+
+
+def _edge(key, value):
+    """The window's edge nearest a threshold."""
+    if value is None:
+        return f"{THRESHOLDS[key]}, not decided"
+    nearer = "kick" if value - HELD_KICK_MV <= WINDOW_MV - value else f"{WINDOW_MV:g} mV"
+    return f"{THRESHOLDS[key]}, {nearer}"
+
+
+def detector_faults(results):
+    return [f"{name}: {fault}" for name, result in results.items() for fault in result.faults()]
+
+
 # ---------------------------------------------------------------- main
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
-    parser.add_argument("part", choices=("amp", "bitline"), help="which block's crossings to run")
+    parser.add_argument("part", choices=("amp", "bitline", "detector"), help="which block's crossings to run")
     parser.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration with the crossings")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked specification")
     parser.add_argument("--build", type=Path, default=BUILD, help="run folders and tables")
     parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    name = AMP if args.part == "amp" else "bitline"
+    name = {"amp": AMP, "bitline": "bitline", "detector": DETECTOR}[args.part]
     table = args.build / f"{name}.md"
     faults = []
     try:
@@ -729,6 +928,10 @@ def main(argv=None):
                 args.config, args.limits, args.build / AMP, args.jobs)
             body = amp_tables(results, crossing_pick, offset, locked_pick, mismatch, wiring, limits)
             faults = amp_faults(results, offset, mismatch, limits)
+        elif args.part == "detector":
+            results, editors = run_detector(args.config, args.limits, args.build / DETECTOR, args.jobs)
+            body = detector_tables(results, editors)
+            faults = detector_faults(results)
         else:
             body = run_bitline(args.config, args.limits, args.build / "bitline", args.jobs)
     except CrossingError as err:

@@ -206,3 +206,121 @@ def test_bad_sizes_are_refused_and_nothing_is_written(case, tmp_path, klayout_an
     assert run.returncode == 2
     assert re.search(message, run.stderr), run.stderr
     assert not gds.exists()
+
+
+# Twins of each comparator: west device or net, east mirror image
+TWIN_DEVICES = {"MLNA": "MLNB", "MLPA": "MLPB", "MIS": "MIR", "MDN1": "MDN2", "MDP1": "MDP2", "MDI1": "MDI2",
+                "MPP": "MPQ", "MPA": "MPB", "MOPH": "MOPF", "MONH": "MONF"}
+
+
+def unit_widths(drawing):
+    from picketcells.primitives.tech import Tech
+    from picketcells.primitives.mos import MosUnit
+    tech = Tech()
+    widths = {}
+    for pcell, params, x, y, name in drawing.devices:
+        w = round(float(params["w"][:-1]) * 1000)
+        l = round(float(params["l"][:-1]) * 1000)
+        ng = int(params["ng"])
+        widths[name] = MosUnit(tech, pcell, w // ng, l, ng, "d", "g", "s", name).width
+    return widths
+
+
+def test_each_latch_half_is_the_mirror_of_the_other(drawing):
+    places = {name: (x, y) for _, _, x, y, name in drawing.devices}
+    widths = unit_widths(drawing)
+    checked = 0
+    for side in ("BL", "BLB"):
+        for west, east in TWIN_DEVICES.items():
+            for unit in [n for n in places if n.startswith("%s_%s." % (west, side))]:
+                twin = unit.replace("%s_%s." % (west, side), "%s_%s." % (east, side))
+                (xw, yw), (xe, ye) = places[unit], places[twin]
+                print("%s at %d, %s at %d" % (unit, xw, twin, xe), flush=True)
+                assert yw == ye
+                assert abs((xw + widths[unit]) - (fd.WIDTH - xe)) <= 10
+                checked += 1
+    assert checked == 2 * len(TWIN_DEVICES)
+
+
+def test_latch_nodes_take_mirror_columns(drawing):
+    columns = drawing.facts["columns"]
+    for side in ("bl", "blb"):
+        for west, east in (("a", "b"), ("p", "q")):
+            (xw, *spanw), = columns["%s_%s" % (west, side)]
+            (xe, *spane), = columns["%s_%s" % (east, side)]
+            print("%s_%s at %d, %s_%s at %d, over %s and %s" % (west, side, xw, east, side, xe, spanw, spane),
+                  flush=True)
+            assert xw + xe == fd.WIDTH
+            # The cross-coupled gates of a latch row take two tracks, so one column may run one further
+            assert all(abs(w - e) <= 420 for w, e in zip(spanw, spane))
+
+
+def test_metal4_over_the_latch_nodes_is_mirror_symmetric(drawing):
+    columns = drawing.facts["columns"]
+    for side in ("bl", "blb"):
+        (_, lo, hi), = columns["a_%s" % side]
+        clipped = set()
+        for layer, x1, y1, x2, y2 in drawing.boxes:
+            if layer == "Metal4.drawing" and y1 < hi and lo < y2:
+                clipped.add((x1, max(y1, lo), x2, min(y2, hi)))
+        mirrored = {(fd.WIDTH - x2, y1, fd.WIDTH - x1, y2) for x1, y1, x2, y2 in clipped}
+        print("%d Metal4 boxes over the latch of %s" % (len(clipped), side.upper()), flush=True)
+        assert clipped == mirrored
+
+
+def test_twin_nets_of_a_mirrored_row_share_track_heights():
+    from picketcells.primitives.mos import MosUnit, Row
+    from picketcells.primitives.tech import Tech
+    tech = Tech()
+    west = MosUnit(tech, "nmos", 1000, 300, 2, "a", "b", "p", "A")
+    east = MosUnit(tech, "nmos", 1000, 300, 2, "b", "a", "q", "B", True)
+    row = Row(tech, [west, east], (), {"b": "a", "q": "p"}, {})
+    assert row.sd_track(0, "a") == row.sd_track(0, "b")
+    assert row.sd_track(0, "p") == row.sd_track(0, "q")
+    assert row.sd_track(0, "a") != row.sd_track(0, "p")
+    assert len(row.gate_nets) == 2
+    plain = Row(tech, [west, east])
+    assert plain.sd_track(0, "a") != plain.sd_track(0, "b")
+
+
+def test_a_mirrored_pair_is_one_row_west_then_east():
+    from picketcells.primitives.pair import Device, pair_rows
+    from picketcells.primitives.tech import Tech
+    tech = Tech()
+    a = Device("MA", "nmos", 2000, 300, 2, "a", "b", "p")
+    b = Device("MB", "nmos", 2000, 300, 2, "b", "a", "q")
+    d = Device("MD", "nmos", 1000, 300, 1, "VSS", "VSS", "VSS")
+    rows = pair_rows(tech, a, b, 7000, (d, d), mirror=({"b": "a", "q": "p"}, {}))
+    assert len(rows) == 1
+    assert [u.name.rsplit(".", 1)[0] for u in rows[0].units] == ["MD", "MA", "MB", "MD"]
+    assert [u.flip for u in rows[0].units] == [False, False, True, True]
+    common = pair_rows(tech, a, b, 7000, (d, d))
+    assert len(common) == 2
+
+
+@pytest.mark.parametrize("apart", [920, 1500])
+def test_close_via_pads_of_one_net_join(apart):
+    from picketcells.primitives.geom import Drawing
+    from picketcells.primitives.mos import Track
+    from picketcells.primitives.route import PAD_HALF, Router
+    from picketcells.primitives.tech import Tech
+    tech = Tech()
+    x = 7260
+    router = Router(tech, 8000, 20000, [x])
+    router.add_tracks([Track("n", 5000, [6000]), Track("n", 5000 + apart, [6000])])
+    router.lift("n", [x])
+    dw = Drawing("pads")
+    router.route(dw)
+    m3 = sorted((b[2], b[4]) for b in dw.boxes if b[0] == "Metal3.drawing" and b[1] == x - 100)
+    print("Metal3 at the column: %s" % m3, flush=True)
+    covered = [m3[0]]
+    for y1, y2 in m3[1:]:
+        if y1 <= covered[-1][1]:
+            covered[-1] = (covered[-1][0], max(covered[-1][1], y2))
+        else:
+            covered.append((y1, y2))
+    gaps = [b[0] - a[1] for a, b in zip(covered, covered[1:])]
+    if apart < 2 * PAD_HALF + 210:
+        assert len(covered) == 1
+    else:
+        assert gaps and min(gaps) >= 210

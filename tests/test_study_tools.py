@@ -75,3 +75,40 @@ def test_sweep_fails_without_a_corner(tmp_path):
 
 def test_sweep_fails_without_values(tmp_path):
     assert tool("vpre_table.py", tmp_path).returncode != 0
+
+
+NETCAPS = STUDY / "detector" / "netcaps.py"
+SMALL = ROOT / "tests" / "cases" / "netcaps_small.spice"
+
+
+def test_wiring_sums_match_a_hand_count():
+    result = subprocess.run([sys.executable, str(NETCAPS), str(SMALL)], capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    assert result.returncode == 0
+    rows = {line.split("|")[1].strip(): [float(v) for v in line.split("|")[2:5]]
+            for line in result.stdout.splitlines() if line.startswith("| ") and "fF" not in line}
+    # a: 2 + 0.5; b: 0.5 + 2.25; p: 0.3 + 1; q: 0.3 + 1.2; h: 3; f: 3.5
+    assert rows["a_bl, b_bl"] == [2.50, 2.75, 0.50]
+    assert rows["p_bl, q_bl"] == [1.30, 1.50, 0.30]
+    assert rows["h_bl, f_bl"] == [3.00, 3.50, 0.00]
+    assert rows["a_blb, b_blb"] == [1.00, 1.00, 0.00]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("C0 a_bl VSS lots\n", "no capacitance"),
+    ("R0 a_bl VSS 10\n", "holds no capacitor"),
+])
+def test_wiring_sums_refuse_a_garbled_netlist(tmp_path, text, message):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(text)
+    result = subprocess.run([sys.executable, str(NETCAPS), str(bad)], capture_output=True, text=True)
+    assert result.returncode != 0 and message in result.stderr, result.stderr
+
+
+def test_wiring_sums_refuse_a_missing_netlist_or_net(tmp_path):
+    result = subprocess.run([sys.executable, str(NETCAPS), str(tmp_path / "none.spice")], capture_output=True, text=True)
+    assert result.returncode != 0 and "is missing" in result.stderr
+    only_a = tmp_path / "a.spice"
+    only_a.write_text("C0 a_bl VSS 1f\n")
+    result = subprocess.run([sys.executable, str(NETCAPS), str(only_a)], capture_output=True, text=True)
+    assert result.returncode != 0 and "net b_bl has no wiring" in result.stderr

@@ -26,30 +26,26 @@ FREE_X = (1.58, 2.42)
 # track is near and the other way round.
 SHIELDS = [("VDD", 0.74), ("VSS", 3.26)]
 FILLS = [("VDD", 4.74), ("VSS", 7.26)]
-# Columns of each comparator's own nets, BL's then BLB's: the two nodes of a latch, and the
-# latch's sources, at mirror images about the cell's middle so that their wiring matches. The
-# BLB comparator's input pair faces the other way, so its tail takes the lowest track of the pair's
-# row and ends below the start of p's column, which it shares.
+# Columns of each comparator's own nets, the same for BL's and BLB's: the two nodes of the latch
+# and its sources at mirror images about the cell's middle, so that their wiring matches. Outside
+# the latch's blocks the same columns carry the tail, the reference, u and sed. H_BLB and F_BLB
+# end in Metal3 below the AOI22's top rows.
 OPEN_X = (0.32, 3.68, 4.32, 7.68)
 WANTED = {"a": (3.68, 3.68), "b": (4.32, 4.32), "p": (0.32, 0.32), "q": (7.68, 7.68),
           "vr": (4.32, 4.32), "t": (3.68, 3.68), "u": (7.68, 7.68), "sed": (0.32, 0.32),
           "h": (None, 0.32), "f": (None, 7.68)}
-LOW = ()
 # VPRE runs between the bitlines, where it shields one from the other, up to the pmos islands.
 QUIET_X = 2.00
 # Nets that switch while the comparators decide; they never run beside a bitline or its twin in Metal3.
 FAST = ("t_", "u_", "p_", "q_", "sed", "seb")
-# Long nets in Metal4: SE on the cell's middle, where both nodes of each latch see it alike (its
-# vias step aside to 3.68, 4.32 or 4.74 um); f_bl and h_bl over the latches' sources, which the
-# tails hold low by the time they switch; seb and sed, which stay within the pmos islands and the
-# nmos blocks beside them, over the twins' shields.
+# Metal4: SE on the cell's middle, where both nodes of each latch see it alike (its vias step
+# aside to 3.68, 4.32 or 4.74 um); H_BL and F_BL from the south end up to the AOI22 at the top,
+# over the columns of p and q; each comparator's seb over the VSS fill beside X_BLB.
 AXIS_X = 4.00
 LIFTED = {"SE": [AXIS_X], "h_bl": [0.32], "f_bl": [7.68], "seb_bl": [7.26], "seb_blb": [7.26]}
 LIFT_X = (4.74, 7.26)
 # Rails, bottom edge of each from the cell's south edge (um), as in pk_sense_amp; VDD on top.
 RAILS = {"VSS": 0.0, "VPRE": 0.80, "SE": 1.60}
-# Plain-row devices drawn mirrored, so that a and b, and p and q, see the same wiring
-MIRRORED = ("MPB_", "MPQ_", "MOPH_", "MONH_")
 # Between the two devices of a mirrored row of two
 PAIR_GAP = 1200
 # The middle device of a mirrored row whose source takes the west side
@@ -161,19 +157,12 @@ def _apart(a, b):
                for m, n in (("a", "b"), ("p", "q")))
 
 
-def _choices():
-    """Columns to try, best first: Metal4 ones of the long nets, and the BLB comparator's own."""
-    from itertools import permutations
+def _columns():
+    """Metal4 columns of the lifted nets and Metal3 columns of each comparator's own nets, in nm."""
     from picketcells.primitives.tech import nm
-    wanted = {"%s_%s" % (n, side): x for n, xs in WANTED.items() for side, x in zip(("bl", "blb"), xs)
+    wanted = {"%s_%s" % (n, side): nm(x) for n, xs in WANTED.items() for side, x in zip(("bl", "blb"), xs)
               if x is not None}
-    lower = [dict(zip(("vr_blb", "t_blb", "u_blb"), xs)) for xs in permutations(OPEN_X, 3)]
-    lower.sort(key=lambda c: [c[n] != wanted[n] for n in ("vr_blb", "t_blb", "u_blb")])
-    lower = lower[:1]
-    for own in lower:
-        for xs in [LIFT_X]:
-            lifted = {n: [nm(x) for x in v] for n, v in LIFTED.items()}
-            yield lifted, {n: nm(x) for n, x in dict(wanted, **own).items()}
+    return {n: [nm(x) for x in v] for n, v in LIFTED.items()}, wanted
 
 
 class SizesError(Exception):
@@ -218,10 +207,7 @@ def packed_rows(tech, devices, width, what):
                 break
         else:
             bins.append([u])
-    # Keep each row in the order of the device list, so that shared nets stay short; the second
-    # device of each twin is drawn mirrored.
-    for u in units:
-        u.flip = u.name.rsplit(".", 1)[0].startswith(MIRRORED)
+    # Keep each row in the order of the device list, so that shared nets stay short
     order = {d.name: i for i, d in enumerate(devices)}
     return [Row(tech, sorted(b, key=lambda u: (order[u.name.rsplit(".", 1)[0]], u.name))) for b in bins]
 
@@ -268,7 +254,7 @@ def build(sizes, tech):
             a, b = (dev[n] for n in names)
             dummies = tuple(dev[n] for n in rest[0])
             rows = pair_rows(tech, a, b, ring_inner, dummies, what="%s pair" % name.replace("_", " "),
-                             low=LOW, mirror=rest[1])
+                             mirror=rest[1])
             blocks.append((name, kind, rows, names + rest[0]))
         elif rest:
             rows = [mirrored_row(tech, [dev[n] for n in names], row_width, rest[0], name.replace("_", " "))]
@@ -377,23 +363,15 @@ def build(sizes, tech):
         router.apart = _apart
         return router
 
-    # Take the first choice that routes every net on its wanted column, else the first that routes
-    failure, fallback = None, None
-    for choice in _choices():
-        trial = router_for(*choice)
-        try:
-            trial.route(Drawing("trial"))
-        except LayoutError as e:
-            failure = e
-            continue
-        fallback = fallback or choice
-        if not trial.notes:
-            break
-    else:
-        if fallback is None:
-            raise LayoutError("no routing: %s" % failure)
-        choice = fallback
-    router = router_for(*choice)
+    # Every net on its wanted column, or no layout
+    router = router_for(*_columns())
+    try:
+        router.route(Drawing("trial"))
+    except LayoutError as e:
+        raise LayoutError("no routing: %s" % e)
+    if router.notes:
+        raise LayoutError("no routing on the wanted columns: %s" % "; ".join(router.notes))
+    router = router_for(*_columns())
     placed, columns = router.route(top)
 
     # Mirror of each SE via step that crosses a latch node's column, so that a and b see SE alike

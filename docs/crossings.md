@@ -44,22 +44,25 @@ goes on to the other blocks after a miss. The run below took 3 minutes 43 second
 | crossings-bitline | `python -m picketcells.crossings bitline` | pk_bitcell_6t: the bitline bench at the four crossings of passives against transistors | build/crossings/bitline.md |
 | crossings-bitcell | `python benches/study/bitcell/study.py --crossings` | pk_bitcell_6t: read SNM, hold SNM, write margin and read current | build/crossings/pk_bitcell_6t.md |
 | crossings-load | `python -m picketcells.load --crossings signoff/crossings.toml` | the bitline load at each crossing's transistors and wiring, held against the load file | build/crossings/bitline_load.md |
+| crossings-detector | `python -m picketcells.crossings detector` | pk_fault_detector: the detector bench at every crossing and locked corner, on signoff's extraction and at the corner's own wiring | build/crossings/pk_fault_detector.md |
 
 Every figure on this page comes from that run at commit 37f5759, except the probes of the last
-pk_sense_amp section, which name their own command.
+pk_sense_amp section, which name their own command, and the pk_fault_detector section, which was
+added later and names its own run.
 
 ## Passives and wiring
 A corner's res and cap select the kit's resistor and capacitor model sections. These act on the
-kit's resistor and MIM devices only, and neither cell holds one. Signoff also simulates every
+kit's resistor and MIM devices only, and no cell holds one. Signoff also simulates every
 corner on its one nominal extraction. At a crossing that differs from a locked corner only in its
 passives, signoff's own figures therefore repeat that corner's to the last digit (ss_hot_bcs and
 ss_hot both read 226.12 ps, for example).
 
-The passives that these cells really have are their wires, so the amplifier also runs with its
-wires at each corner's style: wcs is Magic's ngspice(hrhc) style and bcs its ngspice(lrlc)
-style. Signoff builds its netlist from two Magic passes on its flattened layout, C from a pass
-without resistance and R from a resistance pass. `python -m picketcells.crossings amp` runs the
-same two passes again in each style and then moves every wire element of signoff's netlist:
+The passives that these cells really have are their wires, so the amplifier and the fault
+detector also run with their wires at each corner's style: wcs is Magic's ngspice(hrhc) style and
+bcs its ngspice(lrlc) style. Signoff builds its netlist from two Magic passes on its flattened
+layout, C from a pass without resistance and R from a resistance pass. `python -m
+picketcells.crossings amp` (and `detector`) runs the same two passes again in each style and then
+moves every wire element of signoff's netlist:
 
 - A wire capacitor moves by the ratio of its net pair's capacitance in the style to the nominal
   one, because signoff spreads each pair's capacitance over the pieces of the two nets.
@@ -73,6 +76,13 @@ every net pair's capacitors to add up to the nominal pass within 1e-3, so a piec
 wrong node fails. Each run then repeats one of signoff's decks through the nominal pass and
 requires signoff's delay and kick to 1 ppm. Crossings with typical passives keep signoff's own
 figures.
+
+Magic numbers the terminal pieces of a net (a_337_6430.t12) differently from one run to the next,
+even on the same layout. Each style's resistor network is therefore renamed first: a terminal
+piece takes the name of the same terminal of the same device in the nominal pass, and the
+renamed network must join exactly the pieces that the nominal one joins. Where a port is labelled
+at both ends of its track (BL and BLB of pk_fault_detector), the label that names the net in the
+nominal pass is used. The amplifier's wires move as follows:
 
 | wiring | C of the cell | C of a net pair, least | C of a net pair, most | R of the cell |
 |---|---|---|---|---|
@@ -237,11 +247,80 @@ The nearest to a bound are ff_hot_lv, 5.4 fF above cbl_min, and ss_cold_hv, 5.8 
 cbl_max. The low supply of ff_hot_lv lowers the precharge level, so the drain junction sees less
 reverse bias and holds more capacitance than at the locked ff corners.
 
+## pk_fault_detector
+The detector bench ran once at every crossing and at the seven locked corners on signoff's
+extraction, and again with the detector's wires moved to the corner's own style, as described in
+Passives and wiring. Each figure is the bitline level below VPRE at which a comparator changes
+from H to F, found by the bench's bisection to 0.5 mV. A comparator that has not decided by the
+read time 10 mV either side of its figure prints none, and the table then reads "not decided".
+
+A case fails when a comparator does not decide or its threshold leaves 0 to 50 mV, at signoff's
+wiring or at the corner's own. The margin of a threshold is its distance to the nearer edge of
+the window from 9 mV to 50 mV. The lower edge stands for the kick on a held bitline with the
+amplifier and the detector attached, because the rows fd_kick_bl and fd_kick_blb read at most
+8.80 mV after extraction at the locked corners. A corner's least margin is taken at its own
+wiring.
+
+The run was `taskset -c 2-7 build/venv/bin/python -m picketcells.crossings detector -j 3`, on
+commit ad89cbc and its built layout with this section's uncommitted changes to
+picketcells/crossings.py. It took 15 minutes on six shared cores and exited 0. Its check deck,
+ss_cold_hv rerun through the nominal pass, gave signoff's own thresholds exactly (24.75 and
+30.25 mV).
+
+| corner | kind | process | VDD V | temp C | wiring | th_bl_mv, nominal wiring | th_blb_mv, nominal wiring | th_bl_mv | th_blb_mv | least margin mV | least at |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | crossing | ss | 1.32 | -40 | wcs | 24.75 | 30.25 | 17.25 | 21.75 | 8.25 | BL, kick |
+| ff_hot_lv | crossing | ff | 1.08 | 125 | bcs | 28.25 | 35.25 | 31.25 | 38.25 | 11.75 | BLB, 50 mV |
+| sf_cold_lv | crossing | sf | 1.08 | -40 | nom | 22.25 | 26.25 | 22.25 | 26.25 | 13.25 | BL, kick |
+| sf_hot_lv | crossing | sf | 1.08 | 125 | nom | 29.25 | 35.25 | 29.25 | 35.25 | 14.75 | BLB, 50 mV |
+| fs_cold_lv | crossing | fs | 1.08 | -40 | nom | 20.25 | 24.75 | 20.25 | 24.75 | 11.25 | BL, kick |
+| fs_hot_lv | crossing | fs | 1.08 | 125 | nom | 28.25 | 34.75 | 28.25 | 34.75 | 15.25 | BLB, 50 mV |
+| ss_cold_bcs | crossing | ss | 1.08 | -40 | bcs | 21.75 | 25.25 | 23.75 | 27.75 | 14.75 | BL, kick |
+| ss_hot_bcs | crossing | ss | 1.08 | 125 | bcs | 28.75 | 34.25 | 30.25 | 36.25 | 13.75 | BLB, 50 mV |
+| ff_cold_wcs | crossing | ff | 1.32 | -40 | wcs | 22.25 | 27.25 | 12.75 | 16.25 | 3.75 | BL, kick |
+| ff_hot_wcs | crossing | ff | 1.32 | 125 | wcs | 31.75 | 40.25 | 23.25 | 30.25 | 14.25 | BL, kick |
+| tt | locked | tt | 1.20 | 27 | nom | 25.75 | 31.25 | 25.75 | 31.25 | 16.75 | BL, kick |
+| ss_hot | locked | ss | 1.08 | 125 | wcs | 28.75 | 34.25 | 24.75 | 30.25 | 15.75 | BL, kick |
+| ss_cold | locked | ss | 1.08 | -40 | wcs | 21.75 | 25.25 | 17.25 | 20.75 | 8.25 | BL, kick |
+| ff_hot | locked | ff | 1.32 | 125 | bcs | 31.75 | 40.25 | 36.75 | 45.25 | 4.75 | BLB, 50 mV |
+| ff_cold | locked | ff | 1.32 | -40 | bcs | 22.25 | 27.25 | 27.75 | 33.25 | 16.75 | BLB, 50 mV |
+| sf | locked | sf | 1.20 | 27 | nom | 26.75 | 32.25 | 26.75 | 32.25 | 17.75 | BL, kick |
+| fs | locked | fs | 1.20 | 27 | nom | 25.25 | 30.75 | 25.25 | 30.75 | 16.25 | BL, kick |
+
+| cases | least margin mV | corner | least at |
+|---|---|---|---|
+| crossings | 3.75 | ff_cold_wcs | BL, kick |
+| locked corners | 4.75 | ff_hot | BLB, 50 mV |
+
+| wiring | C of the cell | C of a net pair, least | C of a net pair, most | R of the cell |
+|---|---|---|---|---|
+| wcs | 1.1075 | 1.0284 | 1.2037 | 1.3684 |
+| bcs | 0.8786 | 0.0000 | 0.9687 | 0.7559 |
+
+Both comparators decide at every crossing and every locked corner, inside 0 to 50 mV at both
+wirings, so no case fails. On signoff's extraction the crossings read 20.25 to 40.25 mV, close to
+the 21.75 to 40.25 mV of the locked corners, and the wires move the thresholds further. Heavier
+wires lower them, by 4.0 to 4.5 mV at wcs and 1.08 V and by 7.5 to 11.0 mV at wcs and 1.32 V, and
+lighter ones raise them, by 1.5 to 6.0 mV at bcs. The lowest threshold is at ff_cold_wcs, where the
+BL comparator switches at 12.75 mV, 3.75 mV above the held bitline's kick and the least margin of
+any case. The locked ff_hot corner at its own bcs wiring is the nearest to the upper edge, at 45.25
+mV for BLB. Over all cases and both wirings the thresholds span 12.75 to 45.25 mV. The bcs pass
+drops three net pairs of about 1 aF each, hence the least ratio of 0.
+
+Note that signoff's own figures at the locked corners differ by up to 2 mV at a corner from
+signoff's run for commit ad89cbc, which read 21.75 to 41.75 mV. Magic numbers the terminal pieces
+differently in each extraction, and the two netlists place the capacitance of the tail nets t_bl
+and t_blb on pieces of the same numbers, which are different device terminals. The resistors and
+the capacitance of each net pair are the same in both netlists, so the 2 mV comes from where a
+tail's capacitance sits, not from how much wiring the cell has.
+
 ## Not run
 - Mismatch at the crossings, but for the offset at ss_hot_bcs and the read at ss_hot with wcs
   wiring.
 - The back-to-back bench and the offset bench over mismatch at the locked corners' own wiring.
 - The bitcell's margins after extraction, or over mismatch, at the crossings.
+- The detector_read bench (kick, ISVALID) at the crossings and at the corners' own wiring. The
+  lower edge of the detector's window is the kick at the locked corners on signoff's extraction.
 - No temperature coefficient is applied to wire resistance, because the kit's Magic rules give
   none for these layers.
 - The blocks not built yet. signoff/pending keeps the row unbuilt:study:crossings until the last

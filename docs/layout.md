@@ -102,9 +102,11 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 
 The fault detector sits below the amplifier in the sense slice, so the bitlines of both columns and the amplifier's outputs pass through it from the south edge to the north edge. It is built by `make gds lef` from picketcells/cells/fault_detector.py and the same primitives as pk_sense_amp, and it reads [pk_fault_detector.NAME] from the sizes file. Its device list follows netlist/pk_fault_detector.spice, which the tests compare with the generator's table.
 
+The comparator's threshold moves by about 30 mV for each fF of difference between its two latch nodes, or between the latch's two sources ("pk_fault_detector: threshold study, layout and benches", After extraction). Each comparator's latch, precharge and output devices are therefore drawn as mirror images about the cell's middle, with the west half on BL's side of the comparison and the east half on the reference's.
+
 ## Size
 - Width: 8.000 um, prBoundary from the origin.
-- Height: 113.580 um with the sizes of sizes.toml; it follows the sizes.
+- Height: 121.120 um with the sizes of sizes.toml; it follows the sizes.
 
 ## Pins (x in um from the west edge)
 
@@ -123,22 +125,52 @@ The fault detector sits below the amplifier in the sense slice, so the bitlines 
 - The rails keep the amplifier's geometry: VSS at 0.00 to 0.38, VPRE at 0.80 to 1.18, SE at 1.60 to 1.98, VDD the top 0.38 um.
 - Note that the detector's VDD rail on its north edge meets the amplifier's VSS rail on its south edge when you abut the two cells directly. The slice must keep them apart.
 
-## Columns
-- VDD at 0.74 and VSS at 3.26 run the full height beside BL and BLB, so no switching net runs next to a bitline.
-- Beside X_BL and X_BLB, 4.74 and 7.26 carry VDD or VSS wherever the nets above them leave room.
-- VPRE runs in Metal3 at 2.00, between the bitlines, from its rail to the pmos islands. ISVALID takes the same column above it.
-- Each comparator's latch nodes (a, b) sit at 3.68 and 4.32 and its latch sources (p, q) at 0.32 and 7.68, mirror images about the cell's middle.
-- The long nets run in Metal4: SE on the cell's middle at 4.00 (its vias step aside to 3.68, 4.32 or 4.74), f_bl at 0.32 and h_bl at 7.68 up to the AOI22, seb and sed over 4.74 and 7.26 between the two pmos islands.
-- The LEF covers Metal4 with OBS.
-- After extraction p and q of each comparator carry 7.3 and 8.3 fF of wiring and a and b about 14 fF each. The comparator's threshold moves about 30 mV per fF of difference within such a pair, so this layout does not yet work ("pk_fault_detector: threshold study, layout and benches", After extraction).
-- The internal nets f_bl, h_bl, f_blb, h_blb, vr_bl, vr_blb, t_bl and t_blb are labelled on Metal2 in the top cell, so you can probe v(xdut.f_bl) in an extracted netlist.
-
 ## Blocks, south to north
-- BL comparator, from the south edge in: MONF_BL and MONH_BL; MOPF_BL and MOPH_BL; the PMOS latch pair; the precharge row (MPA, MPP, MEQ, MPQ, MPB); the NMOS latch pair; the input pair; the nmos row block (MHR, MKR, MKS, MUN, MT, MKE, MKF, with MSBN and MSDN); the pmos island (MSR, MC, MUP, MPT, with MSBP and MSDP).
-- BLB comparator, from the middle out, in the reverse order, so the two pmos islands meet in the middle and seb, sed and VPRE stay short.
-- AOI22 on top: MXN1 to MXN4 and MVN, then MXP1 to MXP4 and MVP.
-- Plain rows are packed widest device first and drawn in the order of their device list. MPB, MPQ, MOPH and MONH are drawn mirrored.
-- Consecutive pmos blocks share one NWell across the cell's width. The PMOS latch rings tie theirs; the two islands and the AOI22's pmos row get an n+ well tap strip (subcells pk_fault_detector_tap_*).
+
+| y (um) | Block | Devices |
+|---|---|---|
+| 2.38 to 4.86 | out_n_BL | MONH_BL, MONF_BL, with a substrate tap |
+| 5.26 to 7.26 | out_p_BL | MOPH_BL, MOPF_BL |
+| 7.66 to 11.50 | latch_p_BL | MLPA_BL, MLPB_BL in an n+ ring |
+| 11.90 to 13.80 | precharge_BL | MPP, MPA, MEQ, MPB, MPQ (_BL) |
+| 14.20 to 18.22 | latch_n_BL | MLNA_BL, MLNB_BL in a p+ ring |
+| 18.62 to 23.04 | input_BL | MIS_BL, MIR_BL in a p+ ring |
+| 23.44 to 30.54 | cap_BL | MKR, MKS, MUN, MT, MKE, MKF, MSBN, MSDN (_BL) |
+| 30.94 to 38.10 | island_BL | MSR, MC, MUP, MPT, MSBP, MSDP (_BL), with an n+ well tap |
+| 38.50 to 51.20 | hold_BL | MHR_BL, with a substrate tap |
+| 51.60 to 100.42 | the BLB comparator | the same blocks in the reverse order, so its latch sits at its north end |
+| 100.82 to 114.36 | AOI22 | MXN2, MXN4; MXP2, MXP4; MXP1, MXP3; MXN1, MXN3 |
+| 114.76 to 120.34 | ISVALID driver | MVP, then MVN |
+
+- Each comparator's latch sits at its outer end, so that the two latch nodes reach only the latch, precharge and output rows.
+- The AOI22 takes the BLB comparator's F and H in its lower two rows and the BL comparator's in its upper two, so that H_BLB and F_BLB end in Metal3 below the Metal4 vias of H_BL and F_BL.
+- Consecutive pmos blocks share one NWell across the cell's width. The PMOS latch rings tie theirs; the islands and the other pmos blocks without a ring get an n+ well tap strip, and an nmos block with no p+ ring beside it gets a substrate tap strip (subcells pk_fault_detector_tap_*).
+
+## Mirrored rows
+- The latch pairs, the input pair and the precharge and output rows each form one row whose east half is the mirror image of the west half: dummy, MLNA, MLNB, dummy; MPP, MPA, MEQ, MPB, MPQ with MEQ in the middle; MONH and MONF; MOPH and MOPF. The tests hold each east device at the mirror position of its west twin.
+- In each of these rows a net of the west half and its twin of the east half (a and b, p and q, h and f) share one Metal2 track height. Only the cross-coupled gates of a latch row take two tracks, so one node's column runs one track (0.42 um) further than its twin's.
+- The two devices of an output row stand 1.2 um apart, so that the gate tracks of a and b keep the Metal2 spacing across the middle.
+
+## Columns
+
+| x (um) | Metal3 | Metal4 |
+|---|---|---|
+| 0.32 | h_BLB below the AOI22; p over each latch; sed over each cap and island | H_BL from the south end to the AOI22 |
+| 0.74 | VDD, full height, beside BL | |
+| 2.00 | VPRE from its rail to the BLB island; ISVALID from its driver to the north edge | |
+| 3.26 | VSS, full height, beside BLB | |
+| 3.68 | a of each latch; the tail t above it; y1 in the AOI22 | |
+| 4.00 | | SE from its rail to the BLB precharge row |
+| 4.32 | b of each latch; the reference vr above it; nval | |
+| 4.74 | VDD or VSS wherever the others leave room; x2 | SE's via pads step aside here |
+| 7.26 | VSS or VDD wherever the others leave room; x1 | seb of each comparator |
+| 7.68 | f_BLB below the AOI22; q over each latch; u over each cap and island | F_BL from the south end to the AOI22 |
+
+- a and b, and p and q, are mirror images about the cell's middle, and no other net runs in Metal3 beside them over the latch.
+- SE's vias in the precharge rows step aside to 4.74, beside b. Each such step over a latch is drawn a second time towards a, so that the Metal4 over both latch nodes is mirror-symmetric; the tests check this. The Metal3 pad of the via at 4.74 stays beside b only.
+- The Metal3 via pads of one Metal4 net that lie closer than the Metal3 spacing are joined into one bar.
+- The LEF covers Metal4 with OBS.
+- The internal nets f_bl, h_bl, f_blb, h_blb, vr_bl, vr_blb, t_bl and t_blb are labelled on Metal2 in the top cell, so you can probe v(xdut.f_bl) in an extracted netlist.
 
 ## Matched pairs
 - Each comparator has three ringed pairs, six rings in all, each in its own subcell:
@@ -149,8 +181,21 @@ The fault detector sits below the amplifier in the sense slice, so the bitlines 
 | pk_fault_detector_ring_latch_n_S | MLNA_S, MLNB_S | MDN1_S, MDN2_S | p+ |
 | pk_fault_detector_ring_latch_p_S | MLPA_S, MLPB_S | MDP1_S, MDP2_S | n+ in NWell |
 
-- S is BL or BLB. The arrangement is chosen as for pk_sense_amp. With sizes.toml the input pair (one finger each) is D A B D in one row, and the latch pairs are D A B D over D B A D.
-- In the BLB input pair the tail takes the row's lowest track, so its column can end below the start of p's.
+- S is BL or BLB. Each pair is one row D A B D, drawn mirrored rather than in common centroid: a difference of wiring between the two halves costs this comparator more than a gradient across 5 um.
+
+## Wiring after extraction
+After signoff's extraction at commit ad89cbc (`signoff run signoff/readpath.toml --only drc,lvs,pex,lef,rebuilt`), `python3 benches/study/detector/netcaps.py build/signoff/readpath/netlists/pk_fault_detector.spice` sums each net's wiring capacitance over every coupling:
+
+| nets | west (fF) | east (fF) | to each other (fF) |
+|---|---|---|---|
+| a_bl, b_bl | 8.83 | 9.00 | 2.31 |
+| a_blb, b_blb | 9.43 | 9.73 | 2.57 |
+| p_bl, q_bl | 5.68 | 5.87 | 0.30 |
+| p_blb, q_blb | 5.12 | 5.38 | 0.30 |
+| h_bl, f_bl | 13.73 | 18.63 | 1.05 |
+| h_blb, f_blb | 6.13 | 6.19 | 0.11 |
+
+The layout drawn earlier in step 4 carried about 14 fF on a and b and 7.3 and 8.3 fF on p and q. Of the 0.17 to 0.30 fF by which b exceeds a, about 0.14 fF is SE's via pad beside b. The rest of the difference, and that between p and q, was not traced to a single shape. F_BL carries more than H_BL because seb's Metal4 runs beside it; the outputs' load sets only how fast F and H rise after the latch has decided.
 
 ## Sizes
 - picketcells.cells.fault_detector.load_sizes reads [pk_fault_detector.NAME] with w_um, l_um and ng.
