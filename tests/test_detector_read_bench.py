@@ -1,5 +1,4 @@
 """Amplifier and detector read bench."""
-import shutil
 import sys
 import tomllib
 from pathlib import Path
@@ -79,13 +78,11 @@ def test_neither_falling_stays_low(runs):
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="is missing"):
         cells(AMPLIFIER, tmp_path / "pk_fault_detector.spice")
-    # Without the detector's subcircuit ngspice stops, and the bench prints no figure.
-    run = fd.run(cells(AMPLIFIER), BENCH, "tt", params={"dir": 1}, keep=True)
-    log = (Path(run["_dir"]) / "run.log").read_text()
-    shutil.rmtree(run["_dir"], ignore_errors=True)
-    printed = [name for name in FIGURES if name in run]
+    # Without the detector's subcircuit ngspice stops, and the run fails with no figure
+    with pytest.raises(RuntimeError, match="unknown subckt") as failed:
+        fd.run(cells(AMPLIFIER), BENCH, "tt", params={"dir": 1})
+    printed = [name for name in FIGURES if f"\n{name} " in str(failed.value)]
     print(f"detector read bench without the detector: {len(printed)} figures printed", flush=True)
-    assert "unknown subckt" in log
     assert not printed, f"{printed} printed without the detector"
 
 

@@ -1,5 +1,8 @@
 """Kick of the amplifier alone and with the detector, schematic"""
+import json
 from multiprocessing import Pool
+from pathlib import Path
+
 import fd
 import kick
 import study
@@ -21,7 +24,11 @@ def job(a):
 
 if __name__ == "__main__":
     jobs = [(c, l, a) for l in (0, 1) for a in (True, False) for c in CORNERS]
-    with Pool(2) as p:
-        out = p.map(job, jobs)
-    for (c, l, a), k in zip(jobs, out):
-        print("ladder" if l else "pi", "amplifier alone" if a else "with detector", c, round(k, 2), flush=True)
+    rows = []
+    with Pool(fd.WORKERS) as p:
+        for (c, l, a), k in zip(jobs, p.imap(job, jobs)):
+            print("ladder" if l else "pi", "amplifier alone" if a else "with detector", c, round(k, 2), flush=True)
+            rows.append(dict(corner=c, load="ladder" if l else "pi", detector=not a, kick_mv=k))
+    results = Path(__file__).resolve().parent / "results"
+    results.mkdir(exist_ok=True)
+    (results / "kick.json").write_text(json.dumps(rows, indent=1) + "\n")

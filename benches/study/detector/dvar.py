@@ -10,7 +10,7 @@ import try1
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs"]
 STUB = ".subckt pk_sense_amp BL BLB SE VDD VSS DOUT DOUTB X_BL X_BLB X_DOUT X_DOUTB\nR1 DOUT VSS 1g\nR2 DOUTB VSS 1g\n.ends\n"
-CONN = {f"MC{s}": ("p", f"vr{s}", "seb", f"vr{s}", "VDD") for s in ("_bl", "_blb")}
+CONN = {f"MC{s}": ("p", f"vr{s}", f"seb{s}", f"vr{s}", "VDD") for s in ("_bl", "_blb")}
 
 
 def th(a):

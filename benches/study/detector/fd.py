@@ -13,13 +13,29 @@ import sa  # noqa: E402
 ROOT = sa.ROOT
 RUNS = Path(os.environ.get("FD_RUNS", ROOT / "build" / "study" / "detector"))
 PINS = "BL BLB VPRE SE VDD VSS ISVALID X_BL X_BLB X_DOUT X_DOUTB X_ISVALID"
+NETLIST = ROOT / "netlist" / "pk_fault_detector.spice"
+# Another study shares cores 2 to 7, so three ngspice runs at a time at most.
+WORKERS = 3
+
+
+def se_drivers(side, delayed=True):
+    """SE buffers of one comparator: seb early, sed one inverter later."""
+    s = side
+    dev = {
+        f"MSBP{s}": ("p", f"seb{s}", "SE", "VDD", "VDD"),
+        f"MSBN{s}": ("n", f"seb{s}", "SE", "VSS", "VSS"),
+    }
+    if delayed:
+        dev[f"MSDP{s}"] = ("p", f"sed{s}", f"seb{s}", "VDD", "VDD")
+        dev[f"MSDN{s}"] = ("n", f"sed{s}", f"seb{s}", "VSS", "VSS")
+    return dev
 
 
 def comparator_tail(side, sig):
     """One comparator on a tail switch: (type, d, g, s, b) by name; side is _bl or _blb."""
     s = side
     return {
-        f"MT{s}": ("n", f"t{s}", "sed", "VSS", "VSS"),
+        f"MT{s}": ("n", f"t{s}", f"sed{s}", "VSS", "VSS"),
         f"MIS{s}": ("n", f"p{s}", sig, f"t{s}", "VSS"),
         f"MIR{s}": ("n", f"q{s}", f"vr{s}", f"t{s}", "VSS"),
         f"MLNA{s}": ("n", f"a{s}", f"b{s}", f"p{s}", "VSS"),
@@ -32,10 +48,10 @@ def comparator_tail(side, sig):
         f"MPQ{s}": ("p", f"q{s}", "SE", "VDD", "VDD"),
         f"MSR{s}": ("p", f"vr{s}", "SE", "VPRE", "VDD"),
         f"MHR{s}": ("n", "VSS", f"vr{s}", "VSS", "VSS"),
-        f"MC{s}": ("p", "seb", f"vr{s}", "seb", "seb"),
+        f"MC{s}": ("p", f"seb{s}", f"vr{s}", f"seb{s}", f"seb{s}"),
         # kick cancellers on both inputs, driven by the tail's gate
-        f"MKS{s}": ("n", "sed", sig, "sed", "VSS"),
-        f"MKR{s}": ("n", "sed", f"vr{s}", "sed", "VSS"),
+        f"MKS{s}": ("n", f"sed{s}", sig, f"sed{s}", "VSS"),
+        f"MKR{s}": ("n", f"sed{s}", f"vr{s}", f"sed{s}", "VSS"),
         f"MOPF{s}": ("p", f"f{s}", f"b{s}", "VDD", "VDD"),
         f"MONF{s}": ("n", f"f{s}", f"b{s}", "VSS", "VSS"),
         f"MOPH{s}": ("p", f"h{s}", f"a{s}", "VDD", "VDD"),
@@ -50,8 +66,8 @@ def comparator_drain(side, sig):
         # inputs with sources on VSS; SE reaches them through drain switches
         f"MIS{s}": ("n", f"p2{s}", sig, "VSS", "VSS"),
         f"MIR{s}": ("n", f"q2{s}", f"vr{s}", "VSS", "VSS"),
-        f"MWA{s}": ("n", f"p{s}", "sed", f"p2{s}", "VSS"),
-        f"MWB{s}": ("n", f"q{s}", "sed", f"q2{s}", "VSS"),
+        f"MWA{s}": ("n", f"p{s}", f"sed{s}", f"p2{s}", "VSS"),
+        f"MWB{s}": ("n", f"q{s}", f"sed{s}", f"q2{s}", "VSS"),
         f"MLNA{s}": ("n", f"a{s}", f"b{s}", f"p{s}", "VSS"),
         f"MLNB{s}": ("n", f"b{s}", f"a{s}", f"q{s}", "VSS"),
         f"MLPA{s}": ("p", f"a{s}", f"b{s}", "VDD", "VDD"),
@@ -64,7 +80,7 @@ def comparator_drain(side, sig):
         f"MSR{s}": ("p", f"vr{s}", "SE", "VPRE", "VDD"),
         f"MHR{s}": ("n", "VSS", f"vr{s}", "VSS", "VSS"),
         # step capacitor from SEB onto the reference, accumulation mode in its own well
-        f"MC{s}": ("p", "seb", f"vr{s}", "seb", "seb"),
+        f"MC{s}": ("p", f"seb{s}", f"vr{s}", f"seb{s}", f"seb{s}"),
         # F from the reference side's node, H from the bitline side's
         f"MOPF{s}": ("p", f"f{s}", f"b{s}", "VDD", "VDD"),
         f"MONF{s}": ("n", f"f{s}", f"b{s}", "VSS", "VSS"),
@@ -78,18 +94,18 @@ def comparator_header(side, sig):
     """Inputs with sources on VSS, latch fired from VDD by a header; nodes reset low while SE is low."""
     s = side
     return {
-        f"MH{s}": ("p", f"s{s}", "seb", "VDD", "VDD"),
+        f"MH{s}": ("p", f"s{s}", f"seb{s}", "VDD", "VDD"),
         f"MLPA{s}": ("p", f"a{s}", f"b{s}", f"s{s}", "VDD"),
         f"MLPB{s}": ("p", f"b{s}", f"a{s}", f"s{s}", "VDD"),
         f"MLNA{s}": ("n", f"a{s}", f"b{s}", f"p{s}", "VSS"),
         f"MLNB{s}": ("n", f"b{s}", f"a{s}", f"q{s}", "VSS"),
         f"MIS{s}": ("n", f"p{s}", sig, "VSS", "VSS"),
         f"MIR{s}": ("n", f"q{s}", f"vr{s}", "VSS", "VSS"),
-        f"MRA{s}": ("n", f"a{s}", "seb", "VSS", "VSS"),
-        f"MRB{s}": ("n", f"b{s}", "seb", "VSS", "VSS"),
+        f"MRA{s}": ("n", f"a{s}", f"seb{s}", "VSS", "VSS"),
+        f"MRB{s}": ("n", f"b{s}", f"seb{s}", "VSS", "VSS"),
         f"MSR{s}": ("p", f"vr{s}", "SE", "VPRE", "VDD"),
         f"MHR{s}": ("n", "VSS", f"vr{s}", "VSS", "VSS"),
-        f"MC{s}": ("p", f"vr{s}", "seb", f"vr{s}", "VDD"),
+        f"MC{s}": ("p", f"vr{s}", f"seb{s}", f"vr{s}", "VDD"),
         # F = a and H = b through skewed buffers that rise only on a resolved node
         f"MB1PF{s}": ("p", f"fn{s}", f"a{s}", "VDD", "VDD"),
         f"MB1NF{s}": ("n", f"fn{s}", f"a{s}", "VSS", "VSS"),
@@ -102,20 +118,40 @@ def comparator_header(side, sig):
     }
 
 
-TOPOLOGY = {"tail": comparator_tail, "drain": comparator_drain, "header": comparator_header}
+def netlist_devices(path=NETLIST):
+    """Instances of the drawn netlist: {name: ((type, d, g, s, b), (w, l, ng))}."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        f = line.split()
+        kind = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}[f[5]]
+        size = dict(x.split("=") for x in f[6:])
+        out[f[0][1:]] = ((kind, *f[1:5]), (float(size["w"].rstrip("u")), float(size["l"].rstrip("u")), int(size["ng"])))
+    return out
+
+
+def comparator_drawn(side, sig):
+    """One comparator exactly as the drawn netlist connects it, with its own SE drivers."""
+    return {n: c for n, (c, _) in netlist_devices().items() if n.endswith(side.upper())}
+
+
+def drawn_sizes():
+    """Sizes of the drawn netlist by name, suffix and all."""
+    return {n: size for n, (_, size) in netlist_devices().items()}
+
+
+TOPOLOGY = {"tail": comparator_tail, "drain": comparator_drain, "header": comparator_header,
+            "drawn": comparator_drawn}
 
 
 def detector_devices(conn=None, topology="tail"):
     dev = {}
-    dev |= TOPOLOGY[topology]("_bl", "BL")
-    dev |= TOPOLOGY[topology]("_blb", "BLB")
+    for side, sig in (("_bl", "BL"), ("_blb", "BLB")):
+        dev |= TOPOLOGY[topology](side, sig)
+        if topology != "drawn":
+            dev |= se_drivers(side, delayed=topology != "header")
     dev |= {
-        # SE buffers: seb early, sed late
-        "MSBP": ("p", "seb", "SE", "VDD", "VDD"),
-        "MSBN": ("n", "seb", "SE", "VSS", "VSS"),
-        **({} if topology == "header" else {
-            "MSDP": ("p", "sed", "seb", "VDD", "VDD"),
-            "MSDN": ("n", "sed", "seb", "VSS", "VSS")}),
         # AOI22: nval low when F_BL.H_BLB or H_BL.F_BLB
         "MXN1": ("n", "nval", "f_bl", "x1", "VSS"),
         "MXN2": ("n", "x1", "h_blb", "VSS", "VSS"),
@@ -167,6 +203,8 @@ def run(dut, bench, corner="tt", seed=None, params=None, keep=False):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=sa.PDK_ROOT)
     r = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=d, env=env)
     (d / "run.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {d} (exit {r.returncode}):\n{(r.stdout + r.stderr)[-2000:]}")
     out = sa.parse(r.stdout)
     out["_dir"] = str(d)
     out["_log"] = r.stdout

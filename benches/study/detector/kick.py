@@ -4,7 +4,6 @@ import sys
 from multiprocessing import Pool
 
 import fd
-import try1
 
 import os
 from pathlib import Path
@@ -18,7 +17,7 @@ KEYS = ("kick_bl_mv", "kick_blb_mv", "valid", "isvalid_rd_pct", "isvalid_peak_pc
 
 def job(a):
     table, conn, corner, d, ladder, seed = a
-    r = fd.run(AMP + fd.cell(table, conn), BENCH, corner, seed, {"dir": d, "ladder": ladder})
+    r = fd.run(AMP + fd.cell(table, conn, topology="drawn"), BENCH, corner, seed, {"dir": d, "ladder": ladder})
     out = {k: r.get(k) for k in KEYS}
     if r.get("bl_pre") is not None:
         out["bl_up"] = 1e3 * (r["bl_max"] - r["bl_pre"])
@@ -27,7 +26,12 @@ def job(a):
 
 
 def table_of(over):
-    return dict(try1.BASE) | {k: tuple(v) for k, v in over.items()}
+    """The drawn sizes; a name without suffix resizes both comparators' devices."""
+    table = fd.drawn_sizes()
+    for name, size in over.items():
+        for key in [k for k in table if k == name or k.rsplit("_", 1)[0] == name]:
+            table[key] = tuple(size)
+    return table
 
 
 if __name__ == "__main__":
@@ -35,8 +39,8 @@ if __name__ == "__main__":
     dirs = [int(x) for x in sys.argv[2].split(",")] if len(sys.argv) > 2 else [1, -1, 0, 2]
     ladder = int(sys.argv[3]) if len(sys.argv) > 3 else 0
     corners = sys.argv[4].split(",") if len(sys.argv) > 4 else CORNERS
-    jobs = [(table_of(over), try1.CONN, c, d, ladder, None) for c in corners for d in dirs]
-    with Pool(4) as p:
+    jobs = [(table_of(over), {}, c, d, ladder, None) for c in corners for d in dirs]
+    with Pool(fd.WORKERS) as p:
         out = p.map(job, jobs)
     for (t, cn, c, d, l, s), r in zip(jobs, out):
         print(f"{c:8s} dir {d:2d} ladder {l}", " ".join(f"{k} {v if v is None else round(v, 2)}" for k, v in r.items()), flush=True)

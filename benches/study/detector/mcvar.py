@@ -7,8 +7,8 @@ import try1
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs"]
 VARIANTS = {
     "pacc_seb_well": None,
-    "pinv_vdd_well": {f"MC{s}": ("p", f"vr{s}", "seb", f"vr{s}", "VDD") for s in ("_bl", "_blb")},
-    "ninv": {f"MC{s}": ("n", "seb", f"vr{s}", "seb", "VSS") for s in ("_bl", "_blb")},
+    "pinv_vdd_well": {f"MC{s}": ("p", f"vr{s}", f"seb{s}", f"vr{s}", "VDD") for s in ("_bl", "_blb")},
+    "ninv": {f"MC{s}": ("n", f"seb{s}", f"vr{s}", f"seb{s}", "VSS") for s in ("_bl", "_blb")},
 }
 
 

@@ -20,6 +20,8 @@ def decided(r, side):
 def job(a):
     corner, seed, d = a
     r = fd.run(kick.AMP + study.NETLIST.read_text(), HERE / "race.sp", corner, seed, {"dir": d})
+    if any(r.get(k) is None for k in ("valid", "kick_bl_mv", "kick_blb_mv", "isvalid_peak_pct")):
+        raise RuntimeError(f"race.sp printed no valid, kick or ISVALID peak: {corner} seed {seed} dir {d}")
     t_bl, t_blb = decided(r, "bl"), decided(r, "blb")
     gap = None if t_bl is None or t_blb is None else 1e12 * abs(t_bl - t_blb)
     return dict(corner=corner, seed=seed, dir=d, gap_ps=gap, t_se50=r.get("t_se50"),
@@ -31,15 +33,26 @@ def job(a):
 if __name__ == "__main__":
     n = int(sys.argv[1]) if len(sys.argv) > 1 else 40
     jobs = [(c, s, d) for c in CORNERS for s in range(1, n + 1) for d in (2, 0)]
-    with Pool(4) as p:
-        out = p.map(job, jobs)
+    out = []
+    with Pool(fd.WORKERS) as p:
+        for o in p.imap(job, jobs):
+            out.append(o)
+            if len(out) % 40 == 0:
+                print(f"{len(out)} of {len(jobs)} reads", flush=True)
     worst = max((o for o in out if o["gap_ps"] is not None), key=lambda o: o["gap_ps"])
     print("furthest apart:", worst, flush=True)
-    reads = p2 = None
-    with Pool(4) as p:
+    with Pool(fd.WORKERS) as p:
         reads = p.map(job, [(worst["corner"], worst["seed"], d) for d in (1, -1, 0, 2)])
     for r in reads:
         print(r, flush=True)
+
+    # reads where ISVALID rose above 10 % of VDD, by corner and direction
+    high = [o for o in out if o["isvalid_peak_pct"] > 10]
+    where = {}
+    for o in high:
+        where[f"{o['corner']} dir {o['dir']}"] = where.get(f"{o['corner']} dir {o['dir']}", 0) + 1
+    print("ISVALID above 10 % of VDD:", len(high), "of", len(out), where, flush=True)
     (HERE / "results").mkdir(exist_ok=True)
-    (HERE / "results" / "race.json").write_text(json.dumps(dict(all=out, worst=worst, reads=reads), indent=1) + "\n")
+    (HERE / "results" / "race.json").write_text(
+        json.dumps(dict(all=out, worst=worst, reads=reads, isvalid_above_10pct=where), indent=1) + "\n")
     print("undecided:", sum(o["gap_ps"] is None for o in out), "of", len(out))

@@ -12,12 +12,19 @@ import wired
 B = {"MOPF": (1.2, 0.13, 1), "MOPH": (1.2, 0.13, 1), "MSDP": (4.0, 0.13, 4), "MSDN": (2.0, 0.13, 2), "MSBP": (6.0, 0.13, 6), "MSBN": (3.0, 0.13, 3)}
 
 
+def swap(text, old, new):
+    if old not in text:
+        raise ValueError(f"setail: {old!r} is not in the netlist")
+    return text.replace(old, new)
+
+
 def se_tail(text, cancel=True):
     for s in ("bl", "blb"):
-        text = text.replace(f"t_{s} sed VSS VSS", f"t_{s} SE VSS VSS")
-    if cancel:
-        text = text.replace("XMKE_BL sed BL sed", "XMKE_BL SE BL SE").replace("XMKE_BLB sed BLB sed", "XMKE_BLB SE BLB SE")
-        text = text.replace("XMKF_BL sed vr_bl sed", "XMKF_BL SE vr_bl SE").replace("XMKF_BLB sed vr_blb sed", "XMKF_BLB SE vr_blb SE")
+        text = swap(text, f"t_{s} sed_{s} VSS VSS", f"t_{s} SE VSS VSS")
+        if cancel:
+            pin = s.upper()
+            text = swap(text, f"XMKE_{pin} sed_{s} {pin} sed_{s}", f"XMKE_{pin} SE {pin} SE")
+            text = swap(text, f"XMKF_{pin} sed_{s} vr_{s} sed_{s}", f"XMKF_{pin} SE vr_{s} SE")
     return text
 
 

@@ -11,8 +11,8 @@ kconn.use((4.0, 0.13, 4), (1.0, 0.13, 1))
 SPLIT = {}
 for s in ("_bl", "_blb"):
     sig = "BL" if s == "_bl" else "BLB"
-    SPLIT[f"MKE{s}"] = ("n", "sed", sig, "sed", "VSS")
-    SPLIT[f"MKF{s}"] = ("n", "sed", f"vr{s}", "sed", "VSS")
+    SPLIT[f"MKE{s}"] = ("n", f"sed{s}", sig, f"sed{s}", "VSS")
+    SPLIT[f"MKF{s}"] = ("n", f"sed{s}", f"vr{s}", f"sed{s}", "VSS")
 
 
 def one(a):

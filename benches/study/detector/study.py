@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs"]
 SEEDS = range(1, 41)
 
-NETLIST = fd.ROOT / "netlist" / "pk_fault_detector.spice"
+NETLIST = fd.NETLIST
 # sizing alone: MIR narrower than MIS with its gate on VPRE; no sampler, step or vr cancellers
 SIZED_DROP = ("MSR", "MHR", "MC", "MKR", "MKF")
 
@@ -35,7 +35,7 @@ def sized(text, w_um):
 
 MECHANISMS = {
     "step": lambda over: NETLIST.read_text(),
-    "sized": lambda over: sized(NETLIST.read_text(), over.get("mir_w_um", 0.93)),
+    "sized": lambda over: sized(NETLIST.read_text(), over.get("mir_w_um", 1.82)),
 }
 
 
@@ -45,13 +45,17 @@ def dut(m, over):
 
 def threshold(a):
     m, over, corner, seed, side, first = a
-    return fd.run(dut(m, over), HERE / "th.sp", corner, seed, {"side": side, "first": first}).get("th_mv")
+    r = fd.run(dut(m, over), HERE / "th.sp", corner, seed, {"side": side, "first": first})
+    # count a run as undecided only when the bench says so
+    if "th_mv" not in r and "th: " not in r["_log"]:
+        raise RuntimeError(f"th.sp printed neither a threshold nor a reason: {m} {corner} seed {seed} side {side}")
+    return r.get("th_mv")
 
 
 def idle(a):
     m, over, corner = a
     r = fd.run(dut(m, over), HERE / "idle.sp", corner)
-    return r.get("i_vdd_na"), r.get("i_vpre_na")
+    return r["i_vdd_na"], r["i_vpre_na"]
 
 
 def stats(v):
@@ -64,7 +68,7 @@ if __name__ == "__main__":
     over = json.loads(sys.argv[2] if len(sys.argv) > 2 else "{}")
     quick = len(sys.argv) > 3 and sys.argv[3] == "quick"
     out = {"mechanism": m, "over": over}
-    with Pool(4) as p:
+    with Pool(fd.WORKERS) as p:
         for side, name in ((1, "bl"), (-1, "blb")):
             th = p.map(threshold, [(m, over, c, None, side, 0) for c in CORNERS])
             out[f"corners_{name}"] = dict(zip(CORNERS, th))

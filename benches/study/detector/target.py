@@ -8,8 +8,9 @@ import resize
 import try1
 import wired
 
-TARGET_FF = {"a": 6, "b": 6, "p": 4, "q": 4, "t": 6, "u": 5, "vr": 10, "f": 8, "h": 8}
-SHARED_FF = {"seb": 10, "sed": 12, "nval": 5}
+# seb and sed keep the figures they had as shared nets, now on each comparator's own pair
+TARGET_FF = {"a": 6, "b": 6, "p": 4, "q": 4, "t": 6, "u": 5, "vr": 10, "f": 8, "h": 8, "seb": 10, "sed": 12}
+SHARED_FF = {"nval": 5}
 
 
 def caps(scale=1.0):

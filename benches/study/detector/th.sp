@@ -89,6 +89,7 @@ end
 foreach margin -0.010 0.010
   let level = ($lo + $hi) / 2 + $margin
   alterparam dth = $&level
+  set level = "$&level"
   reset
   tran 2p 3.5n
   let side_v = v(siden)[0]
@@ -105,7 +106,7 @@ foreach margin -0.010 0.010
   if (f_rd lt half) and (h_rd lt half)
     set unresolved = 1
   end
-  echo th check: dth $&level f $&f_rd h $&h_rd
+  echo th check: dth $level f $&f_rd h $&h_rd
 end
 let th_mv = 1e3 * ($lo + $hi) / 2
 if $unresolved eq 1

@@ -29,7 +29,7 @@ BASE = {
 }
 DROP = ()
 # step capacitor: a PMOS in the VDD well, inverted when SEB falls
-CONN = {f"MC{s}": ("p", f"vr{s}", "seb", f"vr{s}", "VDD") for s in ("_bl", "_blb")}
+CONN = {f"MC{s}": ("p", f"vr{s}", f"seb{s}", f"vr{s}", "VDD") for s in ("_bl", "_blb")}
 
 
 def job(args):
