@@ -271,3 +271,22 @@ together take 8.5 s, three times that, so the slice's 868 read runs would cost a
 core-minutes on their own, over the 100 core-minute budget. Step 5 must bring the slice's run
 time down (for example a lighter extraction of the detector's wiring, or the same number of
 wiring resistors merged) or cut runs before the read bench moves to the slice.
+
+## Step 4, the redesigned detector
+The redesigned pk_fault_detector (commit ad89cbc) keeps the run count of step 4: the detector
+bench at 7 corners and the detector_read bench at 42 points. Its runs take longer, because the
+cell has more devices and wiring pieces (3550 netlist lines with the amplifier, 1604 wiring
+resistors), and the bench's transients now resolve at every corner.
+
+| bench, point | wall s | what it simulates |
+|---|---|---|
+| detector_read, ff_cold dir +1 | 9.77 to 9.82 | extracted pk_sense_amp and pk_fault_detector |
+| detector_read, tt dir +1 | 10.36 | the same |
+| detector, tt | 63.2 to 72.6 | extracted pk_fault_detector, 10 transients of 1.75 ns |
+
+Each was run alone on core 7 (`env PDK=ihp-sg13g2 taskset -c 7 ngspice -b run.sp` in a copy of
+the folder of `signoff sim signoff/readpath.toml detector detector_read -j 5` at commit ad89cbc,
+with the kit's .spiceinit and `set num_threads=1`) while other simulations ran on five
+other cores, so the spread is wide. The detector now adds about 15 core-minutes, 42 x 10 s and
+7 x 68 s, against 11 before. A slice read run would take about 10 s, so the slice's 868 read runs
+would cost about 145 core-minutes, which makes the step 5 risk of section Step 4 larger.

@@ -262,8 +262,8 @@ amplifier and the detector attached, because the rows fd_kick_bl and fd_kick_blb
 wiring.
 
 The run was `taskset -c 2-7 build/venv/bin/python -m picketcells.crossings detector -j 3`, on
-commit ad89cbc and its built layout with this section's uncommitted changes to
-picketcells/crossings.py. It took 15 minutes on six shared cores and exited 0. Its check deck,
+commit ad89cbc and its built layout with the changes to picketcells/crossings.py that commit
+685c47e added. It took 15 minutes on six shared cores and exited 0. Its check deck,
 ss_cold_hv rerun through the nominal pass, gave signoff's own thresholds exactly (24.75 and
 30.25 mV).
 

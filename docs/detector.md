@@ -7,11 +7,12 @@ bitline fell. The comparators sit on the same bitlines as pk_sense_amp, so their
 the amplifier's kick, and their window is half the amplifier's. Each comparator must say F at
 VPRE - 50 mV and H at VPRE with the kick on it, at all seven corners and for every sample.
 
-The cell is drawn and clean in DRC, LVS, extraction and LEF, and the amplifier and detector
-together kick at most 12.58 mV on the pi after extraction. After extraction the detector does
-not yet work, however: its thresholds leave the window and it has not decided by the read time
-at ss_hot and ss_cold (see After extraction). It stays open in signoff/pending, and the pass rule
-of the study below is not met on schematic either.
+The cell is drawn and clean in DRC, LVS, extraction and LEF. After extraction both comparators
+decide by the read time at all seven corners, with thresholds of 21.75 to 32.75 mV (BL) and
+25.75 to 41.75 mV (BLB) below VPRE, and beside the amplifier ISVALID reads 1 on both one-fall
+reads and stays under 3 % of VDD on both-fall and neither-fall reads. The amplifier and the
+detector together kick at most 8.80 mV on the pi (see After extraction). The study's pass rule,
+which asks the same over 40 mismatch samples, is not met (see Pass rule).
 
 Unless a section says otherwise, the figures come from schematic runs of
 netlist/pk_fault_detector.spice on the kit's models, made with the scripts in
@@ -38,7 +39,8 @@ MPP, MPQ and MPT precharge a, b, p, q and t to VDD, and MEQ shorts a to b.
 The reference is sampled from VPRE through MSR while SE is low and held on MHR, an NMOS
 capacitor of about the bitline pin's capacitance. When SE rises, seb falls, and the step
 capacitor MC (a PMOS inverted by seb) pulls vr down by a fixed share of VDD. The threshold is
-this step plus the comparator's own offset. sed fires the tails one inverter after seb, so the
+this step plus the comparator's own offset. Each comparator has its own two inverters from SE.
+The first drives seb, and the second drives sed, which fires the tail one inverter later, so the
 step lands before the comparison starts.
 
 The kick of the inputs is cancelled by two sets of small NMOS devices on the bitline and on vr
@@ -56,21 +58,22 @@ two comparators race.
 
 | group | devices | W / L (um), fingers | role |
 |---|---|---|---|
-| inputs | MIS, MIR | 1.0 / 0.5, 1 | bitline and reference inputs |
-| input dummies | MDI1, MDI2 | 1.0 / 0.5, 1 | ends of the input pair's rows |
-| tail | MT | 2.0 / 0.13, 2 | fired by sed |
+| inputs | MIS, MIR | 2.0 / 0.25, 1 | bitline and reference inputs |
+| input dummies | MDI1, MDI2 | 2.0 / 0.25, 1 | ends of the input pair's row |
+| tail | MT | 4.0 / 0.13, 4 | fired by sed |
 | NMOS latch | MLNA, MLNB (dummies MDN1, MDN2, 1.0 um) | 2.0 / 0.3, 2 | regeneration |
 | PMOS latch | MLPA, MLPB (dummies MDP1, MDP2, 1.0 um) | 2.0 / 0.15, 2 | regeneration |
 | precharge | MPA, MPB, MPP, MPQ, MPT, MEQ | 0.5 / 0.13, 1 | reset while SE is low |
-| reference | MSR; MHR; MC | 4.0 / 0.13, 4; 8.0 / 3.6, 4; 4.0 / 0.4, 4 | sampler, hold, step |
+| reference | MSR; MHR; MC | 4.0 / 0.13, 4; 8.0 / 3.6, 4; 3.2 / 0.4, 4 | sampler, hold, step |
 | cancellers | MKS, MKR; MKE, MKF | 0.4 / 0.5, 1 | kick cancellers driven by u and by sed |
 | u inverter | MUP; MUN | 4.0 / 0.13, 4; 1.0 / 0.13, 1 | drives the late cancellers |
-| outputs | MOPF, MOPH; MONF, MONH | 0.3 / 0.13; 0.6 / 0.13 | F and H |
-| shared | MSBP, MSBN; MSDP, MSDN | 3.0, 2.0 / 0.13; 1.2, 0.6 / 0.13 | seb, sed |
-| shared | MXN1-4, MXP1-4; MVP, MVN | 0.6 / 0.13; 0.6, 0.3 / 0.13 | AOI22, ISVALID driver |
+| outputs | MOPF, MOPH; MONF, MONH | 1.2 / 0.13; 0.6 / 0.13 | F and H, skewed low |
+| enables | MSBP, MSBN; MSDP, MSDN | 3.0 / 0.13, 3; 1.5 / 0.13, 2; 2.0 / 0.13, 2; 1.0 / 0.13, 1 | seb, sed |
+| shared | MXN1-4; MXP1-4 | 2.0 / 0.13, 2; 0.6 / 0.13, 1 | AOI22 |
+| shared | MVP; MVN | 2.0 / 0.13, 2; 0.6 / 0.13, 1 | ISVALID driver |
 
-The names above carry the suffix _BL or _BLB in the netlist, one set for each comparator. The
-sizes come from picketcells/sizing.py, which writes sizes.toml and stamps the schematic
+The names above carry the suffix _BL or _BLB in the netlist, one set for each comparator, except
+the shared AOI22 and ISVALID driver. The sizes come from picketcells/sizing.py, which writes sizes.toml and stamps the schematic
 xschem/pk_fault_detector.sch. The netlist is written by xschem (`make netlist`).
 
 ### Choices made on the way
@@ -92,97 +95,122 @@ not kept; the others name their scripts.
   inverted by seb, gives a similar corner spread at 4.0 um (15 mV, against 18 mV), so the cell
   needs one well (mcvar.py).
 - Back-to-back reads at ss_cold first read 36 mV high after opposite data, because t and the
-  latch nodes had not been reset in the 400 ps of SE low. MPT and MEQ were added, and the second
-  read now matches the first within 1 mV at ss_cold and ff_hot (second.py).
+  latch nodes had not been reset in the 400 ps of SE low. MPT and MEQ were added. On the cell as
+  drawn, a read after either bitline fell matches a single read within 1 mV at ss_cold and ff_hot
+  in both comparators (second.py, results/second.json, on the tree at ad89cbc with the study
+  scripts as committed in b9c0a82).
 
 ## Output form
 The two comparators resolve furthest apart in time on a read where neither bitline falls, at
-ss_cold for mismatch sample 25: BLB's comparator decided 411 ps before BL's. race.py ran the
+ss_cold for mismatch sample 10: BLB's comparator decided 316 ps before BL's. race.py ran the
 amplifier and detector together (benches/study/detector/race.sp, the detector_read bench with
 the decision times added) at seven corners over 40 samples on reads where both bitlines fell and
-where neither did, 560 runs, and picked that case. The four reads at that corner and sample:
+where neither did, 560 runs, and picked that case. It ran on the tree at 685c47e, whose netlist
+and benches are those of ad89cbc, with the study scripts as committed in b9c0a82, and wrote
+results/race.json. The four reads at that corner and sample:
 
 | read | comparators apart (ps) | ISVALID at the read time (% of VDD) | ISVALID peak over sense and precharge (% of VDD) | valid |
 |---|---|---|---|---|
-| BLB falls (dir +1) | 176 | 0.0 | 0.16 | 0 |
-| BL falls (dir -1) | 5 | 95.1 | 103.2 | 1 |
-| both fall (dir 0) | 149 | 0.0 | 0.16 | 0 |
-| neither falls (dir 2) | 411 | 0.0 | 0.16 | 0 |
+| BLB falls (dir +1) | 116 | 0.0 | 0.31 | 0 |
+| BL falls (dir -1) | 37 | 100.0 | 105.0 | 1 |
+| both fall (dir 0) | 85 | 0.0 | 0.31 | 0 |
+| neither falls (dir 2) | 316 | 0.0 | 0.31 | 0 |
 
-A race of 411 ps leaves ISVALID at 0.16 % of VDD, so the output form holds. The read with BLB
-falling reads valid 0 here because, in this sample, the BLB comparator's threshold lies above
-50 mV and it says H. That is a wrong decision, not a race. Over the 560 runs, ISVALID rose above
-10 % of VDD in 54 reads, each one a read where a comparator's threshold in that sample lay
-outside the window (most at ff_hot and ff_cold with both bitlines falling). The pass rule below
-counts them.
+A race of 316 ps leaves ISVALID at 0.31 % of VDD, so the output form holds. The read with BLB
+falling reads valid 0 here because, in this sample, the BL comparator's threshold lies below the
+kick on its held bitline and it says F, as its decision times in race.sp show. That is a wrong
+decision, not a race. Over the 560 runs, ISVALID rose above 10 % of VDD in 80 reads: 62 of the
+280 reads where neither bitline fell (8 to 10 at each corner) and 18 of the 280 where both fell
+(8 at ff_hot, 4 at ff_cold, 2 each at tt, sf and fs). In each of them exactly one comparator said
+F, so one comparator decided wrongly: its threshold in that sample lies below the kick on a held
+bitline or above the 50 mV of a falling one. The pass rule below counts them.
 
 ## Threshold mechanisms
 Two mechanisms were simulated with the same comparator. In the first (the cell as drawn) the
 reference is sampled from VPRE and stepped down by MC. In the second, MIR's gate sits on VPRE
-itself, MIR is 0.92 um wide against MIS's 1.0 um, and the sampler, hold, step and vr cancellers
-are left out, so the threshold is set by sizing alone. study.py measures each comparator with
-the threshold bench th.sp: a bisection on the bitline level below VPRE, 8 steps from -64 to
-+192 mV, read at SE's 50 % point plus 1 ns. The supply current with SE low is an operating point
+itself, MIR is 1.82 um wide against MIS's 2.0 um, and the sampler, hold, step and vr cancellers
+are left out, so the threshold is set by sizing alone. MIR's width was picked with study.py's
+threshold function at tt on the BL comparator, where 1.80, 1.82 and 1.84 um read 26.5, 23.5 and
+20.5 mV against the step's 22.5 mV. study.py measures each comparator with the threshold bench
+th.sp: a bisection on the bitline level below VPRE, 8 steps from -64 to +192 mV, read at SE's
+50 % point plus 1 ns. The supply current with SE low is an operating point
 (idle.sp). The second read follows a read of opposite data (200 mV on the other bitline) after
 400 ps of SE low. The table is written by table.py from results/step.json and
-results/sized.json (`python3 study.py step`, `python3 study.py sized '{"mir_w_um": 0.92}'`,
-seeds 1 to 40).
+results/sized.json (`python3 study.py step`, `python3 study.py sized '{"mir_w_um": 1.82}'`,
+seeds 1 to 40). The step ran on the tree at ad89cbc and sizing alone at 685c47e, which changes
+no file the study reads, both with the study scripts as committed in b9c0a82.
 
 | mechanism | comparator | threshold at tt / ss_hot / ss_cold / ff_hot / ff_cold / sf / fs (mV) | sigma of 40 at tt (mV) | 40 at ss_cold, least to most (mV) | 40 at ff_hot (mV) | most current from VDD / VPRE, SE low (nA) | second read at ss_cold, mean (sigma) against one read (mV) | samples undecided |
 |---|---|---|---|---|---|---|---|---|
-| sampled reference, capacitor step | BL | 32.5 / 28.5 / 25.5 / 40.5 / 38.5 / 34.5 / 30.5 | 16.2 | -2.5 to 60.5 | -11.5 to 83.5 | 217 / 316 | 24.3 (14.3) against 23.7 | 0 |
-| sampled reference, capacitor step | BLB | 32.5 / 28.5 / 25.5 / 41.5 / 38.5 / 34.5 / 30.5 | 15.9 | -20.5 to 51.5 | -3.5 to 63.5 | 217 / 316 | 23.1 (15.4) against 22.4 | 0 |
-| input sizing alone | BL | 30.5 / 27.5 / 20.5 / 43.5 / 37.5 / 30.5 / 30.5 | 16.4 | -8.5 to 55.5 | -1.5 to 91.5 | 217 / 0 | 19.1 (14.6) against 19.1 | 0 |
-| input sizing alone | BLB | 30.5 / 27.5 / 20.5 / 43.5 / 37.5 / 30.5 / 30.5 | 14.4 | -10.5 to 42.5 | -6.5 to 80.5 | 217 / 0 | 18.0 (12.6) against 18.0 | 0 |
+| sampled reference, capacitor step | BL | 22.5 / 19.5 / 17.5 / 27.5 / 26.5 / 24.5 / 20.5 | 18.7 | -14.5 to 57.5 | -30.5 to 79.5 | 369 / 316 | 16.6 (15.8) against 16.0 | 0 |
+| sampled reference, capacitor step | BLB | 23.5 / 20.5 / 17.5 / 29.5 / 27.5 / 25.5 / 21.5 | 20.2 | -35.5 to 45.5 | -32.5 to 56.5 | 369 / 316 | 14.3 (18.1) against 14.2 | 0 |
+| input sizing alone | BL | 23.5 / 20.5 / 14.5 / 37.5 / 28.5 / 23.5 / 23.5 | 19.0 | -17.5 to 55.5 | -9.5 to 89.5 | 369 / 0 | 13.7 (16.2) against 13.4 | 0 |
+| input sizing alone | BLB | 24.5 / 21.5 / 14.5 / 38.5 / 30.5 / 24.5 / 24.5 | 17.1 | -23.5 to 35.5 | -28.5 to 77.5 | 369 / 0 | 11.8 (14.3) against 11.8 | 0 |
 
-The capacitor step holds its mean tighter over the corners (25.5 to 41.5 mV) than sizing alone
-(20.5 to 43.5 mV, close to the 21.8 to 43.8 mV of the design review, finding B3), because the
+The capacitor step holds its threshold tighter over the corners (17.5 to 29.5 mV) than sizing
+alone (14.5 to 38.5 mV, against 21.8 to 43.8 mV in the design review, finding B3), because the
 step is a fixed share of VDD while the sized input pair's offset follows its overdrive. Neither
-cancels mismatch: the sigma over 40 samples at tt is 14 to 17 mV in both. Offset storage while
-SE is low would cancel it, but it holds each comparator biased, with current flowing, in the
-array's idle state. It was not simulated in this step. With SE low, neither mechanism draws more
-than 217 nA from VDD (ff_hot, leakage). The sampled reference also draws up to 316 nA from VPRE
-at ff_hot, most likely the gate leakage of the hold and step capacitors through the sampler (not
-traced further); sizing alone draws none.
+cancels mismatch: the sigma over 40 samples at tt is 17 to 20 mV in both, and 14 to 26 mV at
+ss_cold and ff_hot. Offset storage while SE is low would cancel it, but it holds each comparator
+biased, with current flowing, in the array's idle state. It was not simulated in this step. With
+SE low, neither mechanism draws more than 369 nA from VDD (ff_hot, leakage, 10 nA or less at the
+other corners). The sampled reference also draws up to 316 nA from VPRE at ff_hot, most likely
+the gate leakage of the hold and step capacitors through the sampler (not traced further);
+sizing alone draws none.
 
 ## Pass rule
 For each comparator, the worst sample at ss_cold and at ff_hot must lie above 0 mV plus the kick
-on a held bitline and below 50 mV. The kick with the amplifier attached (the larger of the two bitlines) is
-7.45 mV at ss_cold and 9.73 mV at ff_hot on schematic (ampalone.py). From the table above:
+on a held bitline and below 50 mV. The kick with the amplifier attached (the larger of the two
+bitlines) is 10.06 mV at ss_cold and 11.83 mV at ff_hot on schematic (ampalone.py, see Kick).
+From the capacitor-step rows of the table above (the cell as drawn):
 
 | comparator | ss_cold, least and most of 40 (mV) | ff_hot, least and most of 40 (mV) | window | verdict |
 |---|---|---|---|---|
-| BL | -2.5 and 60.5 | -11.5 and 83.5 | 7.5 to 50 at ss_cold, 9.7 to 50 at ff_hot | outside |
-| BLB | -20.5 and 51.5 | -3.5 and 63.5 | the same | outside |
+| BL | -14.5 and 57.5 | -30.5 and 79.5 | 10.1 to 50 at ss_cold, 11.8 to 50 at ff_hot | outside |
+| BLB | -35.5 and 45.5 | -32.5 and 56.5 | the same | outside |
 
-The pass rule is not met. With the corner means 15 mV apart, each comparator needs a sigma of
-about 5 mV, and it has 14 to 21 mV. groups.py turns the mismatch of one device group on at a
-time (14 samples at tt, BL comparator):
+The pass rule is not met, for either comparator at either corner. Without mismatch the
+thresholds lie in the window at every corner (17.5 to 29.5 mV). At ss_cold, however, the
+nominal threshold of 17.5 mV sits only 7.4 mV above the window's lower edge, so the worst of 40
+samples stays inside only with a sigma of about 3 mV, and each comparator has 16 to 26 mV over
+tt, ss_cold and ff_hot. groups.py turns the mismatch of one device group on at a time (14 samples
+at tt, BL comparator, results/groups.json, with the study scripts as committed in b9c0a82; the tree
+moved from ad89cbc to 685c47e during the run, which changes no file it reads):
 
 | group with mismatch | sigma (mV) |
 |---|---|
-| inputs MIS, MIR | 10.7 |
-| NMOS latch | 7.6 |
-| PMOS latch | 3.4 |
-| outputs | 1.7 |
-| precharge | 1.3 |
-| reference, cancellers, tail, shared logic | below the bench's 1 mV step |
+| NMOS latch MLNA, MLNB | 10.9 |
+| inputs MIS, MIR | 9.6 |
+| PMOS latch MLPA, MLPB | 3.3 |
+| outputs MOPF, MONF, MOPH, MONH | 2.8 |
+| precharge | 1.5 |
+| reference, cancellers, tail, SE drivers, AOI22 and ISVALID driver | below the bench's 1 mV step |
+
+With the earlier 1.0 / 0.5 um inputs the NMOS latch gave 7.6 mV and the inputs 10.7 mV. The
+inputs now have the same area at four times the W/L, and the tail is twice as wide. The most
+likely cause of the larger latch share is that the input pair now hands over to the NMOS latch
+sooner, so that less of the latch's offset is divided by the input pair's gain; this was not
+traced further. The NMOS latch is now the largest single source.
 
 The inputs are 0.5 um2 each because the kick row allows no more. With 1.0 um2 inputs
-(2.0 / 0.5 um, cancellers doubled) the amplifier and detector together kicked 19.7 mV at
-ff_cold on schematic (resize.py), against the 15 mV limit, and no canceller sizing of kgrid.py
-brought 0.5 um2 inputs below 10.7 mV at ff_cold. The conflict of the design review (finding R3) therefore
-stands: a passing comparator needs an offset that its input area cannot give within the kick
-budget, and a next attempt needs offset cancellation or inputs whose channel does not switch.
+(2.0 / 0.5 um, input dummies alike, cancellers doubled to 0.8 / 0.5 um) the amplifier and
+detector together kick 15.7 mV at ff_cold on schematic, against the 15 mV limit, and the
+thresholds barely move (16.5 mV at ss_cold, 28.5 mV at ff_hot). These figures come from
+resize.py on the tree at 685c47e with the study scripts as committed in b9c0a82. With the earlier
+1.0 / 0.5 um inputs, no canceller sizing of kgrid.py brought the kick below 10.7 mV at ff_cold.
+The conflict of the design review (finding R3) therefore stands: a passing comparator needs an
+offset that its input area cannot give within the kick budget, and a next attempt needs offset
+cancellation or inputs whose channel does not switch.
 
 ## No DC path while SE is high
 hold.py runs the amplifier and detector with the detector on its own supply and SE high for
-5 ns, and averages the detector's supply current over 0.8 ns once every node has settled. It
-reads at most 390 nA (ff_hot, leakage) and under 30 nA at every other corner, so once a
-comparator has resolved no path is left from VDD to VSS. A sample at one time point instead of
-an average read up to 26 uA at ff_cold, which is the solver's ringing on the large capacitors
-(MHR, the bitlines), not supply current: its size and sign changed when any one of many devices
-was removed from the netlist.
+5 ns, and averages the detector's supply current over 0.8 ns once every node has settled. On the
+tree at ad89cbc, with the study scripts as committed in b9c0a82, it reads at most 474 nA (ff_hot,
+leakage) and under 30 nA at every other corner, for both read directions (results/hold.json).
+Once a comparator has resolved, no path is left from VDD to VSS. With the earlier sizes, a sample
+at one time point instead of an average read up to 26 uA at ff_cold, which is the solver's
+ringing on the large capacitors (MHR, the bitlines), not supply current: its size and sign
+changed when any one of many devices was removed from the netlist.
 
 ## Kick
 Kick is the peak change of each bitline at the pin from its level just before SE rises, over
@@ -192,93 +220,95 @@ amplifier's alone.
 
 | corner | pi, amplifier alone (mV) | pi, with detector (mV) | ladder, amplifier alone (mV) | ladder, with detector (mV) | pi after extraction, with detector (mV) | ladder after extraction (mV) |
 |---|---|---|---|---|---|---|
-| tt | 7.29 | 8.94 | 16.04 | 14.72 | 11.35 | 17.62 |
-| ss_hot | 5.93 | 6.97 | 12.07 | 11.32 | 9.46 | 14.41 |
-| ss_cold | 5.95 | 7.45 | 10.81 | 10.03 | 10.08 | 16.12 |
-| ff_hot | 8.99 | 9.73 | 21.03 | 19.28 | 12.58 | 17.62 |
-| ff_cold | 8.21 | 10.79 | 19.10 | 17.40 | 12.54 | 21.30 |
-| sf | 6.81 | 8.96 | 15.41 | 14.26 | 11.46 | 17.56 |
-| fs | 7.91 | 8.91 | 16.71 | 15.44 | 11.32 | 17.67 |
+| tt | 7.29 | 11.67 | 16.04 | 14.92 | 7.10 | 12.36 |
+| ss_hot | 5.93 | 9.28 | 12.07 | 11.44 | 6.39 | 9.40 |
+| ss_cold | 5.95 | 10.06 | 10.81 | 13.84 | 6.55 | 11.00 |
+| ff_hot | 8.99 | 11.83 | 21.03 | 19.30 | 7.18 | 12.05 |
+| ff_cold | 8.21 | 13.68 | 19.10 | 18.70 | 8.80 | 15.55 |
+| sf | 6.81 | 11.99 | 15.41 | 15.44 | 7.06 | 12.24 |
+| fs | 7.91 | 11.40 | 16.71 | 16.58 | 7.10 | 12.39 |
 
 Each figure is the larger of the two bitlines over both read directions. The schematic columns
-come from ampalone.py. The extracted columns come from
-`signoff sim signoff/readpath.toml detector_read -j 2` on the drawn cell of this step, with
-signoff's own extraction of both cells. On schematic the detector's share at ff_cold is 2.6 mV,
-inside its 5 mV budget; on the ladder the detector lowers the peak, because its cancellers act
-against the amplifier's kick. After extraction the pi rows fd_kick_bl and fd_kick_blb are met at
-every corner (12.58 mV at most), so they are binding from this step on. The 4-section ladder
-reads up to 21.30 mV (own stretch rows, no limit).
+come from ampalone.py (results/kick.json) on the tree at ad89cbc with the study scripts as
+committed in b9c0a82. The extracted columns come from
+`signoff sim signoff/readpath.toml detector detector_read -j 5` at commit ad89cbc, with signoff's
+own extraction of both cells. On schematic the detector's share is 5.47 mV at ff_cold
+and 5.18 mV at sf, just over the 5 mV that "Second review of the plan" (section Case 2) leaves to it,
+and 2.84 to 4.38 mV at the other corners. On the ladder the detector lowers the peak at five
+corners, because its cancellers act against the amplifier's kick, and raises it at ss_cold (by
+3.03 mV) and sf (by 0.03 mV). After extraction the pi rows fd_kick_bl and fd_kick_blb are met at
+every corner (8.80 mV at most), and they are binding from this step on. The 4-section ladder
+reads up to 15.55 mV (own stretch rows, no limit). After extraction the kick reads lower than on
+schematic, for the amplifier alone as well (6.21 against 8.21 mV at ff_cold, "pk_sense_amp after
+extraction: closing the delay", section Step 3). The cause was not traced.
 
 ## After extraction
-The drawn cell is 8.0 by 113.58 um (docs/layout.md, Layout of pk_fault_detector). After
-signoff's extraction the detector bench and the read bench give:
+The drawn cell is 8.0 by 121.12 um ("Layout of pk_fault_detector"). Each comparator's latch,
+precharge and output rows are drawn as mirror images about the cell's middle, at the
+comparator's outer end, so that its two latch nodes carry 8.8 to 9.7 fF of wiring each and differ
+by at most 0.3 fF. After signoff's extraction the detector bench and the read bench give:
 
-| corner | th_bl_mv | th_blb_mv | valid, dir +1 and -1 | ISVALID peak, dir 0 and 2 (% of VDD) |
-|---|---|---|---|---|
-| tt | not decided | 63.75 | 0, 0 | 1.45 |
-| ss_hot | not decided | not decided | 0, 0 | 0.92 |
-| ss_cold | not decided | not decided | 0, 0 | 0.99 |
-| ff_hot | 98.75 | 80.75 | 0, 0 | 1.51 |
-| ff_cold | 85.75 | 69.75 | 0, 0 | 1.82 |
-| sf | not decided | 64.75 | 0, 0 | 1.53 |
-| fs | not decided | 63.75 | 0, 0 | 1.37 |
+| corner | th_bl_mv | th_blb_mv | valid, dir +1 and -1 | ISVALID at the read time, dir +1 and -1 (% of VDD) | ISVALID peak, dir 0 and 2 (% of VDD) |
+|---|---|---|---|---|---|
+| tt | 26.25 | 32.25 | 1, 1 | 100.0, 100.0 | 2.08, 2.10 |
+| ss_hot | 28.75 | 34.75 | 1, 1 | 98.2, 84.6 | 1.33, 1.35 |
+| ss_cold | 21.75 | 25.75 | 1, 1 | 97.2, 98.0 | 1.43, 1.45 |
+| ff_hot | 32.75 | 41.75 | 1, 1 | 100.0, 100.0 | 2.52, 2.54 |
+| ff_cold | 23.25 | 29.25 | 1, 1 | 100.0, 100.0 | 2.93, 2.95 |
+| sf | 27.25 | 33.25 | 1, 1 | 100.0, 100.0 | 2.05, 2.07 |
+| fs | 25.75 | 32.25 | 1, 1 | 100.0, 100.0 | 2.10, 2.12 |
 
-"Not decided" means the detector bench found neither F nor H above half VDD at the read time
-10 mV from its own bisection result, so it printed no threshold. The thresholds come from
-`signoff sim signoff/readpath.toml detector`, the other columns from the detector_read run of
-the kick table.
+Every threshold is printed, so both comparators have decided by the read time 10 mV either side
+of it at every corner. The figures come from `signoff sim signoff/readpath.toml detector
+detector_read -j 5` at commit ad89cbc, with signoff's own extraction of the amplifier and the
+detector. Each threshold lies above the kick on a held bitline (at most 8.80 mV, see Kick) and
+below 50 mV, so without mismatch each comparator reads a 50 mV read right at every corner. The
+BLB comparator reads 4 to 9 mV higher than the BL comparator, in line with its larger difference
+of wiring between b and a, and between q and p ("Layout of pk_fault_detector", Wiring after
+extraction). At ss_hot on a read where BL falls, ISVALID is at 84.6 % of VDD at the read time,
+the least margin of the table.
 
-Two causes were found with the schematic and each net's extracted wiring as one capacitor to
-VSS (wired.py, symwired.py and target.py, with the wiring of the first drawn layout in
-results/wiring_first_layout.json):
+### The first layout of this step
+The first drawn layout, with the earlier sizes, routed each net automatically on one column over
+the whole height of a stack of blocks. After extraction it did not decide at ss_hot and ss_cold,
+and where it decided its thresholds lay at 49 to 99 mV. Two causes were found with the schematic
+and each net's extracted wiring as one capacitor to VSS (wired.py, symwired.py and target.py,
+with that layout's wiring in results/wiring_first_layout.json):
 - The threshold moves about 30 mV for each fF of difference between p and q, or between a and
   b. At tt, 8 fF on both p and q gives 33.5 mV, 8 and 7 fF give 2.5 mV, and 7 and 8 fF give
-  63.5 mV. The drawn p and q carry 7.3 and 8.3 fF of wiring. With every pair made equal, the
-  comparators that decide read 29.5 to 39.5 mV again.
-- The comparator is slow at the ss corners. With equal pairs and the wiring of a compact layout
-  (a and b 6 fF, p and q 4 fF, t 6 fF, u 5 fF, vr 10 fF, f and h 8 fF) it decides by the read
-  time at every corner only with larger output and SE drivers (MOPF and MOPH 1.2 um, MSBP 6 um,
-  MSBN 3 um, MSDP 4 um, MSDN 2 um); with the drawn sizes, or at twice that wiring, it does not
-  at ss_hot and ss_cold. The drawn
-  layout carries about 14 fF on a and b.
-As a check of that model at one point, the lumped wiring gives 59.5 mV at tt for the BL
-comparator where the full extraction of the same layout gave 51.75 mV.
+  63.5 mV. That layout's p and q carried 7.3 and 8.3 fF of wiring, and a and b about 14 fF.
+- The comparator was slow at the ss corners. At ss_cold, with the bitline 100 mV below VPRE, F
+  rose 1.29 ns after SE on that extraction against 0.56 ns on schematic. In between, a and b fell
+  together to about 0.55 V, where at 1.08 V and -40 C neither latch inverter has much gain, and
+  regenerated from there slowly.
 
-A mirrored layout was tried as well and not kept. Each pair was drawn in one row (dummy, A, B,
-dummy) with A on the west and B mirrored on the east, and four columns were run on past their
-last track to trim the lighter node. After extraction p and q then matched within 0.05 fF and a
-and b within 0.05 fF in both comparators (5.7 and 10.2 fF), but h_bl still carried 6.3 fF more
-than f_bl, where seb's Metal4 runs beside it. The BLB threshold fell to 1.75 to 5.25 mV, because
-b_blb couples more than a_blb to the nets that switch (SE, f_blb), neither comparator decided at
-ss_hot and ss_cold, and on a neither-fall read at ff_cold ISVALID reached 101 % of VDD. Equal
-totals are therefore not enough: the coupling of each latch node to switching nets must match as
-well. These figures come from `signoff run signoff/readpath.toml --only drc,lvs,pex,lef` and
-`signoff sim signoff/readpath.toml detector_read detector -j 3` on a scratch copy of this tree
-with that generator, which was not committed.
-
-One change of the circuit was tried on the drawn layout and not kept: firing the tails from SE
-itself, with larger SE, output and ISVALID drivers and a larger step capacitor. On the lumped
-model it decided at every corner at twice the compact wiring (setail.py), but after extraction its kick reached
-16.84 mV at ff_hot (`signoff sim signoff/readpath.toml detector_read detector -j 4`) and its thresholds rose to 48 to 92 mV, so the drawn cell keeps the sizes above.
-
-The next attempt for this cell needs a layout in which each latch node sees the same neighbours
-as its twin, not only the same total, with every internal net near the compact wiring above, and
-faster output and SE drivers for the ss corners. The pass rule needs a new mechanism as well.
+A mirrored relayout with the same router matched the totals of p and q, and of a and b, within
+0.05 fF, but the nets beside a and b still differed, and it still did not decide at the ss
+corners. Reruns of the first layout's extracted netlist with devices resized in place, from
+scratch scripts that were not kept, pointed to the changes that the cell now has: larger enable
+drivers, output PMOS devices of 1.2 um, inputs of the same area at a shorter length (2.0 / 0.25
+um), and less wiring on and between a and b. A wider or shorter latch did not help. The enable
+drivers are now one pair per comparator, so that seb and sed stay within the comparator, and
+the latch sits at the comparator's outer end, so that a and b reach only the latch, precharge and
+output rows. The step capacitor went from 4.0 to 3.2 um to bring the thresholds down into the
+window, and the AOI22's pull-downs to 2.0 um so that ISVALID rises by the read time at ss_hot and
+ss_cold.
 
 ## Benches
 | bench | deck | what it prints | rows |
 |---|---|---|---|
 | detector | benches/detector.sp | th_bl_mv, th_blb_mv: the bitline level below VPRE at which each comparator changes from H to F | detector_th_bl, detector_th_blb (locked, stretch) |
-| detector_read | benches/detector_read.sp | kick_bl_mv, kick_blb_mv, valid, isvalid_rd_pct, isvalid_peak_pct, dout_bit, doutb_bit | fd_kick_bl, fd_kick_blb, fd_valid_both_fall, fd_isvalid_glitch (binding, met after extraction in this step); fd_kick_bl_ladder, fd_kick_blb_ladder, fd_valid_on_read (stretch) |
+| detector_read | benches/detector_read.sp | kick_bl_mv, kick_blb_mv, valid, isvalid_rd_pct, isvalid_peak_pct, dout_bit, doutb_bit | fd_kick_bl, fd_kick_blb, fd_valid_on_read, fd_valid_both_fall, fd_isvalid_glitch (binding, met after extraction in this step); fd_kick_bl_ladder, fd_kick_blb_ladder (stretch, no limit) |
 
 The detector bench bisects both comparators at once in 8 steps over 0 to 128 mV (0.5 mV), then
 checks that each comparator has fully decided at the read time 10 mV either side of its result.
 A comparator that never changes its decision over the range, or that has not decided, prints no
 figure. With `sweep = 1` the same deck steps both bitlines in 1 mV steps instead. At tt on
-schematic the bisection reads 32.25 mV for both comparators and the sweep first reads F at
-33 mV, within 1 mV (tests/test_detector_bench.py). Moving the VPRE pin by -10 and +10 mV moves
-both thresholds by +10.0 and -9.5 mV, which catches a swapped sign. The study's own bench th.sp
-reads 32.5 mV at the same point, a second simulation of the study's threshold figure.
+schematic the bisection reads 22.25 mV (BL) and 22.75 mV (BLB), and the sweep first reads F at
+23 mV for both, within 1 mV (tests/test_detector_bench.py at commit ad89cbc). Moving the VPRE pin
+by -10 and +10 mV moves both thresholds by +10.0 and -9.5 mV, which catches a swapped sign. The
+study's own bench th.sp reads 22.5 and 23.5 mV at the same point (`python3 study.py step`,
+results/step.json), a second simulation of the study's threshold figure.
 
 The read bench takes the amplifier and the detector on the pi loads of the locked read bench,
 with dir +1 (BLB falls 50 mV), -1 (BL falls), 0 (both fall) and 2 (neither falls). valid is

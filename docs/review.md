@@ -11,7 +11,7 @@ order of work builds the part).
 |---|---|---|
 | B1 delay far from met with a series stack | Schematic study (docs/sizing.md): a series stack (StrongARM) reached at best 275 ps at ss_cold; inputs in parallel with the latch NMOS reached 123 to 165 ps. After extraction ss_hot is the slowest corner; docs/postlayout.md closes it to 239.3 ps (signoff row delay, seven corners). | answered: delay met after extraction |
 | B2 kickback and offset conflict at the inputs | Cancellers MK_BL and MK_BLB driven from SE through MKPASS (docs/sizing.md, Canceller drive), narrowed to 0.9 um in step 2 ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). On the drawn bitline load of step 3 the signoff rows kickback_bl and kickback_blb read at most 6.21 mV (ff_cold), and the offset bench (benches/offset.sp, tests/test_offset_bench.py) gives offset_sigma 9.22 mV over the 40 fixed seeds (same document, section Step 3). With a 4-section ladder the kick reads up to 13.80 mV (own stretch rows). | answered: kick and offset met after extraction |
-| B3 and L1 detector threshold window | "pk_fault_detector: threshold study, layout and benches": a sampled reference stepped down by a capacitor (the cell) spreads 25.5 to 41.5 mV over the corners on schematic, input sizing alone 20.5 to 43.5 mV; both have a sigma of 14 to 17 mV over 40 samples at tt, so the worst samples at ss_cold and ff_hot lie outside the window (sections Threshold mechanisms, Pass rule). After extraction the drawn cell's thresholds leave the window and it has not decided by the read time at ss (section After extraction). | open: the pass rule is missed; valid_both_fall and valid_on_read stay pending |
+| B3 and L1 detector threshold window | "pk_fault_detector: threshold study, layout and benches": on schematic a sampled reference stepped down by a capacitor (the cell) spreads 17.5 to 29.5 mV over the corners; its sigma over 40 samples at tt is 18.7 and 20.2 mV, so the worst samples at ss_cold and ff_hot lie outside the window (sections Threshold mechanisms, Pass rule). After extraction both comparators decide by the read time at seven corners, at 21.75 to 41.75 mV (`signoff sim` at commit ad89cbc, section After extraction), and at the ten crossings and the locked corners' own wiring at 12.75 to 45.25 mV, with no case failing ("Corner crossings", section pk_fault_detector). | open: the pass rule is missed over mismatch; valid_both_fall and valid_on_read stay pending until the slice |
 | O2 and L2 read bench edges and glitch | benches/read.sp: delay_ps is timed to DOUT at dir +1 and DOUTB at dir -1, not computed at dir 0; ok requires the other output never to pass 50 % after SE rose; tests/test_read_bench.py. The glitch half (valid at dir 0) comes with the detector. | answered for the amplifier; valid later |
 | O1 outputs trapped under the row above | pk_sense_amp carries X_BL, X_BLB, X_DOUT, X_DOUTB as straight tracks at their twins' x plus 4.0 um and keeps the X_ISVALID column free (docs/layout.md); the pin check comes in step 4. | answered in the layout; checked in step 4 |
 | O3 ring check failed every clean ring | Step 3 (ring check). Rings are drawn as their own subcells with Activ, implant and Metal1 annuli and contacts along each side. | later |
@@ -20,17 +20,17 @@ order of work builds the part).
 | B4, L5, O5 CI over 60 minutes | docs/ci-time.md: one extracted read run and the whole .ci/run under `taskset -c 0,1` with `signoff run -j 2`. | see docs/ci-time.md |
 | B5 first steps too large | This step builds only what pk_sense_amp needs; the rest stays in signoff/pending. | answered |
 | L3 first release waits for later parts | Kept: signoff/pending holds replica_swing and array_read until steps 7 and 8. | later |
-| Second review, case 1: ISVALID pulse on a neither-fall read | Dual-rail output form F/H with ISVALID = F_BL.H_BLB + H_BL.F_BLB ("pk_fault_detector: threshold study, layout and benches", Output form): with the comparators 411 ps apart (ss_cold, sample 25, picked from 560 runs) ISVALID peaks at 0.16 % of VDD. Own stretch row fd_isvalid_glitch holds the peak under 10 % at dir 0 and 2 after extraction (at most 1.82 %). | answered for races; reads where a comparator's threshold lies outside the window still raise ISVALID (pass rule, open) |
-| Second review, case 2: kick budget leaves out the detector's inputs | benches/detector_read.sp puts the amplifier and detector on the same bitlines; on schematic the detector's share at ff_cold is 2.6 mV of the 5 mV budget, and after extraction the binding rows fd_kick_bl and fd_kick_blb read at most 12.58 mV at seven corners on the pi (same document, section Kick). | answered on the pi; the ladder reads up to 21.3 mV (stretch rows) |
+| Second review, case 1: ISVALID pulse on a neither-fall read | Dual-rail output form F/H with ISVALID = F_BL.H_BLB + H_BL.F_BLB ("pk_fault_detector: threshold study, layout and benches", Output form): with the comparators 316 ps apart (ss_cold, sample 10, picked from 560 schematic runs) ISVALID peaks at 0.31 % of VDD. The binding row fd_isvalid_glitch holds the peak under 10 % at dir 0 and 2 after extraction (at most 2.95 %). | answered for races; in 80 of the 560 runs a comparator whose threshold lies outside the window in that sample still raises ISVALID (pass rule, open) |
+| Second review, case 2: kick budget leaves out the detector's inputs | benches/detector_read.sp puts the amplifier and detector on the same bitlines. After extraction the binding rows fd_kick_bl and fd_kick_blb read at most 8.80 mV at seven corners on the pi (`signoff sim` at commit ad89cbc). On schematic the two together read 13.68 mV at ff_cold, 5.5 mV more than the amplifier alone, just over the detector's 5 mV share ("pk_fault_detector: threshold study, layout and benches", section Kick). | answered on the pi; the ladder reads up to 15.55 mV after extraction (stretch rows) |
 | Second review, case 3: coupling between staggered slices | Rule in the pending row of pk_sense_tile: an own bench on the extracted tile, all slices firing, both neighbour data values. | later |
 | Second review, case 4: no minimum SE-low time | benches/backtoback.sp reads the opposite value first, keeps SE low 400 ps (docs/interface.md), then reads 50 mV; own row read_after_opposite holds it at seven corners after extraction; tests/test_backtoback_bench.py. | answered |
 | R1 a met row cannot return to the pending list | Step 2 changed the precharge level, the cancellers and the tail, and kept every met row met after extraction: delay 226.4 ps, kick 9.05 mV, read_50mv 560 of 560, read_after_opposite at every corner ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). offset_sigma left signoff/pending once met (9.26 mV), and the own row delay_mismatch became binding once met (237.2 ps, the slowest of 160 samples). Step 3 changed the bitline load and the benches' bitline drive and kept them all met: delay 226.12 ps, kick 6.21 mV, read_50mv 560 of 560, offset_sigma 9.22 mV, delay_mismatch 236.97 ps, read_after_opposite at every corner (same document, section Step 3). bitcell_width left signoff/pending once met. | answered for steps 2 and 3; every later step must hold it |
 | R2 removing the DC path can cost the delay and kick rows | Schematic study ("pk_sense_amp: schematic sizing study", section The DC path while SE is high, benches/study/dcpath.py). A source-side cut (dc1), a drain-side cut (dc2) and a cut of both inputs by NOR(DOUT, DOUTB) (dc3), each with its own canceller, all remove the path (at most 2.1 uA), but cost 60 to 90 ps at ss_hot on schematic and raise the offset sigma to 14 to 19 mV. A 12 um tail buys back the delay but not the kick, the offset or the reads at ff_cold. No candidate was taken to layout, and the topology stays. | open: i_hold stays a stretch row, missed at every corner (285 to 852 uA after extraction), with the attempts recorded |
-| R3 the detector needs half the amplifier's offset | Same document, section Pass rule: the inputs carry 10.7 mV of the sigma and cannot grow, because 1.0 um2 inputs put the kick of amplifier and detector at 19.7 mV on schematic. The back-to-back part of R3 is answered: after opposite data and 400 ps of SE low, the second read's threshold at ss_cold matches the first within 1 mV, nominal and over 40 samples. | open: offset cancellation or inputs whose channel does not switch are needed |
-| R4 CI outgrows 60 minutes once the slice and faults land | "CI time", section Step 2: run count through the last step. A slice-size read run takes about 2.9 s on one core. Through step 10 the count is 108.7 core-minutes, 57 minutes on two cores, and through step 11 about 218 core-minutes, because the array test alone costs about 109. Four savings listed there bring step 10 to 70.2 core-minutes. In step 4 an extracted amplifier-and-detector run took 8.5 s on one core, three times the 2.9 s assumed, so the slice's 868 read runs alone would cost about 123 core-minutes ("CI time", section Step 4). | open: over 100 core-minutes from step 5 unless the slice's run time or run count comes down; the array needs its own timing |
+| R3 the detector needs half the amplifier's offset | Same document, section Pass rule: with one device group's mismatch at a time (14 samples at tt), the inputs carry 9.5 mV of the sigma and the NMOS latch 10.9 mV. The inputs keep the 0.5 um2 that the kick row allows (now 2.0 / 0.25 um, for speed). The back-to-back part of R3 is answered: after opposite data and 400 ps of SE low, the second read's threshold at ss_cold and ff_hot matches the first within 1 mV on schematic. | open: offset cancellation or inputs whose channel does not switch are needed |
+| R4 CI outgrows 60 minutes once the slice and faults land | "CI time", section Step 2: run count through the last step. A slice-size read run takes about 2.9 s on one core. Through step 10 the count is 108.7 core-minutes, 57 minutes on two cores, and through step 11 about 218 core-minutes, because the array test alone costs about 109. Four savings listed there bring step 10 to 70.2 core-minutes. An extracted amplifier-and-detector run of the redesigned detector takes about 10 s on one core, so the slice's 868 read runs alone would cost about 145 core-minutes ("CI time", section Step 4, the redesigned detector). | open: over 100 core-minutes from step 5 unless the slice's run time or run count comes down; the array needs its own timing |
 | R5 load and precharge level settled after the rows that depend on them | The precharge level is fixed at VDD by a sweep on the extracted amplifier ("pk_sense_amp: schematic sizing study", section Precharge level), and sizes.toml feeds it to every bench through benches/bitline_load.spice. In step 3 pk_bitcell_6t is drawn, signed off (DRC, LVS, extraction, LEF, width) and extracted, and picketcells/load.py computes the load from its extracted access device and wire, with the resistance and wiring corners from a three-cell stack ("Bitline load"). cbl_min rose from 258.7 fF to 416.1 fF, so the kick fell (6.21 mV), and every met row stayed met. The bitline bench (benches/bitline.sp) holds the load file within 0.001 % in C at seven corners (tests/test_bitline_bench.py). The sizing faults' width scaling comes in step 6. | answered for the precharge level and the load; the fault scaling in step 6 |
-| C1 corner crossings never in the plan | signoff/crossings.toml defines ten crossings (slow and cold at high supply, fast and hot at low supply, sf and fs at both temperatures at low supply, ss with bcs and ff with wcs passives at both temperatures), and `make -k crossings` runs them outside CI ("Corner crossings"). pk_sense_amp: read and back-to-back benches at every crossing after extraction, with its wires moved to each crossing's wiring style from signoff's own two Magic passes; offset over 40 samples at ss_hot_bcs, the crossing of least margin (8.98 mV). pk_bitcell_6t: read SNM, hold SNM, write margin and read current at every crossing (least write margin 19.5 % of VDD at sf_cold_lv, least read SNM 18.3 % at ff_hot_wcs); the bitline bench at the four passives crossings; the load at each crossing's wiring inside the bench's bounds. No crossing fails. The locked ss_hot corner with its own wcs wiring, which signoff never simulates, misses delay over mismatch (14 of 80 samples over 250 ps, slowest 257.44 ps). tests/test_crossings.py, tests/test_bitcell_crossings.py and tests/test_load_crossings.py hold the readers, pickers, wiring edit and bound checks. | answered for the crossings of pk_sense_amp and pk_bitcell_6t; open for ss_hot at its own wiring (listed miss, 'tool:' row under delay_mismatch); each later block adds its table, and unbuilt:study:crossings stays pending until the last one |
-| C2 a named layout target fails on a fresh clone | Repair issue "a named layout target fails on a fresh clone". | later |
+| C1 corner crossings never in the plan | signoff/crossings.toml defines ten crossings (slow and cold at high supply, fast and hot at low supply, sf and fs at both temperatures at low supply, ss with bcs and ff with wcs passives at both temperatures), and `make -k crossings` runs them outside CI ("Corner crossings"). pk_sense_amp: read and back-to-back benches at every crossing after extraction, with its wires moved to each crossing's wiring style from signoff's own two Magic passes; offset over 40 samples at ss_hot_bcs, the crossing of least margin (8.98 mV). pk_bitcell_6t: read SNM, hold SNM, write margin and read current at every crossing (least write margin 19.5 % of VDD at sf_cold_lv, least read SNM 18.3 % at ff_hot_wcs); the bitline bench at the four passives crossings; the load at each crossing's wiring inside the bench's bounds. pk_fault_detector: the detector bench at every crossing and locked corner, on signoff's extraction and at each corner's own wiring, 12.75 to 45.25 mV with both comparators deciding everywhere; least margin 3.75 mV above the held bitline's kick at ff_cold_wcs (tests/test_detector_crossings.py). No crossing fails. The locked ss_hot corner with its own wcs wiring, which signoff never simulates, misses delay over mismatch (14 of 80 samples over 250 ps, slowest 257.44 ps). tests/test_crossings.py, tests/test_bitcell_crossings.py and tests/test_load_crossings.py hold the readers, pickers, wiring edit and bound checks. | answered for the crossings of pk_sense_amp, pk_bitcell_6t and pk_fault_detector; open for ss_hot at its own wiring (listed miss, 'tool:' row under delay_mismatch); each later block adds its table, and unbuilt:study:crossings stays pending until the last one |
+| C2 a named layout target fails on a fresh clone | Every GDS rule names its generated sizes file outright, and the extracted bitcell its limits file; tests/test_make.py plans each file target with `make -n` on a fresh copy (the sizes step comes first) and builds one GDS for real in a clean folder; each generator run alone still names a missing sizes file (tests/test_layout.py). | answered |
 
 ## Listed misses and known weaknesses
 - tests/test_pi_ladder.py::test_pi_kick_holds fails and stays in as an expected failure (strict):

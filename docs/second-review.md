@@ -13,9 +13,9 @@ outputs fall at different times, and an XOR of them would pulse.
 
 pk_fault_detector answers the race with the architecture's output form. Each comparator gives F
 and H, both low while SE is low, and ISVALID = F_BL.H_BLB + H_BL.F_BLB. With the two comparators
-411 ps apart on a neither-fall read, ISVALID peaks at 0.16 % of VDD ("pk_fault_detector:
-threshold study, layout and benches", Output form). The own row fd_isvalid_glitch holds its peak
-under 10 % on both-fall and neither-fall reads after extraction. A comparator whose threshold
+316 ps apart on a neither-fall read, ISVALID peaks at 0.31 % of VDD ("pk_fault_detector:
+threshold study, layout and benches", Output form). The row fd_isvalid_glitch, binding since
+step 4, holds its peak under 10 % on both-fall and neither-fall reads after extraction. A comparator whose threshold
 lies outside the window in a given sample still raises ISVALID, which is the open pass rule of
 that document.
 
@@ -40,9 +40,10 @@ With the chosen sizing g4, the amplifier's kick rows read 4.6 to 10.05 mV after 
 ff_cold, where BLB reads 10.05 mV and the worst of 40 samples reads 10.3 mV. With a 4-section
 ladder in place of the pi, the same amplifier reads up to 15.9 mV at ff_cold (own stretch rows
 kickback_bl_ladder and kickback_blb_ladder), so the budget is thinner than the locked pi shows.
-With the detector drawn, the amplifier and detector together read at most 12.58 mV on the pi
-after extraction at seven corners (rows fd_kick_bl and fd_kick_blb, binding), and the detector's
-share on schematic at ff_cold is 2.6 mV ("pk_fault_detector: threshold study, layout and
+With the redesigned detector drawn, the amplifier and detector together read at most 8.80 mV on
+the pi after extraction at seven corners (rows fd_kick_bl and fd_kick_blb, binding; `signoff sim`
+at commit ad89cbc). On schematic the detector's share at ff_cold is 5.5 mV, just over its 5 mV
+budget, while the two together stay at 13.68 mV ("pk_fault_detector: threshold study, layout and
 benches", Kick).
 
 ## Case 3: coupling between staggered slices is never simulated
