@@ -290,3 +290,13 @@ with the kit's .spiceinit and `set num_threads=1`) while other simulations ran o
 other cores, so the spread is wide. The detector now adds about 15 core-minutes, 42 x 10 s and
 7 x 68 s, against 11 before. A slice read run would take about 10 s, so the slice's 868 read runs
 would cost about 145 core-minutes, which makes the step 5 risk of section Step 4 larger.
+
+The whole CI run at commit 0b8b623 (a clean clone with a copy of shared/ beside it,
+`CI=true taskset -c 0,1 bash .ci/run` under `env -i` and `/usr/bin/time -v`) took 1528 s wall on
+2 cores (25.5 minutes) and 46.1 core-minutes of user and system time, with signoff spec at 1120 s
+and pytest at 368 s (350 passed, 2 expected failures), near the 1439 to 1572 s of the first
+step 4 runs.
+In that run the detector bench read 21.75 to 31.75 mV (BL) and 25.75 to 41.75 mV (BLB); the 1 mV
+against the figures of "pk_fault_detector: threshold study, layout and benches" (section After
+extraction) comes from Magic's extraction, which differs slightly from run to run ("Corner
+crossings", section pk_fault_detector).

@@ -246,7 +246,8 @@ extraction: closing the delay", section Step 3). The cause was not traced.
 The drawn cell is 8.0 by 121.12 um ("Layout of pk_fault_detector"). Each comparator's latch,
 precharge and output rows are drawn as mirror images about the cell's middle, at the
 comparator's outer end, so that its two latch nodes carry 8.8 to 9.7 fF of wiring each and differ
-by at most 0.3 fF. After signoff's extraction the detector bench and the read bench give:
+by at most 0.3 fF (netcaps.py, "Layout of pk_fault_detector", section Wiring after extraction).
+After signoff's extraction the detector bench and the read bench give:
 
 | corner | th_bl_mv | th_blb_mv | valid, dir +1 and -1 | ISVALID at the read time, dir +1 and -1 (% of VDD) | ISVALID peak, dir 0 and 2 (% of VDD) |
 |---|---|---|---|---|---|
@@ -261,7 +262,8 @@ by at most 0.3 fF. After signoff's extraction the detector bench and the read be
 Every threshold is printed, so both comparators have decided by the read time 10 mV either side
 of it at every corner. The figures come from `signoff sim signoff/readpath.toml detector
 detector_read -j 5` at commit ad89cbc, with signoff's own extraction of the amplifier and the
-detector. Each threshold lies above the kick on a held bitline (at most 8.80 mV, see Kick) and
+detector. Magic's extraction differs slightly from run to run, so a later run can read a
+threshold up to 2 mV apart ("Corner crossings", section pk_fault_detector). Each threshold lies above the kick on a held bitline (at most 8.80 mV, see Kick) and
 below 50 mV, so without mismatch each comparator reads a 50 mV read right at every corner. The
 BLB comparator reads 4 to 9 mV higher than the BL comparator, in line with its larger difference
 of wiring between b and a, and between q and p ("Layout of pk_fault_detector", Wiring after
@@ -277,10 +279,10 @@ with that layout's wiring in results/wiring_first_layout.json):
 - The threshold moves about 30 mV for each fF of difference between p and q, or between a and
   b. At tt, 8 fF on both p and q gives 33.5 mV, 8 and 7 fF give 2.5 mV, and 7 and 8 fF give
   63.5 mV. That layout's p and q carried 7.3 and 8.3 fF of wiring, and a and b about 14 fF.
-- The comparator was slow at the ss corners. At ss_cold, with the bitline 100 mV below VPRE, F
-  rose 1.29 ns after SE on that extraction against 0.56 ns on schematic. In between, a and b fell
-  together to about 0.55 V, where at 1.08 V and -40 C neither latch inverter has much gain, and
-  regenerated from there slowly.
+- The comparator was slow at the ss corners. A timeline of that extraction at ss_cold, from a
+  scratch deck that was not kept, had F rising 1.29 ns after SE with the bitline 100 mV below
+  VPRE, against 0.56 ns on schematic. In between, a and b fell together to about 0.55 V, where at
+  1.08 V and -40 C neither latch inverter has much gain, and regenerated from there slowly.
 
 A mirrored relayout with the same router matched the totals of p and q, and of a and b, within
 0.05 fF, but the nets beside a and b still differed, and it still did not decide at the ss
