@@ -593,15 +593,17 @@ def _pick(spec, bench, names, sample=False):
     return found
 
 
-def check_rerun(folder, spiceinit, dest, edit):
-    """A rerun at nominal wiring must give signoff's own figures."""
-    own = figures(run_log(folder), READ_KEYS, folder)
-    again = figures(rerun(folder, dest, spiceinit, edit), READ_KEYS, dest)
-    for key in ("delay_ps", "kick_bl_mv", "kick_blb_mv"):
-        if abs(own[key] - again[key]) > 1e-6 * max(1.0, abs(own[key])):
-            raise CrossingError(f"{dest}: the rerun gives {key} {again[key]} against signoff's {own[key]}")
-    print(f"crossings: rerun at nominal wiring gives signoff's figures ({folder.name}, delay "
-          f"{own['delay_ps']:.3f} ps)", flush=True)
+def check_rerun(folder, spiceinit, dest, edit, read=None, keys=("delay_ps", "kick_bl_mv", "kick_blb_mv")):
+    """A rerun at nominal wiring must give signoff's own figures (read from a run's output)."""
+    read = read or (lambda text, where: figures(text, READ_KEYS, where))
+    own = read(run_log(folder), folder)
+    again = read(rerun(folder, dest, spiceinit, edit), dest)
+    for key in keys:
+        a, b = own[key], again[key]
+        if (a is None or b is None) and a != b or a is not None and b is not None and abs(a - b) > 1e-6 * max(1.0, abs(a)):
+            raise CrossingError(f"{dest}: the rerun gives {key} {b} against signoff's {a}")
+    print(f"crossings: rerun at nominal wiring gives signoff's figures ({folder.name}, "
+          + ", ".join(f"{key} {own[key]}" for key in keys) + ")", flush=True)
 
 
 def run_amp(config, limits_path, build, jobs=JOBS):
@@ -825,16 +827,6 @@ def _detector_styled(folder, corner, editors, dest, spiceinit):
     return thresholds(text, where)
 
 
-def check_detector_rerun(folder, spiceinit, dest, edit):
-    """A rerun at nominal wiring must give signoff's own thresholds."""
-    own = thresholds(run_log(folder), folder)
-    again = thresholds(rerun(folder, dest, spiceinit, edit), dest)
-    if own != again:
-        raise CrossingError(f"{dest}: the rerun gives {again} against signoff's {own}")
-    print(f"crossings: rerun at nominal wiring gives signoff's thresholds ({folder.name}, "
-          f"{own['th_bl_mv']:.2f} and {own['th_blb_mv']:.2f} mV)", flush=True)
-
-
 def run_detector(config, limits_path, build, jobs=JOBS):
     crossings, locked = read_corners(config, limits_path)
     corners = crossings + locked
@@ -856,7 +848,7 @@ def run_detector(config, limits_path, build, jobs=JOBS):
     decided = next((name for name in names if None not in nominal[name].values()), None)
     if decided is None:
         raise CrossingError("no corner decided on signoff's extraction, so no rerun can be held against it")
-    check_detector_rerun(found[decided], spiceinit, build / "rerun_check", editors["nom"])
+    check_rerun(found[decided], spiceinit, build / "rerun_check", editors["nom"], thresholds, tuple(THRESHOLDS))
 
     # Rerun at each corner's wiring
     styled = _pool([(_detector_styled, found[c.name], c, editors, build / "styled" / c.name, spiceinit)

@@ -1,5 +1,6 @@
 """Fault detector at the corner crossings"""
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -190,3 +191,24 @@ def test_only_the_rows_read_here_may_go_unmeasured_besides_the_pending(tmp_path,
     assert x.signoff_sim(["detector"], ["tt"], out, pending=set(), unread=("detector_th_bl",)) == out / "spec"
     with pytest.raises(x.CrossingError, match="not pending: detector_th_bl"):
         x.signoff_sim(["detector"], ["tt"], out, pending=set(), unread=("detector_th_blb",))
+
+
+@pytest.mark.parametrize("again, fails", [(DECIDED, False), (BL_UNDECIDED, True)])
+def test_the_rerun_check_holds_thresholds_against_signoffs(monkeypatch, tmp_path, again, fails):
+    monkeypatch.setattr(x, "run_log", lambda folder: DECIDED)
+    monkeypatch.setattr(x, "rerun", lambda folder, dest, spiceinit, edit: again)
+    check = lambda: x.check_rerun(tmp_path, None, tmp_path / "again", None, x.thresholds, tuple(x.THRESHOLDS))
+    if fails:
+        with pytest.raises(x.CrossingError, match="th_bl_mv None against"):
+            check()
+    else:
+        check()
+
+
+def test_the_rerun_check_catches_a_shifted_threshold(monkeypatch, tmp_path):
+    shifted, n = re.subn(r"^th_bl_mv = \S+$", "th_bl_mv = 2.6750000000e+01", DECIDED, flags=re.MULTILINE)
+    assert n == 1
+    monkeypatch.setattr(x, "run_log", lambda folder: DECIDED)
+    monkeypatch.setattr(x, "rerun", lambda folder, dest, spiceinit, edit: shifted)
+    with pytest.raises(x.CrossingError, match="th_bl_mv 26.75 against signoff's 26.25"):
+        x.check_rerun(tmp_path, None, tmp_path / "again", None, x.thresholds, tuple(x.THRESHOLDS))

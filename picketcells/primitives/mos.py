@@ -1,9 +1,4 @@
-"""MOS units (one SG13_dev PCell each) and rows of them with their Metal2 tracks.
-
-A row's actives share one bottom edge. Source/drain Metal1 strips run down to Metal2
-tracks below the row; each unit's gate fingers join in one poly bar above the row, whose
-contact bar reaches a Metal2 track above. Every net has its own track in a row.
-"""
+"""MOS units and rows"""
 from .tech import scalar
 
 VIA_HALF = 95          # half of Via1 (V1.a = 0.19 um)
