@@ -680,15 +680,25 @@ def run_read_mismatch(corner, editors, build, names, jobs, config):
     expected = {(corner.name, d, s) for d in (1, -1) for s in range(1, SAMPLES + 1)}
     if set(found) != expected:
         raise CrossingError(f"{spec / 'read'}: {len(found)} sample runs, {len(expected)} expected")
+    plain = _pick(spec, "read", names)
+    if set(plain) != {(corner.name, d) for d in (1, -1)}:
+        raise CrossingError(f"{spec / 'read'}: nominal runs {sorted(plain)}, not dir +1 and -1 at {corner.name}")
     keys = sorted(found)
     nominal = {k: figures(run_log(found[k]), READ_KEYS, found[k]) for k in keys}
+
+    # Rerun the samples and the nominal reads at the corner's wiring
     work = [(_styled, found[k], corner, editors, build / "styled" / found[k].name, READ_KEYS, spiceinit)
             for k in keys]
-    styled = dict(zip(keys, _pool(work, jobs)))
+    work += [(_styled, plain[k], corner, editors, build / "styled" / plain[k].name, READ_KEYS, spiceinit)
+             for k in sorted(plain)]
+    done = _pool(work, jobs)
+    styled = dict(zip(keys, done[:len(keys)]))
+    typical = {k[1]: figs for k, figs in zip(sorted(plain), done[len(keys):])}
     print(f"crossings: read over {SAMPLES} samples at {corner.name}: delay at most "
           f"{max(f['delay_ps'] for f in nominal.values()):.2f} ps on signoff's extraction, "
-          f"{max(f['delay_ps'] for f in styled.values()):.2f} ps at {corner.wiring} wiring", flush=True)
-    return nominal, styled
+          f"{max(f['delay_ps'] for f in styled.values()):.2f} ps at {corner.wiring} wiring "
+          f"({_worst(typical, 'delay_ps'):.2f} ps without mismatch)", flush=True)
+    return nominal, styled, typical
 
 
 # ---------------------------------------------------------------- tables
@@ -723,14 +733,15 @@ def amp_tables(results, crossing_pick, offset, locked_pick, mismatch, wiring, li
               f"| {corner.name} | {corner.wiring} | {len(styled)} | {statistics.stdev(nominal):.2f} "
               f"| {statistics.stdev(styled):.2f} | {limits['offset_sigma']:g} | {max(map(abs, styled)):.2f} |"]
 
-    nominal, styled = mismatch
+    nominal, styled, typical = mismatch
     corner = results[locked_pick[0]].corner
     not_ok = sum(f["ok"] != 1 for f in styled.values())
-    lines += ["", "| read over mismatch at | wiring | runs | not ok | delay ps, nominal wiring | delay ps | limit ps "
-              "| kick mV |", "|---|---|---|---|---|---|---|---|",
+    lines += ["", "| read over mismatch at | wiring | runs | not ok | delay ps, nominal wiring | delay ps "
+              "| delay ps, no mismatch | limit ps | kick mV |", "|---|---|---|---|---|---|---|---|---|",
               f"| {corner.name} | {corner.wiring} | {len(styled)} | {not_ok} "
               f"| {max(f['delay_ps'] for f in nominal.values()):.2f} | {max(f['delay_ps'] for f in styled.values()):.2f} "
-              f"| {limits['delay']:g} | {max(max(f['kick_bl_mv'], f['kick_blb_mv']) for f in styled.values()):.3f} |"]
+              f"| {_worst(typical, 'delay_ps'):.2f} | {limits['delay']:g} "
+              f"| {max(max(f['kick_bl_mv'], f['kick_blb_mv']) for f in styled.values()):.3f} |"]
     return lines
 
 

@@ -40,6 +40,7 @@ class Device:
 
 # pk_sense_amp: inputs in parallel with the latch NMOS on one tail fired by SE (docs/sizing.md).
 # MTAIL, MI, MD, MLP's fingers and MOP changed after extraction (docs/postlayout.md, point g4).
+# MON widened with the faster tail and outputs of the relaid amplifier ("Corner crossings").
 SENSE_AMP = [
     Device("MTAIL", "nmos", 4.4, 0.13, 4, "tail current sets the delay at ss_hot, the slowest corner"),
     Device("MI_BL", "nmos", 2.4, 0.25, 2, "0.6 um2 at L 0.25: gm per fF of sn, offset, kick"),
@@ -54,9 +55,9 @@ SENSE_AMP = [
     Device("MPRE_2", "pmos", 1.5, 0.13, 2, "precharge of snb while SE is low"),
     Device("MEQ", "pmos", 0.5, 0.13, 1, "equalises sn and snb between reads"),
     Device("MOP_1", "pmos", 2.4, 0.13, 3, "skewed inverter: switches early on a falling sn"),
-    Device("MON_1", "nmos", 1.0, 0.13, 1, "pull-down holds the losing output under 10 %"),
+    Device("MON_1", "nmos", 1.6, 0.13, 2, "pull-down: keeps the losing output under half VDD while sn dips"),
     Device("MOP_2", "pmos", 2.4, 0.13, 3, "twin of MOP_1"),
-    Device("MON_2", "nmos", 1.0, 0.13, 1, "twin of MON_1"),
+    Device("MON_2", "nmos", 1.6, 0.13, 2, "twin of MON_1"),
     Device("MKPASS", "nmos", 1.5, 0.4, 2, "passes SE to the cancellers; its edge tracks the tail's fall"),
     Device("MK_BL", "nmos", 0.9, 0.4, 1, "kickback canceller on BL; 0.9 um holds ff_cold under 10 mV"),
     Device("MK_BLB", "nmos", 0.9, 0.4, 1, "kickback canceller on BLB"),

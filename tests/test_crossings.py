@@ -376,17 +376,23 @@ def test_the_wiring_styles_against_signoff_and_hand_figures(tmp_path):
     assert delays["bcs"] + 5 < own["delay_ps"] < delays["wcs"] - 5
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with its wires at wcs, the slow corner ss_hot reads up to "
-                   "257.44 ps over 40 samples (docs/crossings.md); signoff simulates the nominal wiring")
+# The repair of the slow corner at its own wiring left the nominal read at most this far from the
+# delay limit, so that the 40 samples keep their spread under it.
+NOMINAL_AT_OWN_WIRING_PS = 235
+
+
 def test_delay_over_mismatch_at_the_slow_corner_with_its_own_wiring():
     print("crossings: read over 40 samples at ss_hot, wires at wcs", flush=True)
     crossings, locked = x.read_corners()
     corner = next(c for c in locked if c.name == "ss_hot")
     names = [c.name for c in crossings + locked]
-    nominal, styled = x.run_read_mismatch(corner, None, ROOT / "build" / "test_crossings" / "mismatch", names, 2,
-                                          ROOT / "signoff" / "readpath.toml")
+    nominal, styled, typical = x.run_read_mismatch(corner, None, ROOT / "build" / "test_crossings" / "mismatch",
+                                                   names, 2, ROOT / "signoff" / "readpath.toml")
     slowest = max(styled.values(), key=lambda figs: figs["delay_ps"])
     print(f"crossings: slowest {slowest['delay_ps']:.2f} ps at wcs, "
-          f"{max(f['delay_ps'] for f in nominal.values()):.2f} ps on signoff's extraction", flush=True)
-    assert all(figs["ok"] == 1 for figs in styled.values())
+          f"{max(f['delay_ps'] for f in nominal.values()):.2f} ps on signoff's extraction, "
+          f"{max(f['delay_ps'] for f in typical.values()):.2f} ps at wcs without mismatch", flush=True)
+    assert len(styled) == 80 and sorted(typical) == [-1, 1]
+    assert all(figs["ok"] == 1 for figs in list(styled.values()) + list(typical.values()))
     assert slowest["delay_ps"] <= x.read_limits()["delay"]
+    assert max(f["delay_ps"] for f in typical.values()) <= NOMINAL_AT_OWN_WIRING_PS

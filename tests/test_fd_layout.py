@@ -275,12 +275,12 @@ def test_twin_nets_of_a_mirrored_row_share_track_heights():
     west = MosUnit(tech, "nmos", 1000, 300, 2, "a", "b", "p", "A")
     east = MosUnit(tech, "nmos", 1000, 300, 2, "b", "a", "q", "B", True)
     row = Row(tech, [west, east], (), {"b": "a", "q": "p"}, {})
-    assert row.sd_track(0, "a") == row.sd_track(0, "b")
-    assert row.sd_track(0, "p") == row.sd_track(0, "q")
-    assert row.sd_track(0, "a") != row.sd_track(0, "p")
+    assert row.sd_tracks(0, "a") == row.sd_tracks(0, "b")
+    assert row.sd_tracks(0, "p") == row.sd_tracks(0, "q")
+    assert row.sd_tracks(0, "a") != row.sd_tracks(0, "p")
     assert len(row.gate_nets) == 2
     plain = Row(tech, [west, east])
-    assert plain.sd_track(0, "a") != plain.sd_track(0, "b")
+    assert plain.sd_tracks(0, "a") != plain.sd_tracks(0, "b")
 
 
 def test_a_mirrored_pair_is_one_row_west_then_east():

@@ -195,3 +195,44 @@ def test_lef_refuses_a_garbled_gds(tmp_path):
     run = run_klayout("picketcells/cells/lef.py", PK_CELL="pk_sense_amp", PK_GDS=gds, PK_LEF=lef)
     assert run.returncode != 0, run.stderr
     assert not lef.exists()
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    from picketcells.primitives.tech import Tech
+    return sense_amp.build(load_sizes(SIZES), Tech())
+
+
+def test_the_tail_switch_reaches_the_vss_rail_on_four_columns(drawn):
+    print("pk_sense_amp: VSS columns under the tail switch", flush=True)
+    facts = drawn.facts
+    vss = {round(c[0] / 1000, 2): c for c in facts["columns"]["VSS"]}
+    assert sorted(vss) == [3.26, 3.68, 4.32, 7.26]
+    rail_top = facts["rails"]["VSS"] + sense_amp.RAIL_W
+    for x in sense_amp.VSS_FILL:
+        low = vss[x]
+        assert low[1] < rail_top, "VSS at %.2f um does not reach the rail" % x
+        latch = {3.68: "sn", 4.32: "snb"}[x]
+        assert [round(c[0] / 1000, 2) for c in facts["columns"][latch]] == [x]
+        assert low[2] + 300 <= facts["columns"][latch][0][1], "VSS at %.2f um runs into %s" % (x, latch)
+
+
+def test_every_tail_track_has_two_via2_cuts_on_its_column(drawn):
+    facts = drawn.facts
+    (x, lo, hi), = facts["columns"]["tail"]
+    cuts = sorted((b[2] + b[4]) // 2 for b in drawn.boxes
+                  if b[0] == "Via2.drawing" and (b[1] + b[3]) // 2 == x and lo <= b[2] and b[4] <= hi)
+    print("pk_sense_amp: tail Via2 cuts at y %s um" % " ".join("%.3f" % (y / 1000) for y in cuts), flush=True)
+    assert len(cuts) == 8
+    pairs = list(zip(cuts[::2], cuts[1::2]))
+    assert all(b - a == 410 for a, b in pairs)
+
+
+def test_the_output_inverters_sit_under_the_north_edge(drawn):
+    # DOUT and DOUTB leave through the north edge, so their columns stay short.
+    facts = drawn.facts
+    for net in ("DOUT", "DOUTB"):
+        (x, lo, hi), = facts["columns"][net]
+        assert hi == facts["height"] and hi - lo < 6000, "%s runs %.3f um" % (net, (hi - lo) / 1000)
+    latch_p = next(outer for name, _, outer in facts["rings"] if name == "latch_p")
+    assert min(facts["columns"][net][0][1] for net in ("DOUT", "DOUTB")) > latch_p[3]

@@ -112,3 +112,73 @@ def test_wiring_sums_refuse_a_missing_netlist_or_net(tmp_path):
     only_a.write_text("C0 a_bl VSS 1f\n")
     result = subprocess.run([sys.executable, str(NETCAPS), str(only_a)], capture_output=True, text=True)
     assert result.returncode != 0 and "net b_bl has no wiring" in result.stderr
+
+
+def wiring_module():
+    sys.path.insert(0, str(STUDY))
+    try:
+        import wiring
+    finally:
+        sys.path.remove(str(STUDY))
+    return wiring
+
+
+def finger(name, gate, width="1.1u"):
+    return f"{name} tail__a_1t{name[1:]} {gate}__label1xt2 VSS__label0xt{name[1:]} VSS sg13_lv_nmos w={width} l=0.13u"
+
+
+def test_the_wiring_probe_finds_the_tail_fingers_by_gate_and_width():
+    print("study: tail fingers of an extracted netlist", flush=True)
+    wiring = wiring_module()
+    text = "\n".join([finger("X3", "SE"), finger("X8", "SE"), finger("X40", "SE"), finger("X41", "SE"),
+                      finger("X5", "SE", "0.75u"), finger("X6", "VDD")]) + "\n"
+    wide = wiring.tail_fingers(text, 1.25)
+    assert wide.count("w=1.25u") == 4 and "w=0.75u" in wide and wide.count("w=1.1u") == 1
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_the_wiring_probe_refuses_another_number_of_tail_fingers(count):
+    wiring = wiring_module()
+    text = "\n".join(finger(f"X{k}", "SE") for k in range(count)) + "\n"
+    with pytest.raises(wiring.x.CrossingError, match=f"found {count} tail fingers"):
+        wiring.tail_fingers(text, 1.25)
+
+
+def outputs_module():
+    sys.path.insert(0, str(STUDY))
+    try:
+        import outputs
+    finally:
+        sys.path.remove(str(STUDY))
+    return outputs
+
+
+def device(name, drain, model="sg13_lv_nmos", width="0.8u"):
+    return f"{name} {drain}__label9xt{name[1:]} sn__a_1t2 VSS__label0xt{name[1:]} VSS {model} w={width} l=0.13u"
+
+
+def test_the_output_study_finds_the_pull_downs_by_net_and_model():
+    print("study: output pull-downs of an extracted netlist", flush=True)
+    outputs = outputs_module()
+    text = "\n".join([device("X2", "DOUT"), device("X9", "DOUT"), device("X11", "DOUTB"), device("X30", "DOUTB"),
+                      device("X4", "DOUT", "sg13_lv_pmos"), device("X5", "sn")]) + "\n"
+    wide = outputs.pull_downs(text, 1.0)
+    assert wide.count("w=0.5u") == 4 and wide.count("w=0.8u") == 2
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_the_output_study_refuses_another_number_of_pull_downs(count):
+    outputs = outputs_module()
+    text = "\n".join(device(f"X{k}", "DOUT") for k in range(count)) + "\n"
+    with pytest.raises(outputs.x.CrossingError, match=f"found {count} output pull-down fingers"):
+        outputs.pull_downs(text, 1.0)
+
+
+def test_the_output_study_sets_the_differential_once():
+    outputs = outputs_module()
+    deck = "* read\n.param dir=1\n.param dvin=0.05\n.param vpre={vdd}\n"
+    assert ".param dvin=0.025\n" in outputs.with_dvin(deck, 0.025)
+    with pytest.raises(outputs.x.CrossingError, match="2 '.param dvin' lines"):
+        outputs.with_dvin(deck + ".param dvin=0.04\n", 0.025)
+    with pytest.raises(outputs.x.CrossingError, match="0 '.param dvin' lines"):
+        outputs.with_dvin("* read\n", 0.025)

@@ -189,8 +189,8 @@ C {lab_pin.sym} 20 570 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MON_1
 l=0.13u
-w=1u
-ng=1
+w=1.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -213,8 +213,8 @@ C {lab_pin.sym} 280 570 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 600 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MON_2
 l=0.13u
-w=1u
-ng=1
+w=1.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -13,7 +13,7 @@ from picketcells import crossings as x  # noqa: E402
 SIM = ROOT / "build" / "crossings" / "pk_sense_amp" / "sim"
 RUNS = ROOT / "build" / "study" / "wiring"
 COMMAND = "build/venv/bin/python benches/study/wiring.py"
-TAIL = ("X1", "X26", "X29", "X39")
+TAIL_FINGERS = 4
 FINGER_UM = (1.1, 1.25, 1.4)
 JOBS = 4
 
@@ -34,16 +34,18 @@ def run(tag, source, text, keys):
 
 
 def tail_fingers(text, width_um):
-    """The tail switch's four fingers at another width; the extracted drains stay as drawn."""
+    """The tail switch's fingers (1.1 um, gate SE) at another width; the extracted drains stay as drawn."""
     found = 0
     lines = []
     for line in text.splitlines():
-        if line.split()[:1] and line.split()[0] in TAIL:
+        tokens = line.split()
+        # Magic numbers the devices anew in each extraction, so the fingers are found by gate and width.
+        if tokens[:1] and tokens[0].startswith("X") and len(tokens) > 3 and tokens[2].split("__")[0] == "SE":
             line, count = re.subn(r" w=1\.1u", f" w={width_um:g}u", line)
             found += count
         lines.append(line)
-    if found != len(TAIL):
-        raise x.CrossingError(f"found {found} tail fingers of 1.1 um, not {len(TAIL)}")
+    if found != TAIL_FINGERS:
+        raise x.CrossingError(f"found {found} tail fingers of 1.1 um, not {TAIL_FINGERS}")
     return "\n".join(lines) + "\n"
 
 

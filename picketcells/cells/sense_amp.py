@@ -28,6 +28,10 @@ COLUMNS = [("sn", [3.68], False, False), ("snb", [4.32], False, False),
            ("tail", [0.32], False, False), ("sek", [0.32], False, False),
            ("SE", [7.68], False, False)]
 SOUTH, NORTH = ("BL", "BLB"), ("DOUT", "DOUTB")
+# Below sn and snb their columns join VSS, so the tail switch has four ways to the VSS rail.
+VSS_FILL = (3.68, 4.32)
+# Via2 cuts of the nets that carry the read current come in pairs where the tracks leave room.
+DOUBLE_CUTS = ("tail", "VSS", "VDD", "SE")
 # Rails, bottom edge of each from the cell's south edge (um); VPRE's slot stays empty for the detector.
 RAILS = {"VSS": 0.0, "VPRE": 0.80, "SE": 1.60}
 
@@ -141,18 +145,22 @@ def build(sizes, tech):
     ring_inner = WIDTH - 2 * (EDGE_RING + RING_W + RING_GAP)
     row_width = WIDTH - 2 * EDGE_ROW
     # sn and snb span every block that holds them, so the blocks without them (MKPASS, MTAIL)
-    # sit below the input pair; their wiring sets the delay at ss_hot (docs/postlayout.md).
+    # sit below the input pair; their wiring sets the delay at ss_hot (docs/postlayout.md). The
+    # output inverters sit at the top, so DOUT and DOUTB reach the north edge in a few microns.
     blocks = [
         ("canceller", "p", pair_rows(tech, dev["MK_BL"], dev["MK_BLB"], ring_inner, what="canceller pair")),
         ("pass", None, device_rows(tech, [[dev["MKPASS"]]], row_width, what="canceller drive")),
-        ("tail", None, device_rows(tech, [[dev["MTAIL"]]], row_width, what="tail switch")),
+        ("tail", None, device_rows(tech, [[dev["MTAIL"]]], row_width, what="tail switch", double=("VSS",))),
         ("input", "p", pair_rows(tech, dev["MI_BL"], dev["MI_BLB"], ring_inner, (dev["MD_1"], dev["MD_2"]),
                                  what="input pair")),
         ("latch_n", "p", pair_rows(tech, dev["MLN_1"], dev["MLN_2"], ring_inner, what="nmos latch pair")),
-        ("nmos", None, device_rows(tech, [[dev["MON_1"], dev["MON_2"]]], row_width, what="nmos rows")),
-        ("pmos", None, device_rows(tech, [[dev["MOP_1"], dev["MPRE_1"], dev["MEQ"], dev["MPRE_2"], dev["MOP_2"]]],
-                                   row_width, what="pmos rows")),
+        ("pmos", None, device_rows(tech, [[dev["MPRE_1"], dev["MEQ"], dev["MPRE_2"]]], row_width, what="pmos rows",
+                                   top=("VDD",))),
         ("latch_p", "n", pair_rows(tech, dev["MLP_1"], dev["MLP_2"], ring_inner, what="pmos latch pair")),
+        ("out_p", None, device_rows(tech, [[dev["MOP_1"], dev["MOP_2"]]], row_width, what="output pmos",
+                                    top=("VDD",))),
+        ("out_n", None, device_rows(tech, [[dev["MON_1"], dev["MON_2"]]], row_width, what="output nmos",
+                                    top=("VSS",))),
     ]
 
     y = nm(RAILS["SE"]) + RAIL_W + BLOCK_GAP
@@ -161,6 +169,8 @@ def build(sizes, tech):
         inset = RING_W + RING_GAP if ring else 0
         if name == "pmos":
             nwell_bottom = y
+        if name == "out_n":
+            nwell_top = y - BLOCK_GAP
         ry = y + inset
         for row in rows:
             x0 = (WIDTH - row.width) // 2 // 10 * 10
@@ -185,8 +195,8 @@ def build(sizes, tech):
     rails = dict((k, nm(v)) for k, v in RAILS.items())
     rails["VDD"] = height - RAIL_W
 
-    # Wells: one NWell over the pmos rows and the pmos latch ring, to both edges so rows abut.
-    top.box("NWell.drawing", 0, nwell_bottom, WIDTH, height)
+    # Wells: one NWell over the precharge row, the pmos latch ring and the output pmos row, edge to edge
+    top.box("NWell.drawing", 0, nwell_bottom, WIDTH, nwell_top)
 
     router = Router(tech, WIDTH, height)
     router.add_tracks(router_tracks)
@@ -202,6 +212,11 @@ def build(sizes, tech):
         router.pin_column(net, pin_x[net], "north")
     for net, xs, full, both in COLUMNS:
         router.prefer(net, [nm(x) for x in xs], full, both)
+    router.match("sn", "snb")
+    for x in VSS_FILL:
+        router.fill("VSS", nm(x))
+    for net in DOUBLE_CUTS:
+        router.double_cuts(net)
     router.reserve(pin_x["ISVALID"])
     router.reserve(pin_x["ISVALID"] + HALF)
     for net in SOUTH + NORTH:

@@ -67,7 +67,7 @@ class Track:
 class Row:
     GAP = 300          # between units: Activ, Metal1 pads and pSD with margin
 
-    def __init__(self, tech, units, low=(), twins=None, gate_twins=None):
+    def __init__(self, tech, units, low=(), twins=None, gate_twins=None, double=(), top=()):
         if not units:
             raise LayoutError("empty row")
         kinds = {u.kind for u in units}
@@ -91,9 +91,16 @@ class Row:
         # The nets with the most strips get tracks over the diffusion, where they cost no height;
         # nets named low take the lowest tracks, so that their columns end below the others' start.
         self.sd_nets.sort(key=lambda n: (n in low, -count[n]))
+        # Nets named double get a second track, which doubles their Via1 and Via2 cuts.
+        self.sd_nets += [n for n in self.sd_nets if n in double]
         p = tech.m2_pitch
         fit = (self.wmax - 290) // p + 1 if self.wmax >= 290 else 0
         self.n_inside = min(fit, len(self.sd_nets))
+        # A net named top takes the highest track over the diffusion, between the others and the gates.
+        for net in top:
+            if net in self.sd_nets and self.n_inside:
+                self.sd_nets.remove(net)
+                self.sd_nets.insert(self.n_inside - 1, net)
         self.inside0 = (self.wmax // 2 - (self.n_inside - 1) * p // 2) // 5 * 5
         self.sd0 = -(tech.mos[self.kind]["poly_endcap"] + 170)       # first S/D track centre below
         self.bar_bot = self.wmax + tech.rule["M1.b"]                   # gate contact bar, Metal1
@@ -103,11 +110,17 @@ class Row:
         self.bottom = (self.sd0 - (below - 1) * p - 145) // 10 * 10 if below else -320
         self.top = -(-max(self.bar_bot + 300, self.bar_mid + (len(self.gate_nets) - 1) * p + 145) // 10) * 10
 
-    def sd_track(self, y0, net):
-        k = self.sd_nets.index(self.twin.get(net, net))
-        if k < self.n_inside:
-            return y0 + self.inside0 + k * self.tech.m2_pitch
-        return self.tech.track_y(y0 + self.sd0, -(k - self.n_inside))
+    def sd_tracks(self, y0, net):
+        net = self.twin.get(net, net)
+        ys = []
+        for k, other in enumerate(self.sd_nets):
+            if other != net:
+                continue
+            if k < self.n_inside:
+                ys.append(y0 + self.inside0 + k * self.tech.m2_pitch)
+            else:
+                ys.append(self.tech.track_y(y0 + self.sd0, -(k - self.n_inside)))
+        return ys
 
     @property
     def width(self):
@@ -130,22 +143,22 @@ class Row:
             dw.device(u.kind, u.params(), ux, uy, u.name)
             for j in range(u.ng + 1):
                 net = u.strip_net(j)
-                ty = self.sd_track(y0, net)
                 sx = ux + u.strip_x(j)
                 hw = u.strip_w // 2
-                if ty < uy:
-                    dw.box("Metal1.drawing", sx - hw, ty - 145, sx + hw, uy + 40)
-                else:
-                    top = max(uy + u.h, ty + 145)
-                    if top > uy + u.h - 40:
-                        dw.box("Metal1.drawing", sx - hw, uy + u.h - 40, sx + hw, top)
-                    # M1.d: a short strip grows down past its diffusion to 0.09 um2 with margin.
-                    need = -(-(M1_MIN_AREA - (210 - 2 * hw) * 290) // (20 * hw)) * 10
-                    if top - uy < need:
-                        dw.box("Metal1.drawing", sx - hw, top - need, sx + hw, uy + 40)
-                dw.box("Metal1.drawing", sx - 105, ty - 145, sx + 105, ty + 145)
-                dw.box("Via1.drawing", sx - VIA_HALF, ty - VIA_HALF, sx + VIA_HALF, ty + VIA_HALF)
-                points.setdefault((net, ty), []).append(sx)
+                for ty in self.sd_tracks(y0, net):
+                    if ty < uy:
+                        dw.box("Metal1.drawing", sx - hw, ty - 145, sx + hw, uy + 40)
+                    else:
+                        top = max(uy + u.h, ty + 145)
+                        if top > uy + u.h - 40:
+                            dw.box("Metal1.drawing", sx - hw, uy + u.h - 40, sx + hw, top)
+                        # M1.d: a short strip grows down past its diffusion to 0.09 um2 with margin.
+                        need = -(-(M1_MIN_AREA - (210 - 2 * hw) * 290) // (20 * hw)) * 10
+                        if top - uy < need:
+                            dw.box("Metal1.drawing", sx - hw, top - need, sx + hw, uy + 40)
+                    dw.box("Metal1.drawing", sx - 105, ty - 145, sx + 105, ty + 145)
+                    dw.box("Via1.drawing", sx - VIA_HALF, ty - VIA_HALF, sx + VIA_HALF, ty + VIA_HALF)
+                    points.setdefault((net, ty), []).append(sx)
             gxs = [ux + u.gate_x(i) for i in range(u.ng)]
             half = max(160, u.l // 2)
             for gx in gxs:

@@ -83,7 +83,7 @@ def fitted_units(tech, devices, width, what):
     return units
 
 
-def device_rows(tech, groups, width, what="devices", low=()):
+def device_rows(tech, groups, width, what="devices", low=(), double=(), top=()):
     """Rows for single devices, filled in order; a group starts a new row when it does not fit whole.
 
     A device wider than `width` alone is cut into parallel units of fewer fingers.
@@ -96,13 +96,13 @@ def device_rows(tech, groups, width, what="devices", low=()):
     for group in groups:
         units = fitted_units(tech, group, width, what)
         if current and cur_width(current + units) > width:
-            rows.append(Row(tech, current, low))
+            rows.append(Row(tech, current, low, double=double, top=top))
             current = []
         for u in units:
             if current and cur_width(current + [u]) > width:
-                rows.append(Row(tech, current, low))
+                rows.append(Row(tech, current, low, double=double, top=top))
                 current = []
             current.append(u)
     if current:
-        rows.append(Row(tech, current, low))
+        rows.append(Row(tech, current, low, double=double, top=top))
     return rows

@@ -10,6 +10,8 @@ EDGE_KEEP = 200      # a shield column stops short of the north and south edges,
 PAD_HALF = 360       # Metal3 pad under a Via3: M3.d (0.144 um2) at 0.2 um width
 SEARCH_STEPS = 20000 # nets tried by the packed router before it gives up
 NEAR = 420           # columns this close run side by side (one m3_v pitch)
+CUT_PITCH = 410      # Via2 beside Via2: V2.a 0.19 um plus V2.b 0.22 um
+M2_SPACE = 210       # M2.b
 
 
 class Router:
@@ -35,6 +37,8 @@ class Router:
         self.runs = []                                 # (net, x, y1, y2, high) of every column
         self.pads = {}                                 # Metal4 x off the grid -> Metal3 columns for its vias
         self.padded = {}                               # (net, x) -> {y: Metal3 column of that via}
+        self.doubled = set()                           # nets whose Via2 cuts get a second one where it fits
+        self.matched = {}                              # net -> its twin, whose column spans the same height
 
     def add_tracks(self, tracks):
         for t in tracks:
@@ -69,6 +73,14 @@ class Router:
     def restrict(self, x, allow):
         """Column x carries only the nets for which allow(net, metal4) is true."""
         self.allow[x] = allow
+
+    def match(self, a, b):
+        """The wanted columns of a and b both span the heights of the two nets' tracks together."""
+        self.matched[a], self.matched[b] = b, a
+
+    def double_cuts(self, net):
+        """Each Via2 of net from a track to a column gets a second cut on the column where it fits."""
+        self.doubled.add(net)
 
     def fill(self, net, x, spare=None):
         """After routing, every free stretch of column x that meets a track of net joins it (a shield);
@@ -248,6 +260,9 @@ class Router:
                 placed[net] = []
                 continue
             else:
+                if net in self.matched:
+                    twin = self._span(self.matched[net])
+                    lo, hi = min(lo, twin[0]), max(hi, twin[1])
                 lo, hi = lo - END, hi + END
                 if net in self.wish:
                     xs, full, every = self.wish[net]
@@ -299,6 +314,7 @@ class Router:
             both.update(n for n in (net, self.spare.get((net, x))) if n)
         for net in set(dict(self.fills)) | {n for n in self.spare.values() if n}:
             self._check_joined(net, placed.get(net, []))
+        metal2, cuts = [], []
         for net, tracks in self.tracks.items():
             cols = placed.get(net, [])
             for t in tracks:
@@ -314,9 +330,16 @@ class Router:
                 if x2 - x1 < M2_MIN_LEN:
                     grow = (M2_MIN_LEN - (x2 - x1) + 9) // 10 * 5
                     x1, x2 = x1 - grow, x2 + grow
-                dw.box("Metal2.drawing", x1, t.y - 100, x2, t.y + 100)
-                for c in reach:
-                    dw.box("Via2.drawing", c[0] - VIA_HALF, t.y - VIA_HALF, c[0] + VIA_HALF, t.y + VIA_HALF)
+                metal2.append((net, (x1, t.y - 100, x2, t.y + 100)))
+                cuts += [(net, c, t.y, len(metal2) - 1) for c in reach]
+        for i, (_, box) in enumerate(metal2):
+            dw.box("Metal2.drawing", *box)
+            for _, c, y, _ in (cut for cut in cuts if cut[3] == i):
+                dw.box("Via2.drawing", c[0] - VIA_HALF, y - VIA_HALF, c[0] + VIA_HALF, y + VIA_HALF)
+        metal2 += [(net, (0, y1, self.width, y2)) for net, (y1, y2) in self.rails.items()]
+        for net, c, y, own in cuts:
+            if net in self.doubled:
+                self._second_cut(net, c, y, own, metal2, dw)
         for net, (y1, y2) in self.rails.items():
             y = (y1 + y2) // 2
             cols = [c for c in placed.get(net, []) if c[1] + END <= y <= c[2] - END]
@@ -326,6 +349,22 @@ class Router:
                 vx = self._via_x(net, c[0], y)
                 dw.box("Via2.drawing", vx - VIA_HALF, y - VIA_HALF, vx + VIA_HALF, y + VIA_HALF)
         return placed, boxes
+
+    def _second_cut(self, net, col, y, own, metal2, dw):
+        """A second Via2 one cut pitch above or below a track's via, on a Metal2 stub along the column,
+        where the column covers it and the stub keeps M2.b from every other Metal2 shape."""
+        x = col[0]
+        for dy in (CUT_PITCH, -CUT_PITCH):
+            y2 = y + dy
+            if not col[1] + END <= y2 <= col[2] - END:
+                continue
+            stub = (x - 100, min(y, y2) - END, x + 100, max(y, y2) + END)
+            if all(i == own or b[2] + M2_SPACE <= stub[0] or stub[2] + M2_SPACE <= b[0] or
+                   b[3] + M2_SPACE <= stub[1] or stub[3] + M2_SPACE <= b[1] for i, (_, b) in enumerate(metal2)):
+                metal2.append((net, stub))
+                dw.box("Metal2.drawing", *stub)
+                dw.box("Via2.drawing", x - VIA_HALF, y2 - VIA_HALF, x + VIA_HALF, y2 + VIA_HALF)
+                return
 
     def _check_joined(self, net, cols):
         """The columns of a net that tracks join must form one piece with its rail."""
