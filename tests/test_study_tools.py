@@ -94,6 +94,23 @@ def test_wiring_sums_match_a_hand_count():
     assert rows["a_blb, b_blb"] == [1.00, 1.00, 0.00]
 
 
+def test_amplifier_wiring_sums_match_a_hand_count():
+    amplifier = ROOT / "tests" / "cases" / "netcaps_amplifier.spice"
+    result = subprocess.run([sys.executable, str(NETCAPS), "--amplifier", str(amplifier)], capture_output=True, text=True)
+    print(result.stdout + result.stderr, flush=True)
+    assert result.returncode == 0
+    rows = {line.split("|")[1].strip(): [float(v) for v in line.split("|")[2:5]]
+            for line in result.stdout.splitlines() if line.startswith("| ") and "fF" not in line}
+    # sn: 3 + 0.4 + 0.15; snb: 0.4 + 2.5; DOUT: 0.15 + 0.2; DOUTB: 1 + 0.2
+    assert rows["sn, snb"] == [3.55, 2.90, 0.40]
+    assert rows["dout, doutb"] == [0.35, 1.20, 0.20]
+
+
+def test_amplifier_wiring_sums_refuse_a_detector_netlist():
+    result = subprocess.run([sys.executable, str(NETCAPS), "--amplifier", str(SMALL)], capture_output=True, text=True)
+    assert result.returncode != 0 and "net sn has no wiring" in result.stderr
+
+
 @pytest.mark.parametrize("text, message", [
     ("C0 a_bl VSS lots\n", "no capacitance"),
     ("R0 a_bl VSS 10\n", "holds no capacitor"),
@@ -162,8 +179,10 @@ def test_the_output_study_finds_the_pull_downs_by_net_and_model():
     outputs = outputs_module()
     text = "\n".join([device("X2", "DOUT"), device("X9", "DOUT"), device("X11", "DOUTB"), device("X30", "DOUTB"),
                       device("X4", "DOUT", "sg13_lv_pmos"), device("X5", "sn")]) + "\n"
-    wide = outputs.pull_downs(text, 1.0)
+    wide = outputs.pull_downs(text, 1.0, 1.6, 2)
     assert wide.count("w=0.5u") == 4 and wide.count("w=0.8u") == 2
+    one = "\n".join([device("X2", "DOUT", width="1u"), device("X3", "DOUTB", width="1u")]) + "\n"
+    assert outputs.pull_downs(one, 1.3, 1.0, 1).count("w=1.3u") == 2
 
 
 @pytest.mark.parametrize("count", [3, 5])
@@ -171,7 +190,25 @@ def test_the_output_study_refuses_another_number_of_pull_downs(count):
     outputs = outputs_module()
     text = "\n".join(device(f"X{k}", "DOUT") for k in range(count)) + "\n"
     with pytest.raises(outputs.x.CrossingError, match=f"found {count} output pull-down fingers"):
-        outputs.pull_downs(text, 1.0)
+        outputs.pull_downs(text, 1.0, 1.6, 2)
+
+
+def test_the_output_study_reads_the_drawn_pull_downs(tmp_path):
+    outputs = outputs_module()
+    assert outputs.drawn() == (1.6, 2)
+    sizes = tmp_path / "sizes.toml"
+    entry = '[pk_sense_amp.{}]\nkind = "nmos"\nw_um = {}\nl_um = 0.13\nng = {}\n'
+    sizes.write_text(entry.format("MON_1", 1.6, 2) + entry.format("MON_2", 1.0, 1))
+    with pytest.raises(outputs.x.CrossingError, match="MON_1 and MON_2 differ"):
+        outputs.drawn(sizes)
+    sizes.write_text(entry.format("MON_1", 1.6, 2))
+    with pytest.raises(outputs.x.CrossingError, match="no size of MON_1 and MON_2"):
+        outputs.drawn(sizes)
+    sizes.write_text("[pk_sense_amp.MON_1\n")
+    with pytest.raises(outputs.x.CrossingError, match="no size"):
+        outputs.drawn(sizes)
+    with pytest.raises(outputs.x.CrossingError, match="no size"):
+        outputs.drawn(tmp_path / "none.toml")
 
 
 def test_the_output_study_sets_the_differential_once():

@@ -7,6 +7,8 @@ from pathlib import Path
 UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "": 1.0}
 # Twin nets of each comparator, west half first
 TWINS = (("a", "b"), ("p", "q"), ("h", "f"))
+# Twin nets of the amplifier: latch nodes and outputs
+AMP_TWINS = (("sn", "snb"), ("dout", "doutb"))
 
 
 class NetcapsError(Exception):
@@ -41,12 +43,12 @@ def couplings(path):
     return pairs
 
 
-def table(pairs, sides=("bl", "blb")):
+def table(pairs, sides=("bl", "blb"), twins=TWINS):
     """Markdown rows: each twin pair's totals and its coupling to each other, in fF."""
     rows = []
-    for west, east in TWINS:
+    for west, east in twins:
         for side in sides:
-            w, e = f"{west}_{side}", f"{east}_{side}"
+            w, e = (f"{west}_{side}", f"{east}_{side}") if side else (west, east)
             for n in (w, e):
                 if n not in pairs:
                     raise NetcapsError(f"net {n} has no wiring in the netlist")
@@ -56,10 +58,15 @@ def table(pairs, sides=("bl", "blb")):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: netcaps.py EXTRACTED_NETLIST")
-    print(f"netcaps: reading {sys.argv[1]}", file=sys.stderr)
+    args = sys.argv[1:]
+    amplifier = args[:1] == ["--amplifier"]
+    if amplifier:
+        args = args[1:]
+    if len(args) != 1:
+        sys.exit("usage: netcaps.py [--amplifier] EXTRACTED_NETLIST")
+    print(f"netcaps: reading {args[0]}", file=sys.stderr)
     try:
-        print("\n".join(table(couplings(sys.argv[1]))))
+        rows = table(couplings(args[0]), ("",), AMP_TWINS) if amplifier else table(couplings(args[0]))
+        print("\n".join(rows))
     except NetcapsError as e:
         sys.exit(f"netcaps: {e}")

@@ -46,16 +46,16 @@ goes on to the other blocks after a miss. The run below took 3 minutes 43 second
 | crossings-load | `python -m picketcells.load --crossings signoff/crossings.toml` | the bitline load at each crossing's transistors and wiring, held against the load file | build/crossings/bitline_load.md |
 | crossings-detector | `python -m picketcells.crossings detector` | pk_fault_detector: the detector bench at every crossing and locked corner, on signoff's extraction and at the corner's own wiring | build/crossings/pk_fault_detector.md |
 
-Every figure on this page comes from that run at commit 37f5759, except the probes of the last
-pk_sense_amp section, which name their own command, and the pk_fault_detector section, which was
-added later and names its own run.
+Every figure on this page comes from that run at commit 37f5759, except the pk_sense_amp section,
+which was run again for the relaid amplifier, and the pk_fault_detector section, which was added
+later. Those sections name their own runs.
 
 ## Passives and wiring
 A corner's res and cap select the kit's resistor and capacitor model sections. These act on the
 kit's resistor and MIM devices only, and no cell holds one. Signoff also simulates every
 corner on its one nominal extraction. At a crossing that differs from a locked corner only in its
 passives, signoff's own figures therefore repeat that corner's to the last digit (ss_hot_bcs and
-ss_hot both read 226.12 ps, for example).
+ss_hot both read 219.70 ps, for example).
 
 The passives that these cells really have are their wires, so the amplifier and the fault
 detector also run with their wires at each corner's style: wcs is Magic's ngspice(hrhc) style and
@@ -82,12 +82,15 @@ even on the same layout. Each style's resistor network is therefore renamed firs
 piece takes the name of the same terminal of the same device in the nominal pass, and the
 renamed network must join exactly the pieces that the nominal one joins. Where a port is labelled
 at both ends of its track (BL and BLB of pk_fault_detector), the label that names the net in the
-nominal pass is used. The amplifier's wires move as follows:
+nominal pass is used. The amplifier's wires move as follows (`make crossings-amp` at commit
+6a6435a):
 
 | wiring | C of the cell | C of a net pair, least | C of a net pair, most | R of the cell |
 |---|---|---|---|---|
-| wcs | 1.1081 | 1.0833 | 1.1975 | 1.6329 |
-| bcs | 0.8778 | 0.8186 | 0.9242 | 0.5689 |
+| wcs | 1.1083 | 1.0685 | 1.1878 | 1.6309 |
+| bcs | 0.8779 | 0.0000 | 0.9247 | 0.5712 |
+
+The bcs pass drops one net pair of about 1 aF, hence the least ratio of 0.
 
 The resistance moves far more than the capacitance, because the kit's styles move contacts and
 vias most (a Via1 is 2.2 times its nominal resistance at wcs and 0.56 times at bcs, Metal2 1.17
@@ -105,84 +108,130 @@ on the extracted amplifier, and again at the four locked ss and ff corners at th
 The margin of a figure is its distance to the bound as a share of the bound: delay against
 250 ps, each kick against 15 mV, the outputs at the read time against the 10 % and 90 % of VDD
 bounds (as a share of 10 % of VDD), and the losing output's peak against 50 % of VDD. A corner's
-least margin is the least over its figures and both polarities.
+least margin is the least over its figures and both polarities. The tables of this section come
+from `taskset -c 3-7 make crossings-amp` at commit 6a6435a (7 minutes 45 seconds on five cores),
+on the amplifier as relaid for the slow corner at its own wiring (see below).
 
 | corner | kind | VDD V | temp C | wiring | delay ps, nominal wiring | delay ps | kick BL mV | kick BLB mV | read ok | back-to-back ok | least margin % | least at |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | crossing | 1.32 | -40 | wcs | 133.20 | 149.06 | 6.202 | 6.104 | 1 | 1 | 40.4 | delay |
-| ff_hot_lv | crossing | 1.08 | 125 | bcs | 157.42 | 147.61 | 4.895 | 4.878 | 1 | 1 | 41.0 | delay |
-| sf_cold_lv | crossing | 1.08 | -40 | nom | 165.40 | 165.40 | 5.104 | 5.022 | 1 | 1 | 33.8 | delay |
-| sf_hot_lv | crossing | 1.08 | 125 | nom | 184.83 | 184.83 | 4.486 | 4.377 | 1 | 1 | 26.1 | delay |
-| fs_cold_lv | crossing | 1.08 | -40 | nom | 169.13 | 169.13 | 6.230 | 6.144 | 1 | 1 | 32.3 | delay |
-| fs_hot_lv | crossing | 1.08 | 125 | nom | 189.75 | 189.75 | 4.844 | 4.870 | 1 | 1 | 24.1 | delay |
-| ss_cold_bcs | crossing | 1.08 | -40 | bcs | 201.70 | 187.93 | 5.769 | 5.678 | 1 | 1 | 24.8 | delay |
-| ss_hot_bcs | crossing | 1.08 | 125 | bcs | 226.12 | 212.56 | 4.533 | 4.569 | 1 | 1 | 15.0 | delay |
-| ff_cold_wcs | crossing | 1.32 | -40 | wcs | 99.75 | 112.71 | 6.442 | 6.551 | 1 | 1 | 40.2 | losing output |
-| ff_hot_wcs | crossing | 1.32 | 125 | wcs | 125.43 | 138.51 | 5.433 | 5.224 | 1 | 1 | 44.6 | delay |
-| ss_hot | locked | 1.08 | 125 | wcs | 226.12 | 246.04 | 4.662 | 4.509 | 1 | 1 | 1.6 | delay |
-| ss_cold | locked | 1.08 | -40 | wcs | 201.70 | 223.38 | 5.856 | 5.752 | 1 | 1 | 10.6 | delay |
-| ff_hot | locked | 1.32 | 125 | bcs | 125.43 | 117.13 | 6.531 | 6.465 | 1 | 1 | 53.1 | delay |
-| ff_cold | locked | 1.32 | -40 | bcs | 99.75 | 92.17 | 6.153 | 6.163 | 1 | 1 | 41.8 | losing output |
+| ss_cold_hv | crossing | 1.32 | -40 | wcs | 127.69 | 138.15 | 6.303 | 6.168 | 1 | 1 | 44.7 | delay |
+| ff_hot_lv | crossing | 1.08 | 125 | bcs | 154.41 | 146.75 | 4.988 | 4.967 | 1 | 1 | 41.3 | delay |
+| sf_cold_lv | crossing | 1.08 | -40 | nom | 159.88 | 159.88 | 5.185 | 5.070 | 1 | 1 | 36.0 | delay |
+| sf_hot_lv | crossing | 1.08 | 125 | nom | 180.19 | 180.19 | 4.625 | 4.494 | 1 | 1 | 27.9 | delay |
+| fs_cold_lv | crossing | 1.08 | -40 | nom | 162.15 | 162.15 | 6.317 | 6.199 | 1 | 1 | 35.1 | delay |
+| fs_hot_lv | crossing | 1.08 | 125 | nom | 183.96 | 183.96 | 5.013 | 5.057 | 1 | 1 | 26.4 | delay |
+| ss_cold_bcs | crossing | 1.08 | -40 | bcs | 195.00 | 184.51 | 5.835 | 5.725 | 1 | 1 | 26.2 | delay |
+| ss_hot_bcs | crossing | 1.08 | 125 | bcs | 219.70 | 209.10 | 4.565 | 4.610 | 1 | 1 | 16.4 | delay |
+| ff_cold_wcs | crossing | 1.32 | -40 | wcs | 95.36 | 104.20 | 6.307 | 6.149 | 1 | 1 | 35.9 | losing output |
+| ff_hot_wcs | crossing | 1.32 | 125 | wcs | 125.60 | 135.50 | 6.348 | 6.095 | 1 | 1 | 45.8 | delay |
+| ss_hot | locked | 1.08 | 125 | wcs | 219.70 | 233.42 | 4.803 | 4.617 | 1 | 1 | 6.6 | delay |
+| ss_cold | locked | 1.08 | -40 | wcs | 195.00 | 209.36 | 5.944 | 5.808 | 1 | 1 | 16.3 | delay |
+| ff_hot | locked | 1.32 | 125 | bcs | 125.60 | 118.72 | 6.739 | 6.657 | 1 | 1 | 52.5 | delay |
+| ff_cold | locked | 1.32 | -40 | bcs | 95.36 | 89.80 | 6.444 | 6.464 | 1 | 1 | 45.2 | losing output |
 
 Every crossing reads correctly in both polarities and after a read of opposite data, with the
-delay and both kicks inside their limits. The slowest crossing is ss_hot_bcs at 212.56 ps, faster
-than the locked ss_hot because its wires are lighter. The kick stays under 6.6 mV everywhere, so
-no crossing comes near the 10 mV share of the amplifier. On signoff's nominal extraction the
-stretch rows with the 4-section ladder read 6.61 to 13.80 mV at the crossings, the same span as
-at the locked corners. The ladder runs were not repeated with the wires at the corner styles.
+delay and both kicks inside their limits. The slowest crossing is ss_hot_bcs at 209.10 ps. The
+kick stays under 6.8 mV everywhere, within the 10 mV share of the amplifier. On signoff's
+nominal extraction the stretch rows with the 4-section ladder read 7.01 to 15.06 mV (`signoff run`
+on the working tree of commit 6a6435a). The ladder runs were not repeated with the wires at the
+corner styles.
 
 The offset bench then ran over the 40 fixed samples at the crossing of least margin, ss_hot_bcs:
 
 | offset at | wiring | samples | sigma mV, nominal wiring | sigma mV | limit mV | largest abs vos mV |
 |---|---|---|---|---|---|---|
-| ss_hot_bcs | bcs | 40 | 8.94 | 8.98 | 12 | 18.50 |
+| ss_hot_bcs | bcs | 40 | 7.66 | 7.62 | 12 | 15.50 |
 
 ### The locked slow corner at its own wiring
 The tightest case is no crossing but the locked ss_hot corner with its wires at wcs, which signoff
-never simulates. The locked delay row holds there nominally (246.04 ps), with a least margin of
-1.6 %, so the read bench also ran over the 40 fixed samples in both polarities:
+never simulates. The amplifier of step 3 read 246.04 ps there nominally, and 14 of the 80
+fixed-sample reads took longer than 250 ps (slowest 257.44 ps), against 236.97 ps on signoff's
+nominal extraction (`make -k crossings` at commit 37f5759). The relaid amplifier of commit 6a6435a
+meets both the delay row and the repair's aim of at most 235 ps without mismatch:
 
-| read over mismatch at | wiring | runs | not ok | delay ps, nominal wiring | delay ps | limit ps | kick mV |
-|---|---|---|---|---|---|---|---|
-| ss_hot | wcs | 80 | 0 | 236.97 | 257.44 | 250 | 4.864 |
+| read over mismatch at | wiring | runs | not ok | delay ps, nominal wiring | delay ps | delay ps, no mismatch | limit ps | kick mV |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | wcs | 80 | 0 | 232.31 | 246.59 | 233.42 | 250 | 4.967 |
 
-Every sample reads correctly, but 14 of the 80 runs take longer than 250 ps (slowest 257.44 ps,
-sample 17 at dir -1). The project's own row delay_mismatch holds the same runs to 250 ps on
-signoff's nominal extraction, where the slowest is 236.97 ps. This case misses and is not mended
-in this step. It stands as a listed miss in tests/test_crossings.py (an expected failure that
-runs the same 80 reads in CI) and in signoff/pending under delay_mismatch, with a reason that
-starts with 'tool:', because signoff cannot run a corner's wiring.
+tests/test_crossings.py::test_delay_over_mismatch_at_the_slow_corner_with_its_own_wiring runs the
+same 80 reads and the two reads without mismatch in CI. It fails when a read is wrong, when one
+of the 80 takes longer than 250 ps, or when a read without mismatch takes longer than 235 ps.
 
-The probes below show where the time goes and why a wider tail is no cure. They come from
-`build/venv/bin/python benches/study/wiring.py` (run after the crossings above, commit 37f5759),
-which edits the wcs netlist of ss_hot at dir -1 (246.04 ps).
+Most of the old wiring's cost sat in single Via1 and Via2 cuts. The kit's Magic rules give a cut
+9 ohm at the nominal style and 20 ohm at wcs, so the few cuts between the tail switch and the VSS
+pin, and along the tail net, weighed more than all their metal. The relaid cell ("Layout of
+pk_sense_amp") mends this at the cause:
 
-| wires at wcs, but | delay ps | change ps |
-|---|---|---|
-| every resistor at nominal | 234.11 | -11.93 |
-| every capacitor at nominal | 237.64 | -8.40 |
-| the resistors of VSS at nominal | 240.52 | -5.52 |
-| the resistors of tail at nominal | 242.55 | -3.49 |
-| the resistors of VDD at nominal | 244.72 | -1.32 |
-| the resistors of SE at nominal | 245.32 | -0.72 |
-| the resistors of snb at nominal | 245.41 | -0.63 |
+- The tail switch's sources reach the VSS rail on four columns instead of one. sn's and snb's
+  columns (3.68 and 4.32 um) are free below the input pair, so they carry VSS there.
+- The tail switch's row holds two VSS tracks, so each source strip has two Via1 cuts.
+- Each Via2 of tail, VSS, VDD and SE gets a second cut along its column where the neighbouring
+  tracks leave room. Every tail track has two.
+- The output inverters sit under the north edge, so DOUT and DOUTB run 5.0 and 5.6 um to their
+  pins instead of 13.7 and 14.7 um (the generator at commit 7eec913).
+- VDD and VSS tracks lie between the gate tracks of sn and snb and the other tracks of the output
+  and precharge rows, and sn's and snb's columns span the same height, so that the read is not
+  skewed towards one polarity.
 
-Most of the resistance's share sits in the path from the tail switch's sources to the VSS pin and
-from its drains to the sources of the input and latch pairs. Both paths pass single vias where a
-device row's Metal2 track meets a Metal3 column, and the wcs style makes a via 2.2 times more
-resistive.
+The probes below show where the time goes now. They come from
+`build/venv/bin/python benches/study/wiring.py` at commit 6a6435a, which edits the wcs netlist of
+ss_hot at dir -1 (233.42 ps), after the crossings run above. The step-3 amplifier's figures are
+those of the same probe at commit 37f5759.
 
-| tail finger um | tail um | ss_hot wcs delay ps, dir -1 | ff_cold bcs kick mV | fs losing output, most of 80 samples x VDD | fs not ok |
-|---|---|---|---|---|---|
-| 1.1 (as drawn) | 4.4 | 246.04 | 6.16 | 0.440 | 0 |
-| 1.25 | 5.0 | 237.09 | 6.67 | 0.464 | 0 |
-| 1.4 | 5.6 | 230.27 | 7.10 | 0.483 | 0 |
+| wires at wcs, but | delay ps | change ps | change ps, step 3 |
+|---|---|---|---|
+| every resistor at nominal | 226.80 | -6.62 | -11.93 |
+| every capacitor at nominal | 226.14 | -7.28 | -8.40 |
+| the resistors of tail at nominal | 230.89 | -2.53 | -3.49 |
+| the resistors of VSS at nominal | 232.00 | -1.42 | -5.52 |
+| the resistors of VDD at nominal | 232.20 | -1.22 | -1.32 |
+| the resistors of SE at nominal | 232.67 | -0.75 | -0.72 |
+| the resistors of snb at nominal | 232.81 | -0.61 | -0.63 |
 
-A wider tail buys about 9 ps for every 0.6 um, which would bring the slowest sample near 248 ps at
-5.0 um. It also lifts the losing output of the worst fs sample towards the 50 % of VDD at which
-read_50mv fails (0.483 at 5.6 um), and raises the kick. The cure at the cause is less resistance
-in the tail and VSS paths (more vias where the tracks meet the columns). That is a change to the
-amplifier's routing, and this step leaves it open.
+The wiring's resistance now costs 6.62 ps at wcs against 11.93 ps before, and the VSS path's
+share fell from 5.52 to 1.42 ps. The tail net keeps the largest share. Its only column is the
+one at 0.32 um, behind the VDD shield, because a tail column beside BL and BLB put about 4 mV of
+kick on them (docs/postlayout.md).
+
+### The losing output
+A faster amplifier also lets the output on the side that must stay low rise further while both
+latch nodes dip, before the latch has decided. With the relaid wiring and the step-3 output
+stage, the losing output of the worst samples over 40 at ff_cold and fs passed half VDD, so
+read_50mv failed in 3 of 560 runs (a `signoff run` on a working tree before commit 6a6435a).
+The output pull-downs MON_1 and MON_2 were therefore widened from 1.0 um to 1.6 um in two fingers,
+which lowers the output inverters' switching point. `build/venv/bin/python benches/study/outputs.py`
+at commit 6a6435a shows the trade on signoff's extraction, with the pull-downs resized in the
+netlist and their drawn drains and wiring kept. It reads the losing output of nominal reads with
+the differential lowered from 50 mV to 25 mV, which stands in for a mismatch sample whose offset
+works against the read, and the delay at ss_hot with the wires at wcs:
+
+| MON um | losing output / VDD at 25 mV, worst of ff_cold and fs | at | at 50 mV | ss_hot delay ps at wcs wiring, slower direction |
+|---|---|---|---|---|
+| 1 | 0.558 | fs dir +1 | 0.335 | 228.87 |
+| 1.3 | 0.541 | fs dir +1 | 0.319 | 231.12 |
+| 1.6 | 0.525 | fs dir +1 | 0.305 | 233.42 |
+| 1.9 | 0.510 | fs dir +1 | 0.293 | 235.75 |
+
+The same script run on a checkout of commit 7eec913, the step-3 amplifier with its 1.0 um
+pull-downs in one finger, gives this:
+
+| MON um | losing output / VDD at 25 mV, worst of ff_cold and fs | at | at 50 mV | ss_hot delay ps at wcs wiring, slower direction |
+|---|---|---|---|---|
+| 1 | 0.514 | fs dir -1 | 0.308 | 246.04 |
+| 1.3 | 0.495 | fs dir -1 | 0.292 | 248.42 |
+| 1.6 | 0.478 | fs dir -1 | 0.278 | 250.87 |
+| 1.9 | 0.462 | fs dir -1 | 0.264 | 253.38 |
+
+At the same losing output the relaid wiring is about 11 ps faster at the slow corner, but part of
+that gain goes into the pull-downs. The relaid amplifier at 1.6 um reads 0.525 x VDD at 25 mV,
+0.011 x VDD above the step-3 amplifier, so a mismatch sample that works against the read keeps
+slightly less margin against read_50mv than before. A larger pull-down would close that gap but
+would cross the 235 ps aim (0.510 at 235.75 ps for 1.9 um).
+
+Each 0.3 um of pull-down buys about 0.016 x VDD at 25 mV for about 2.3 ps at the slow corner. At
+1.6 um the slow corner keeps 1.6 ps under the 235 ps aim and 3.41 ps under the delay row over the
+80 samples. Over the fixed samples of `signoff run` the losing output peaks at 0.394 x VDD (fs,
+dir +1, sample 39), against 0.44 x VDD for the step-3 amplifier.
 
 ## pk_bitcell_6t
 The study decks ran the chosen sizing (MPD 0.75/0.13, MPG 0.30/0.13, MPU 0.30/0.13 um) on the

@@ -29,7 +29,7 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 
 ## Size
 - Width: 8.000 um.
-- Height: 36.940 um with the sizes of sizes.toml; it follows the sizes.
+- Height: 36.820 um with the sizes of sizes.toml; it follows the sizes.
 
 ## Pins (x in um from the west edge)
 - BL: Metal3 at x 1.16, from the south edge.
@@ -52,12 +52,14 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 
 ## Internal Metal3 columns (x in um)
 - sn at 3.68 and snb at 4.32, mirrored about the cell's middle.
-- sn and snb span only the blocks that hold them (input pair to PMOS latch): 16.9 and 17.3 fF of wiring.
+- sn and snb span only the blocks that hold them (input pair to the output inverters), and both columns run over the same height, from the lower of their first tracks to the higher of their last: 17.57 and 17.51 fF of wiring, 4.86 fF of it between the two (`benches/study/detector/netcaps.py --amplifier` on the extraction of `signoff run` at commit 6a6435a).
 - VSS at 3.26 and 7.26, full height, shield sn from BLB and X_BLB from the cell.
+- VSS also takes 3.68 and 4.32 below sn and snb, from the VSS rail to the input pair, so the tail switch's sources reach the rail on four columns.
 - VDD at 0.74 and 4.74, full height, shield BL and X_BL, and snb.
 - tail at 0.32, from the tail switch to the NMOS latch; VDD at 0.74 shields it from BL.
 - A tail column beside BL and BLB put about 4 mV of kick on them (docs/postlayout.md).
 - sek at 0.32 below tail, from the cancellers to MKPASS; SE at 7.68.
+- DOUT at 1.58 and DOUTB at 2.42 run only from the output inverters to the north edge (5.0 and 5.6 um); DOUT carries 2.59 fF and DOUTB 2.79 fF of wiring (same run).
 - When sizes move a wanted column into use, the generator places that net automatically and prints a note.
 
 ## Blocks, south to north
@@ -66,11 +68,12 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 - MTAIL, one row.
 - Input pair MI_BL, MI_BLB with dummies MD_1, MD_2 at both ends of each row, in pk_sense_amp_ring_input (p+ ring).
 - NMOS latch pair MLN_1, MLN_2 in pk_sense_amp_ring_latch_n (p+ ring).
-- NMOS row: MON_1, MON_2.
-- PMOS row: MOP_1, MPRE_1, MEQ, MPRE_2, MOP_2.
+- PMOS row: MPRE_1, MEQ, MPRE_2.
 - PMOS latch pair MLP_1, MLP_2 in pk_sense_amp_ring_latch_p (n+ ring in NWell).
-- Why this order: MKPASS and MTAIL hold no sn or snb, so they sit below the input pair, outside the span of sn and snb.
-- One NWell covers the PMOS rows and the PMOS latch ring, from the west to the east edge.
+- Output PMOS row: MOP_1, MOP_2.
+- Output NMOS row: MON_1, MON_2 (two fingers each), under the north edge.
+- Why this order: MKPASS and MTAIL hold no sn or snb, so they sit below the input pair, outside the span of sn and snb. The output inverters sit at the top, so DOUT and DOUTB need no long column to their pins.
+- One NWell covers the PMOS row, the PMOS latch ring and the output PMOS row, from the west to the east edge; it ends one block gap below the output NMOS row.
 - The n+ ring ties that NWell to VDD; the p+ rings tie the substrate to VSS; no other taps are needed (LU.a, LU.b: 20 um).
 
 ## Matched pairs
@@ -93,6 +96,10 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 ## Rows
 - A row's diffusions share their south edge; each unit's gates join in one poly bar with one contact per finger, 0.18 um above the tallest diffusion.
 - Each net has one Metal2 track in a row: the nets with most strips run over the diffusion, the rest below it, gates above it.
+- VSS has two tracks in the tail switch's row, so each source strip has two Via1 cuts.
+- In the PMOS row and the output PMOS row the VDD track, and in the output NMOS row the VSS track, is the highest over the diffusion, so it lies between the gate tracks of sn and snb and the other tracks. An sn track beside SE's gate track would couple SE's rising edge into sn more than into snb and skew the read towards one polarity.
+- The Via2 cuts of tail, VSS, VDD and SE come in pairs where the column and the neighbouring tracks leave room: the second cut sits 0.41 um along the column on a Metal2 stub 0.2 um wide, at least 0.21 um from every other Metal2 shape. Every tail track has two cuts.
+- Why: the kit's Magic extraction rules give a Via1 or Via2 cut 9 ohm at the nominal style and 20 ohm at wcs, against 0.088 and 0.103 ohm a square of Metal2 or Metal3, so single cuts set most of the resistance from the tail switch to the VSS pin and along the tail net ("Corner crossings", section The locked slow corner at its own wiring).
 
 ## Sizes
 - picketcells.cells.sense_amp.load_sizes reads [pk_sense_amp.NAME] tables with w_um, l_um and ng (or w and l as '2u'), or a SPICE netlist of the cell.

@@ -24,25 +24,34 @@ order of work builds the part).
 | Second review, case 2: kick budget leaves out the detector's inputs | benches/detector_read.sp puts the amplifier and detector on the same bitlines. After extraction the binding rows fd_kick_bl and fd_kick_blb read at most 8.80 mV at seven corners on the pi (`signoff sim` at commit ad89cbc). On schematic the two together read 13.68 mV at ff_cold, 5.5 mV more than the amplifier alone, just over the detector's 5 mV share ("pk_fault_detector: threshold study, layout and benches", section Kick). | answered on the pi; the ladder reads up to 15.55 mV after extraction (stretch rows) |
 | Second review, case 3: coupling between staggered slices | Rule in the pending row of pk_sense_tile: an own bench on the extracted tile, all slices firing, both neighbour data values. | later |
 | Second review, case 4: no minimum SE-low time | benches/backtoback.sp reads the opposite value first, keeps SE low 400 ps (docs/interface.md), then reads 50 mV; own row read_after_opposite holds it at seven corners after extraction; tests/test_backtoback_bench.py. | answered |
-| R1 a met row cannot return to the pending list | Step 2 changed the precharge level, the cancellers and the tail, and kept every met row met after extraction: delay 226.4 ps, kick 9.05 mV, read_50mv 560 of 560, read_after_opposite at every corner ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). offset_sigma left signoff/pending once met (9.26 mV), and the own row delay_mismatch became binding once met (237.2 ps, the slowest of 160 samples). Step 3 changed the bitline load and the benches' bitline drive and kept them all met: delay 226.12 ps, kick 6.21 mV, read_50mv 560 of 560, offset_sigma 9.22 mV, delay_mismatch 236.97 ps, read_after_opposite at every corner (same document, section Step 3). bitcell_width left signoff/pending once met. | answered for steps 2 and 3; every later step must hold it |
+| R1 a met row cannot return to the pending list | Step 2 changed the precharge level, the cancellers and the tail, and kept every met row met after extraction: delay 226.4 ps, kick 9.05 mV, read_50mv 560 of 560, read_after_opposite at every corner ("pk_sense_amp after extraction: closing the delay", section Step 2: point h1). offset_sigma left signoff/pending once met (9.26 mV), and the own row delay_mismatch became binding once met (237.2 ps, the slowest of 160 samples). Step 3 changed the bitline load and the benches' bitline drive and kept them all met: delay 226.12 ps, kick 6.21 mV, read_50mv 560 of 560, offset_sigma 9.22 mV, delay_mismatch 236.97 ps, read_after_opposite at every corner (same document, section Step 3). bitcell_width left signoff/pending once met. The repair of D3 relaid the amplifier and widened MON and kept them all met: delay 219.70 ps, kick 6.53 mV, read_50mv 560 of 560, offset_sigma 8.05 mV, delay_mismatch 232.31 ps, read_after_opposite at every corner, and the fd_ rows with the detector (fd_kick at most 8.65 mV); `signoff run signoff/readpath.toml -j 4` on the working tree just before commit 6a6435a, whose GDS is the same. | answered for steps 2, 3 and 4 and the repair of D3; every later step must hold it |
 | R2 removing the DC path can cost the delay and kick rows | Schematic study ("pk_sense_amp: schematic sizing study", section The DC path while SE is high, benches/study/dcpath.py). A source-side cut (dc1), a drain-side cut (dc2) and a cut of both inputs by NOR(DOUT, DOUTB) (dc3), each with its own canceller, all remove the path (at most 2.1 uA), but cost 60 to 90 ps at ss_hot on schematic and raise the offset sigma to 14 to 19 mV. A 12 um tail buys back the delay but not the kick, the offset or the reads at ff_cold. No candidate was taken to layout, and the topology stays. | open: i_hold stays a stretch row, missed at every corner (285 to 852 uA after extraction), with the attempts recorded |
 | R3 the detector needs half the amplifier's offset | Same document, section Pass rule: with one device group's mismatch at a time (14 samples at tt), the inputs carry 9.5 mV of the sigma and the NMOS latch 10.9 mV. The inputs keep the 0.5 um2 that the kick row allows (now 2.0 / 0.25 um, for speed). The back-to-back part of R3 is answered: after opposite data and 400 ps of SE low, the second read's threshold at ss_cold and ff_hot matches the first within 1 mV on schematic. | open: offset cancellation or inputs whose channel does not switch are needed |
 | R4 CI outgrows 60 minutes once the slice and faults land | "CI time", section Step 2: run count through the last step. A slice-size read run takes about 2.9 s on one core. Through step 10 the count is 108.7 core-minutes, 57 minutes on two cores, and through step 11 about 218 core-minutes, because the array test alone costs about 109. Four savings listed there bring step 10 to 70.2 core-minutes. An extracted amplifier-and-detector run of the redesigned detector takes about 10 s on one core, so the slice's 868 read runs alone would cost about 145 core-minutes ("CI time", section Step 4, the redesigned detector). | open: over 100 core-minutes from step 5 unless the slice's run time or run count comes down; the array needs its own timing |
 | R5 load and precharge level settled after the rows that depend on them | The precharge level is fixed at VDD by a sweep on the extracted amplifier ("pk_sense_amp: schematic sizing study", section Precharge level), and sizes.toml feeds it to every bench through benches/bitline_load.spice. In step 3 pk_bitcell_6t is drawn, signed off (DRC, LVS, extraction, LEF, width) and extracted, and picketcells/load.py computes the load from its extracted access device and wire, with the resistance and wiring corners from a three-cell stack ("Bitline load"). cbl_min rose from 258.7 fF to 416.1 fF, so the kick fell (6.21 mV), and every met row stayed met. The bitline bench (benches/bitline.sp) holds the load file within 0.001 % in C at seven corners (tests/test_bitline_bench.py). The sizing faults' width scaling comes in step 6. | answered for the precharge level and the load; the fault scaling in step 6 |
-| C1 corner crossings never in the plan | signoff/crossings.toml defines ten crossings (slow and cold at high supply, fast and hot at low supply, sf and fs at both temperatures at low supply, ss with bcs and ff with wcs passives at both temperatures), and `make -k crossings` runs them outside CI ("Corner crossings"). pk_sense_amp: read and back-to-back benches at every crossing after extraction, with its wires moved to each crossing's wiring style from signoff's own two Magic passes; offset over 40 samples at ss_hot_bcs, the crossing of least margin (8.98 mV). pk_bitcell_6t: read SNM, hold SNM, write margin and read current at every crossing (least write margin 19.5 % of VDD at sf_cold_lv, least read SNM 18.3 % at ff_hot_wcs); the bitline bench at the four passives crossings; the load at each crossing's wiring inside the bench's bounds. pk_fault_detector: the detector bench at every crossing and locked corner, on signoff's extraction and at each corner's own wiring, 12.75 to 45.25 mV with both comparators deciding everywhere; least margin 3.75 mV above the held bitline's kick at ff_cold_wcs (tests/test_detector_crossings.py). No crossing fails. The locked ss_hot corner with its own wcs wiring, which signoff never simulates, misses delay over mismatch (14 of 80 samples over 250 ps, slowest 257.44 ps). tests/test_crossings.py, tests/test_bitcell_crossings.py and tests/test_load_crossings.py hold the readers, pickers, wiring edit and bound checks. | answered for the crossings of pk_sense_amp, pk_bitcell_6t and pk_fault_detector; open for ss_hot at its own wiring (listed miss, 'tool:' row under delay_mismatch); each later block adds its table, and unbuilt:study:crossings stays pending until the last one |
+| C1 corner crossings never in the plan | signoff/crossings.toml defines ten crossings (slow and cold at high supply, fast and hot at low supply, sf and fs at both temperatures at low supply, ss with bcs and ff with wcs passives at both temperatures), and `make -k crossings` runs them outside CI ("Corner crossings"). pk_sense_amp: read and back-to-back benches at every crossing after extraction, with its wires moved to each crossing's wiring style from signoff's own two Magic passes; offset over 40 samples at ss_hot_bcs, the crossing of least margin (8.98 mV for the step-3 amplifier, 7.62 mV for the amplifier relaid in the repair of D3). pk_bitcell_6t: read SNM, hold SNM, write margin and read current at every crossing (least write margin 19.5 % of VDD at sf_cold_lv, least read SNM 18.3 % at ff_hot_wcs); the bitline bench at the four passives crossings; the load at each crossing's wiring inside the bench's bounds. pk_fault_detector: the detector bench at every crossing and locked corner, on signoff's extraction and at each corner's own wiring, 12.75 to 45.25 mV with both comparators deciding everywhere; least margin 3.75 mV above the held bitline's kick at ff_cold_wcs (tests/test_detector_crossings.py). No crossing fails. The locked ss_hot corner with its own wcs wiring, which signoff never simulates, missed delay over mismatch (14 of 80 samples over 250 ps, slowest 257.44 ps) until the repair of D3 (slowest 246.59 ps). tests/test_crossings.py, tests/test_bitcell_crossings.py and tests/test_load_crossings.py hold the readers, pickers, wiring edit and bound checks. | answered for the crossings of pk_sense_amp, pk_bitcell_6t and pk_fault_detector, and for ss_hot at its own wiring since the repair of D3; each later block adds its table, and unbuilt:study:crossings stays pending until the last one |
 | C2 a named layout target fails on a fresh clone | Every GDS rule names its generated sizes file outright, and the extracted bitcell its limits file; tests/test_make.py plans each file target with `make -n` on a fresh copy (the sizes step comes first) and builds one GDS for real in a clean folder; each generator run alone still names a missing sizes file (tests/test_layout.py). | answered |
+| D3 the amplifier misses delay over mismatch at ss_hot with its wires at wcs | The amplifier was relaid at its cause (commit 6a6435a, "Layout of pk_sense_amp"): the tail switch's sources reach the VSS rail on four columns, its row holds two VSS tracks, the Via2 cuts of tail, VSS, VDD and SE come in pairs where they fit, and the output inverters sit under the north edge. MON_1 and MON_2 were widened to 1.6 um to keep the losing output's margin. At ss_hot with the wires at wcs the read takes 233.42 ps without mismatch and at most 246.59 ps over the 80 fixed samples, none wrong (`make crossings-amp` at commit 6a6435a; "Corner crossings", section The locked slow corner at its own wiring). tests/test_crossings.py runs the same reads in CI as an ordinary test, and the 'tool:' row under delay_mismatch is dropped. | answered |
 
 ## Listed misses and known weaknesses
 - tests/test_pi_ladder.py::test_pi_kick_holds fails and stays in as an expected failure (strict):
   the pi reads a 20 ps kick 53 % low against a 32-section ladder on the drawn load (docs/load.md).
-- With a 4-section ladder in place of the pi the amplifier kicks up to 13.80 mV (ff_hot, BL),
-  under the 15 mV of the rows but over the amplifier's 10 mV share at five corners (stretch rows
-  kickback_bl_ladder, kickback_blb_ladder).
-- offset_sigma_stretch (7 mV) is missed: 9.22 mV over the 40 fixed seeds on the drawn load (9.26 mV
-  in step 2), and 8.30 mV over seeds 41 to 120 of the same netlist in step 2
-  (benches/study/offset_seeds.py).
-- The losing output peaks at 0.44 x VDD in the worst mismatch sample (fs), against the 0.5 x VDD
-  at which read_50mv fails. A larger tail or a higher precharge level would eat this margin.
+- With a 4-section ladder in place of the pi the amplifier kicks up to 15.06 mV (ff_hot, BL, dir
+  +1) since the repair of D3, against 13.80 mV before. That is over the amplifier's 10 mV share at
+  most corners and over the 15 mV of the pi rows at ff_hot (stretch rows kickback_bl_ladder,
+  kickback_blb_ladder, which gate nothing). The faster tail of the relaid amplifier sharpens the
+  kick, which the pi reads low (docs/load.md).
+- offset_sigma_stretch (7 mV) is missed: 8.05 mV over the 40 fixed seeds since the repair of D3,
+  9.22 mV on the drawn load of step 3 (9.26 mV in step 2), and 8.30 mV over seeds 41 to 120 of the
+  step-2 netlist (benches/study/offset_seeds.py). The worst samples of the read differ between the
+  two layouts (dir -1 before, dir +1 now), so part of the change from 9.22 mV may come from how each
+  fixed sample falls on the newly extracted devices rather than from the layout.
+- The losing output peaks at 0.394 x VDD in the worst of the fixed mismatch samples (fs, dir +1,
+  sample 39; 0.44 x VDD before the repair of D3), against the 0.5 x VDD at which read_50mv fails.
+  With the differential lowered to 25 mV the relaid amplifier's losing output reaches 0.525 x VDD
+  at fs, against 0.514 x VDD for the step-3 amplifier, so a sample whose offset works against the
+  read keeps slightly less margin than before ("Corner crossings", section The losing output). A
+  larger tail, a faster output stage or a higher precharge level would eat this margin.
 - i_hold (own stretch row, at most 10 uA) is missed at every corner: 285 to 851 uA.
 - The offset bench reads an offset within 1 mV of either end of its +-64 mV range as not
   bracketed, and prints no vos_mv there.
@@ -56,14 +65,9 @@ order of work builds the part).
   Magic's low-C and high-R wiring styles at the ff and ss corners, so the bitline bench is compared
   with the file's nominal-wire figures, not with cbl_min and cbl_max.
 - Signoff simulates every corner on one nominal extraction, and the corners' res and cap act only on
-  the kit's resistor and capacitor devices, which no cell holds. With pk_sense_amp's wires moved to
-  the wcs style, the locked ss_hot corner reads 246.04 ps nominal, and 14 of its 80 fixed-sample
-  reads take longer than 250 ps (slowest 257.44 ps), where signoff's delay_mismatch reads 236.97 ps
-  ("Corner crossings", section The locked slow corner at its own wiring).
-  tests/test_crossings.py::test_delay_over_mismatch_at_the_slow_corner_with_its_own_wiring is an
-  expected failure (strict), and signoff/pending holds the case under delay_mismatch with a 'tool:'
-  reason. A wider tail trades the losing output's margin at fs for the delay; the cure at the cause
-  is less via resistance in the tail and VSS paths, which this step leaves open.
+  the kit's resistor and capacitor devices, which no cell holds. The amplifier's delay over mismatch
+  at ss_hot with its own wcs wiring is therefore held by tests/test_crossings.py in CI, not by
+  signoff. It reads at most 246.59 ps over the 80 fixed samples, 3.41 ps under the limit.
 - pk_bitcell_6t's read and write margins are from the schematic study without parasitics, and
   over mismatch only for the read SNM at tt ("pk_bitcell_6t: sizing, layout and extraction",
   section Not run).
