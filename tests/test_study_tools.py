@@ -1,4 +1,5 @@
 """Study tools."""
+import importlib
 import subprocess
 import sys
 from pathlib import Path
@@ -131,13 +132,12 @@ def test_wiring_sums_refuse_a_missing_netlist_or_net(tmp_path):
     assert result.returncode != 0 and "net b_bl has no wiring" in result.stderr
 
 
-def wiring_module():
+def study_module(name):
     sys.path.insert(0, str(STUDY))
     try:
-        import wiring
+        return importlib.import_module(name)
     finally:
         sys.path.remove(str(STUDY))
-    return wiring
 
 
 def finger(name, gate, width="1.1u"):
@@ -146,7 +146,7 @@ def finger(name, gate, width="1.1u"):
 
 def test_the_wiring_probe_finds_the_tail_fingers_by_gate_and_width():
     print("study: tail fingers of an extracted netlist", flush=True)
-    wiring = wiring_module()
+    wiring = study_module("wiring")
     text = "\n".join([finger("X3", "SE"), finger("X8", "SE"), finger("X40", "SE"), finger("X41", "SE"),
                       finger("X5", "SE", "0.75u"), finger("X6", "VDD")]) + "\n"
     wide = wiring.tail_fingers(text, 1.25)
@@ -155,19 +155,10 @@ def test_the_wiring_probe_finds_the_tail_fingers_by_gate_and_width():
 
 @pytest.mark.parametrize("count", [3, 5])
 def test_the_wiring_probe_refuses_another_number_of_tail_fingers(count):
-    wiring = wiring_module()
+    wiring = study_module("wiring")
     text = "\n".join(finger(f"X{k}", "SE") for k in range(count)) + "\n"
     with pytest.raises(wiring.x.CrossingError, match=f"found {count} tail fingers"):
         wiring.tail_fingers(text, 1.25)
-
-
-def outputs_module():
-    sys.path.insert(0, str(STUDY))
-    try:
-        import outputs
-    finally:
-        sys.path.remove(str(STUDY))
-    return outputs
 
 
 def device(name, drain, model="sg13_lv_nmos", width="0.8u"):
@@ -176,7 +167,7 @@ def device(name, drain, model="sg13_lv_nmos", width="0.8u"):
 
 def test_the_output_study_finds_the_pull_downs_by_net_and_model():
     print("study: output pull-downs of an extracted netlist", flush=True)
-    outputs = outputs_module()
+    outputs = study_module("outputs")
     text = "\n".join([device("X2", "DOUT"), device("X9", "DOUT"), device("X11", "DOUTB"), device("X30", "DOUTB"),
                       device("X4", "DOUT", "sg13_lv_pmos"), device("X5", "sn")]) + "\n"
     wide = outputs.pull_downs(text, 1.0, 1.6, 2)
@@ -187,14 +178,14 @@ def test_the_output_study_finds_the_pull_downs_by_net_and_model():
 
 @pytest.mark.parametrize("count", [3, 5])
 def test_the_output_study_refuses_another_number_of_pull_downs(count):
-    outputs = outputs_module()
+    outputs = study_module("outputs")
     text = "\n".join(device(f"X{k}", "DOUT") for k in range(count)) + "\n"
     with pytest.raises(outputs.x.CrossingError, match=f"found {count} output pull-down fingers"):
         outputs.pull_downs(text, 1.0, 1.6, 2)
 
 
 def test_the_output_study_reads_the_drawn_pull_downs(tmp_path):
-    outputs = outputs_module()
+    outputs = study_module("outputs")
     assert outputs.drawn() == (1.6, 2)
     sizes = tmp_path / "sizes.toml"
     entry = '[pk_sense_amp.{}]\nkind = "nmos"\nw_um = {}\nl_um = 0.13\nng = {}\n'
@@ -212,7 +203,7 @@ def test_the_output_study_reads_the_drawn_pull_downs(tmp_path):
 
 
 def test_the_output_study_sets_the_differential_once():
-    outputs = outputs_module()
+    outputs = study_module("outputs")
     deck = "* read\n.param dir=1\n.param dvin=0.05\n.param vpre={vdd}\n"
     assert ".param dvin=0.025\n" in outputs.with_dvin(deck, 0.025)
     with pytest.raises(outputs.x.CrossingError, match="2 '.param dvin' lines"):

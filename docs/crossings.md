@@ -212,8 +212,9 @@ works against the read, and the delay at ss_hot with the wires at wcs:
 | 1.6 | 0.525 | fs dir +1 | 0.305 | 233.42 |
 | 1.9 | 0.510 | fs dir +1 | 0.293 | 235.75 |
 
-The same script run on a checkout of commit 7eec913, the step-3 amplifier with its 1.0 um
-pull-downs in one finger, gives this:
+The script as of commit 5d396db, which reads the drawn pull-downs from sizes.toml and computes as
+before, gives this on a checkout of commit 7eec913, the step-3 amplifier with its 1.0 um
+pull-downs in one finger:
 
 | MON um | losing output / VDD at 25 mV, worst of ff_cold and fs | at | at 50 mV | ss_hot delay ps at wcs wiring, slower direction |
 |---|---|---|---|---|
