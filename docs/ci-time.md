@@ -300,3 +300,31 @@ In that run the detector bench read 21.75 to 31.75 mV (BL) and 25.75 to 41.75 mV
 against the figures of "pk_fault_detector: threshold study, layout and benches" (section After
 extraction) comes from Magic's extraction, which differs slightly from run to run ("Corner
 crossings", section pk_fault_detector).
+
+## Repair: the slow corner at its own wiring (commit 5d396db)
+The repair adds no run to signoff. pytest runs the 80 fixed-sample reads at ss_hot with the
+amplifier's wires at wcs as an ordinary test, as it ran them as an expected failure before, plus
+the two reads without mismatch.
+
+The whole CI run at commit 5d396db (a clean clone with a copy of shared/ beside it,
+`CI=true taskset -c 0,1 bash .ci/run` under `env -i` and `/usr/bin/time -v`) took 2621 s wall on
+2 cores (43.7 minutes) and 78.8 core-minutes of user and system time, with signoff spec at 1849 s
+and pytest at 687 s (387 passed, 1 expected failure). That is within the 60 minutes and
+100 core-minutes of the budget, but 1.7 times the 1528 s of section Step 4, the redesigned
+detector.
+
+The machine of this run is slower, not the layout. Each deck below was run three times alone on
+core 7 of that machine (`taskset -c 7 ngspice -b run.sp` in a copy of the run folder, with
+signoff's .spiceinit and `set num_threads=1`), with nothing else running:
+
+| deck | wall s | netlist |
+|---|---|---|
+| read, ss_hot dir +1 | 2.40 to 3.58 | the step-3 amplifier (commit 7eec913), from `signoff sim signoff/readpath.toml read --corner ss_hot` |
+| read, ss_hot dir +1 | 2.08 to 2.89 | the relaid amplifier, from the CI run above |
+| detector_read, ff_cold dir +1 | 15.89 to 17.27 | the relaid amplifier and pk_fault_detector, from the CI run above |
+| detector_read, ff_cold dir +1 | 15.99 to 17.79 | the same deck with the step-3 amplifier's extracted subcircuit in place of the relaid one |
+
+The two amplifiers run equally fast, and the detector_read deck that took 9.8 s on the machine of
+step 4 takes about 16 to 17 s here with either amplifier. The run count of section Step 2 and the
+slice's budget of 2.0 s a read run (review D5) assume the faster machine, so the count through
+step 10 must be taken again from a timed run on the machine that step 4c and step 5 run on.
