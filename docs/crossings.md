@@ -188,8 +188,8 @@ those of the same probe at commit 37f5759.
 | the resistors of SE at nominal | 232.67 | -0.75 | -0.72 |
 | the resistors of snb at nominal | 232.81 | -0.61 | -0.63 |
 
-The wiring's resistance now costs 6.62 ps at wcs against 11.93 ps before, and the VSS path's
-share fell from 5.52 to 1.42 ps. The tail net keeps the largest share. Its only column is the
+The wcs style's extra resistance now costs 6.62 ps against 11.93 ps before, and the VSS path's
+share of it fell from 5.52 to 1.42 ps. The tail net keeps the largest share. Its only column is the
 one at 0.32 um, behind the VDD shield, because a tail column beside BL and BLB put about 4 mV of
 kick on them (docs/postlayout.md).
 
@@ -231,8 +231,9 @@ would cross the 235 ps aim (0.510 at 235.75 ps for 1.9 um).
 
 Each 0.3 um of pull-down buys about 0.016 x VDD at 25 mV for about 2.3 ps at the slow corner. At
 1.6 um the slow corner keeps 1.6 ps under the 235 ps aim and 3.41 ps under the delay row over the
-80 samples. Over the fixed samples of `signoff run` the losing output peaks at 0.394 x VDD (fs,
-dir +1, sample 39), against 0.44 x VDD for the step-3 amplifier.
+80 samples. Over the fixed samples of signoff's read_50mv row the losing output peaks at
+0.394 x VDD (fs, dir +1, sample 39, in the CI run at commit 5d396db), against 0.44 x VDD for the
+step-3 amplifier.
 
 ## pk_bitcell_6t
 The study decks ran the chosen sizing (MPD 0.75/0.13, MPG 0.30/0.13, MPU 0.30/0.13 um) on the

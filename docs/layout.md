@@ -97,7 +97,7 @@ Built by `make tech gds lef` (mk/layout.mk); every figure below is for the sizes
 - A row's diffusions share their south edge; each unit's gates join in one poly bar with one contact per finger, 0.18 um above the tallest diffusion.
 - Each net has one Metal2 track in a row: the nets with most strips run over the diffusion, the rest below it, gates above it.
 - VSS has two tracks in the tail switch's row, so each source strip has two Via1 cuts.
-- In the PMOS row and the output PMOS row the VDD track, and in the output NMOS row the VSS track, is the highest over the diffusion, so it lies between the gate tracks of sn and snb and the other tracks. An sn track beside SE's gate track would couple SE's rising edge into sn more than into snb and skew the read towards one polarity.
+- The VDD track of the PMOS row and of the output PMOS row, and the VSS track of the output NMOS row, take the highest place over the diffusion, so each lies between the gate tracks of sn and snb and the row's other tracks. An sn track beside SE's gate track would couple SE's rising edge into sn more than into snb and skew the read towards one polarity.
 - The Via2 cuts of tail, VSS, VDD and SE come in pairs where the column and the neighbouring tracks leave room: the second cut sits 0.41 um along the column on a Metal2 stub 0.2 um wide, at least 0.21 um from every other Metal2 shape. Every tail track has two cuts.
 - Why: the kit's Magic extraction rules give a Via1 or Via2 cut 9 ohm at the nominal style and 20 ohm at wcs, against 0.088 and 0.103 ohm a square of Metal2 or Metal3, so single cuts set most of the resistance from the tail switch to the VSS pin and along the tail net ("Corner crossings", section The locked slow corner at its own wiring).
 

@@ -38,7 +38,7 @@ order of work builds the part).
   the pi reads a 20 ps kick 53 % low against a 32-section ladder on the drawn load (docs/load.md).
 - With a 4-section ladder in place of the pi the amplifier kicks up to 15.06 mV (ff_hot, BL, dir
   +1) since the repair of D3, against 13.80 mV before. That is over the amplifier's 10 mV share at
-  most corners and over the 15 mV of the pi rows at ff_hot (stretch rows kickback_bl_ladder,
+  five corners (all but ss_hot and ss_cold) and over the 15 mV of the pi rows at ff_hot (stretch rows kickback_bl_ladder,
   kickback_blb_ladder, which gate nothing). The faster tail of the relaid amplifier sharpens the
   kick, which the pi reads low (docs/load.md).
 - offset_sigma_stretch (7 mV) is missed: 8.05 mV over the 40 fixed seeds since the repair of D3,
