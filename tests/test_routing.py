@@ -168,3 +168,15 @@ def test_unmatched_nets_keep_their_own_spans(tech):
     router.prefer("snb", [tech.column_x(9)])
     placed, _ = router.route(Drawing("apart"))
     assert placed["sn"][0][1:] == (3000 - 145, 6000 + 145) and placed["snb"][0][1:] == (2000 - 145, 5000 + 145)
+
+
+def test_a_metal4_column_keeps_one_cut_on_its_pad(tech):
+    print("router: Via2 under a Metal4 column's pad", flush=True)
+    router = Router(tech, 8000, 8000, upper=[tech.column_x(0)])
+    router.add_tracks([Track("tail", 2000, [2000]), Track("tail", 5000, [2000])])
+    router.lift("tail", [tech.column_x(0)])
+    router.double_cuts("tail")
+    dw = Drawing("lifted")
+    router.route(dw)
+    assert ("tail", tech.column_x(0)) in router.metal4
+    assert sorted((b[2] + b[4]) // 2 for b in dw.boxes if b[0] == "Via2.drawing") == [2000, 5000]

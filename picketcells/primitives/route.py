@@ -324,6 +324,8 @@ class Router:
                     reach = [min(reach, key=lambda c: abs(c[0] - mid))]
                 if cols and not reach:
                     raise LayoutError("track of %s at y %.3f um reaches none of its columns" % (net, t.y / 1000))
+                # A Metal4 column's via lands on a short Metal3 pad, which has no room for a second cut.
+                single = [(net, c[0]) in self.metal4 for c in reach]
                 reach = [(self._via_x(net, c[0], t.y),) + tuple(c[1:]) for c in reach]
                 xs = list(t.xs) + [c[0] for c in reach]
                 x1, x2 = min(xs) - END, max(xs) + END
@@ -331,14 +333,14 @@ class Router:
                     grow = (M2_MIN_LEN - (x2 - x1) + 9) // 10 * 5
                     x1, x2 = x1 - grow, x2 + grow
                 metal2.append((net, (x1, t.y - 100, x2, t.y + 100)))
-                cuts += [(net, c, t.y, len(metal2) - 1) for c in reach]
+                cuts += [(net, c, t.y, len(metal2) - 1, one) for c, one in zip(reach, single)]
         for i, (_, box) in enumerate(metal2):
             dw.box("Metal2.drawing", *box)
-            for _, c, y, _ in (cut for cut in cuts if cut[3] == i):
+            for _, c, y, _, _ in (cut for cut in cuts if cut[3] == i):
                 dw.box("Via2.drawing", c[0] - VIA_HALF, y - VIA_HALF, c[0] + VIA_HALF, y + VIA_HALF)
         metal2 += [(net, (0, y1, self.width, y2)) for net, (y1, y2) in self.rails.items()]
-        for net, c, y, own in cuts:
-            if net in self.doubled:
+        for net, c, y, own, one in cuts:
+            if net in self.doubled and not one:
                 self._second_cut(net, c, y, own, metal2, dw)
         for net, (y1, y2) in self.rails.items():
             y = (y1 + y2) // 2
