@@ -7,7 +7,6 @@ from multiprocessing import Pool
 import fd
 import kick
 import study
-import try1
 
 
 def resized(sizes):
@@ -30,7 +29,7 @@ def kk(a):
 
 def th(a):
     sizes, corner = a
-    return fd.run(resized(sizes), try1.HERE / "th.sp", corner, None, {"side": 1}).get("th_mv")
+    return fd.run(resized(sizes), study.HERE / "th.sp", corner, None, {"side": 1}).get("th_mv")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ from multiprocessing import Pool
 from pathlib import Path
 
 import fd
-import try1
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs"]

@@ -5,7 +5,7 @@ from multiprocessing import Pool
 
 import fd
 import resize
-import try1
+import study
 import wired
 
 PAIRS = [("p", "q"), ("a", "b"), ("f", "h")]
@@ -25,7 +25,7 @@ CAPS = symmetric(wired.CAPS)
 
 def th(a):
     sizes, corner, side = a
-    return fd.run(wired.with_wiring(resize.resized(sizes), CAPS), try1.HERE / "th.sp", corner, None, {"side": side}).get("th_mv")
+    return fd.run(wired.with_wiring(resize.resized(sizes), CAPS), study.HERE / "th.sp", corner, None, {"side": side}).get("th_mv")
 
 
 if __name__ == "__main__":

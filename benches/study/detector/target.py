@@ -5,7 +5,7 @@ from multiprocessing import Pool
 
 import fd
 import resize
-import try1
+import study
 import wired
 
 # seb and sed keep the figures they had as shared nets, now on each comparator's own pair
@@ -21,7 +21,7 @@ def caps(scale=1.0):
 
 def th(a):
     sizes, corner, side, scale = a
-    return fd.run(wired.with_wiring(resize.resized(sizes), caps(scale)), try1.HERE / "th.sp", corner, None, {"side": side}).get("th_mv")
+    return fd.run(wired.with_wiring(resize.resized(sizes), caps(scale)), study.HERE / "th.sp", corner, None, {"side": side}).get("th_mv")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from multiprocessing import Pool
 
 import fd
 import resize
-import try1
+import study
 
 SKIP = {"VSS", "VDD", "X_DOUT", "X_DOUTB", "X_ISVALID", "X_BL", "X_BLB", "SE", "VPRE", "BL", "BLB", "ISVALID"}
 
@@ -38,7 +38,7 @@ CAPS = {n: c * 1e-15 for n, c in json.loads(FIRST.read_text()).items()}
 
 def th(a):
     sizes, corner, side = a
-    return fd.run(with_wiring(resize.resized(sizes), CAPS), try1.HERE / "th.sp", corner, None, {"side": side}).get("th_mv")
+    return fd.run(with_wiring(resize.resized(sizes), CAPS), study.HERE / "th.sp", corner, None, {"side": side}).get("th_mv")
 
 
 if __name__ == "__main__":

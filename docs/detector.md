@@ -17,7 +17,8 @@ which asks the same over 40 mismatch samples, is not met (see Pass rule).
 Unless a section says otherwise, the figures come from schematic runs of
 netlist/pk_fault_detector.spice on the kit's models, made with the scripts in
 benches/study/detector/ on the working tree of this step. The bench and harness are
-benches/study/detector/th.sp and fd.py; each script's name is given with its figures.
+benches/study/detector/th.sp and fd.py; each script's name is given with its figures. A script named
+with a commit has since been removed from the folder, and git keeps it at that commit.
 
 ## Ports
 | pin | direction | place | function |
@@ -47,8 +48,8 @@ The kick of the inputs is cancelled by two sets of small NMOS devices on the bit
 (MKS, MKR and MKE, MKF). The first set is released by u, an inverter of t with a high switching
 point, so it follows the input's channel as it forms. The second is released by sed, which
 leads it. With the earlier 2.0 / 0.5 um inputs on the detector alone at ff_cold, either set alone
-left a peak of more than 20 mV on the bitline and the two together 14.5 mV (split.py, kick.py).
-kgrid.py sized the two sets for the inputs of the cell.
+left a peak of more than 20 mV on the bitline and the two together 14.5 mV (split.py and kick.py
+at commit 29af088). kgrid.py of the same commit sized the two sets for the cell's inputs of that time.
 
 The output form is the architecture's. F = not b and H = not a rest low while SE is low, because
 a and b are precharged high, and exactly one of them rises when the latch resolves. An AOI22 and
@@ -87,13 +88,13 @@ not kept; the others name their scripts.
 - A comparator with the inputs' sources on VSS and the tail moved to their drains (the "drain"
   variant in fd.py) kicked only 4.5 mV at ff_cold and spread only 22.5 to 30.5 mV over the
   corners, but its inputs work in the triode region, where their current mismatch counts at the
-  full overdrive, and 9 of 16 samples at tt did not change their decision between 0 and 128 mV (dvar.py).
+  full overdrive, and 9 of 16 samples at tt did not change their decision between 0 and 128 mV (dvar.py at commit 29af088).
 - A comparator fired from VDD through a header, with its nodes reset low and its inputs' channels
   always formed (the "header" variant), kicked only 2 mV, but its latch sat at half VDD for up to
-  a nanosecond and its threshold ranged from 13.5 to 67.5 mV over the corners (hvar.py).
+  a nanosecond and its threshold ranged from 13.5 to 67.5 mV over the corners (hvar.py at commit 29af088).
 - The first PMOS step capacitor sat in its own NWell tied to seb. A PMOS in the common VDD well,
   inverted by seb, gives a similar corner spread at 4.0 um (15 mV, against 18 mV), so the cell
-  needs one well (mcvar.py).
+  needs one well (mcvar.py at commit 29af088).
 - Back-to-back reads at ss_cold first read 36 mV high after opposite data, because t and the
   latch nodes had not been reset in the 400 ps of SE low. MPT and MEQ were added. On the cell as
   drawn, a read after either bitline fell matches a single read within 1 mV at ss_cold and ff_hot
@@ -197,7 +198,7 @@ The inputs are 0.5 um2 each because the kick row allows no more. With 1.0 um2 in
 detector together kick 15.7 mV at ff_cold on schematic, against the 15 mV limit, and the
 thresholds barely move (16.5 mV at ss_cold, 28.5 mV at ff_hot). These figures come from
 resize.py on the tree at 685c47e with the study scripts as committed in b9c0a82. With the earlier
-1.0 / 0.5 um inputs, no canceller sizing of kgrid.py brought the kick below 10.7 mV at ff_cold.
+1.0 / 0.5 um inputs, no canceller sizing of kgrid.py (commit 29af088) brought the kick below 10.7 mV at ff_cold.
 The conflict of the design review (finding R3) therefore stands: a passing comparator needs an
 offset that its input area cannot give within the kick budget, and a next attempt needs offset
 cancellation or inputs whose channel does not switch.
