@@ -160,6 +160,36 @@ def idle(job):
                 **{k: r[k] for k in ("i_bias_ua", "v_bias") if k in r})
 
 
+TIMING = """
+.control
+tran 2p 3n
+let half = v(vdd)[0] / 2
+meas tran t_se50 when v(se)=$&half rise=1
+meas tran t_con when v(xfd.{gate})=$&half fall=1
+meas tran t_fire when v(xfd.dl3)=$&half rise=1
+let connect_ps = 1e12 * (t_con - t_se50)
+let fire_ps = 1e12 * (t_fire - t_se50)
+print connect_ps
+print fire_ps
+.endc
+"""
+
+
+def timing(job):
+    """When the bitline switch closes and when the latch fires, after SE's 50 % point."""
+    form, corner = job
+    gate = "bg" if form.startswith("autozero") else "blon_b"
+    bench = Path(RUNS) / f"timing_{form}_{corner}.sp"
+    RUNS.mkdir(parents=True, exist_ok=True)
+    text = (HERE / "reads.sp").read_text()
+    text = text[:text.index(".control")] + TIMING.format(gate=gate) + ".end\n"
+    bench.write_text(text)
+    r = run(bench, forms.netlist(form), corner, None, {"dir2": 1})
+    if "connect_ps" not in r or "fire_ps" not in r:
+        raise RunError(f"timing printed no connect_ps or fire_ps: {form} {corner}")
+    return dict(corner=corner, connect_ps=r["connect_ps"], fire_ps=r["fire_ps"])
+
+
 def cost(form, repeats=3):
     """Least wall time of one read, detector and amplifier, against the amplifier alone."""
     both = min(run(HERE / "reads.sp", forms.netlist(form), "tt", None, {"dir2": 1})["_wall_s"] for _ in range(repeats))
@@ -188,7 +218,7 @@ def pool_map(fn, jobs, label):
     return out
 
 
-ITEMS = ("window", "settle", "reads", "idle", "cost")
+ITEMS = ("window", "settle", "reads", "idle", "cost", "timing")
 
 
 def main(argv=None):
@@ -217,6 +247,10 @@ def main(argv=None):
         save(f, "idle", pool_map(idle, [(f, c) for c in LOCKED + CROSSINGS], f"idle of {f}"))
     if "cost" in a.items:
         save(f, "cost", cost(f))
+    if "timing" in a.items:
+        if f == "step4":
+            raise SystemExit("storage.py: the step-4 comparator has no bitline switch to time")
+        save(f, "timing", pool_map(timing, [(f, c) for c in LOCKED], f"timing of {f}"))
 
 
 if __name__ == "__main__":
