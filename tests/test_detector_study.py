@@ -185,3 +185,15 @@ def test_chosen_sizes_name_every_instance_once():
     table = tomllib.loads((STUDY / "chosen" / "sizes.toml").read_text())["pk_fault_detector"]
     assert len(table) == len(forms.devices("autozero_high"))
     assert {v["kind"] for v in table.values()} == {"nmos", "pmos", "cap_cmim", "rppd"}
+
+
+def test_timing_without_its_figures_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(storage, "RUNS", tmp_path)
+    monkeypatch.setattr(storage, "run", lambda *a, **k: {"_log": "", "connect_ps": 100.0})
+    with pytest.raises(storage.RunError, match="fire_ps"):
+        storage.timing(("autozero", "tt"))
+
+
+def test_unknown_form_fails():
+    with pytest.raises(forms.FormError, match="nokit"):
+        forms.netlist("nokit")

@@ -365,7 +365,7 @@ refusals of bad input.
 The table is printed by `python3 passrule.py` from results/storage_*.json, written by storage.py on
 the working tree committed as 853ef3e, with the read times from `python3 storage.py FORM cost` on
 one core of an otherwise idle machine. The fire times quoted below come from `python3 storage.py
-FORM timing`, added in the commit after 853ef3e. The window's lower edge is the held bitline's largest kick over the
+FORM timing` at commit 1e5fa6f. The window's lower edge is the held bitline's largest kick over the
 seven corners plus 3 mV, from the form's own one-fall reads. Settling is the threshold after a
 read where the comparator said F, and after one where it said H, less a single read's, at ss_cold
 and ff_hot. The height is an estimate at 8.0 um width: 1.49 um per MOS device (the drawn
