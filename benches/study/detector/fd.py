@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import sa  # noqa: E402
+import forms  # noqa: E402
 
 ROOT = sa.ROOT
 RUNS = Path(os.environ.get("FD_RUNS", ROOT / "build" / "study" / "detector"))
@@ -151,19 +152,7 @@ def detector_devices(conn=None, topology="tail"):
         dev |= TOPOLOGY[topology](side, sig)
         if topology != "drawn":
             dev |= se_drivers(side, delayed=topology != "header")
-    dev |= {
-        # AOI22: nval low when F_BL.H_BLB or H_BL.F_BLB
-        "MXN1": ("n", "nval", "f_bl", "x1", "VSS"),
-        "MXN2": ("n", "x1", "h_blb", "VSS", "VSS"),
-        "MXN3": ("n", "nval", "h_bl", "x2", "VSS"),
-        "MXN4": ("n", "x2", "f_blb", "VSS", "VSS"),
-        "MXP1": ("p", "y1", "f_bl", "VDD", "VDD"),
-        "MXP2": ("p", "y1", "h_blb", "VDD", "VDD"),
-        "MXP3": ("p", "nval", "h_bl", "y1", "VDD"),
-        "MXP4": ("p", "nval", "f_blb", "y1", "VDD"),
-        "MVP": ("p", "ISVALID", "nval", "VDD", "VDD"),
-        "MVN": ("n", "ISVALID", "nval", "VSS", "VSS"),
-    }
+    dev |= forms.valid_gate()
     dev |= (conn or {})
     return dev
 

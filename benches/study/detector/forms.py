@@ -76,6 +76,27 @@ def valid_gate():
     }
 
 
+def strongarm(s, plus, minus):
+    """StrongARM latch fired by dl3, nodes precharged high; F = not a, H = not b."""
+    return {
+        "MLT" + s: ("n", "t" + s, "dl3", "VSS", "VSS"),
+        "MLI1" + s: ("n", "p" + s, plus, "t" + s, "VSS"),
+        "MLI2" + s: ("n", "q" + s, minus, "t" + s, "VSS"),
+        "MLNA" + s: ("n", "a" + s, "b" + s, "p" + s, "VSS"),
+        "MLNB" + s: ("n", "b" + s, "a" + s, "q" + s, "VSS"),
+        "MLPA" + s: ("p", "a" + s, "b" + s, "VDD", "VDD"),
+        "MLPB" + s: ("p", "b" + s, "a" + s, "VDD", "VDD"),
+        "MPA" + s: ("p", "a" + s, "dl3", "VDD", "VDD"),
+        "MPB" + s: ("p", "b" + s, "dl3", "VDD", "VDD"),
+        "MPP" + s: ("p", "p" + s, "dl3", "VDD", "VDD"),
+        "MPQ" + s: ("p", "q" + s, "dl3", "VDD", "VDD"),
+        "MOPF" + s: ("p", "f" + s, "a" + s, "VDD", "VDD"),
+        "MONF" + s: ("n", "f" + s, "a" + s, "VSS", "VSS"),
+        "MOPH" + s: ("p", "h" + s, "b" + s, "VDD", "VDD"),
+        "MONH" + s: ("n", "h" + s, "b" + s, "VSS", "VSS"),
+    }
+
+
 def autozero_side(s, sig):
     """Auto-zeroed front end: capacitor input, one gain stage held at balance, PMOS-input latch."""
     return {
@@ -107,24 +128,7 @@ def autozero_side(s, sig):
         "CCR" + s: ("c", "r" + s, "lr" + s),
         "MZD" + s: ("p", "ld" + s, "azb2", "VDD", "VDD"),
         "MZR" + s: ("p", "lr" + s, "azb2", "VDD", "VDD"),
-        # StrongARM latch, nodes precharged high
-        "MLT" + s: ("n", "t" + s, "dl3", "VSS", "VSS"),
-        "MLI1" + s: ("n", "p" + s, "ld" + s, "t" + s, "VSS"),
-        "MLI2" + s: ("n", "q" + s, "lr" + s, "t" + s, "VSS"),
-        "MLNA" + s: ("n", "a" + s, "b" + s, "p" + s, "VSS"),
-        "MLNB" + s: ("n", "b" + s, "a" + s, "q" + s, "VSS"),
-        "MLPA" + s: ("p", "a" + s, "b" + s, "VDD", "VDD"),
-        "MLPB" + s: ("p", "b" + s, "a" + s, "VDD", "VDD"),
-        "MPA" + s: ("p", "a" + s, "dl3", "VDD", "VDD"),
-        "MPB" + s: ("p", "b" + s, "dl3", "VDD", "VDD"),
-        "MPP" + s: ("p", "p" + s, "dl3", "VDD", "VDD"),
-        "MPQ" + s: ("p", "q" + s, "dl3", "VDD", "VDD"),
-        # F = not a, H = not b
-        "MOPF" + s: ("p", "f" + s, "a" + s, "VDD", "VDD"),
-        "MONF" + s: ("n", "f" + s, "a" + s, "VSS", "VSS"),
-        "MOPH" + s: ("p", "h" + s, "b" + s, "VDD", "VDD"),
-        "MONH" + s: ("n", "h" + s, "b" + s, "VSS", "VSS"),
-    }
+    } | strongarm(s, "ld" + s, "lr" + s)
 
 
 def autozero_return():
@@ -198,24 +202,7 @@ def preamp_side(s, sig):
         "CO2" + s: ("c", "o2" + s, "l2" + s),
         "MQ1" + s: ("p", "l1" + s, "azb", "VDD", "VDD"),
         "MQ2" + s: ("p", "l2" + s, "azb", "VDD", "VDD"),
-        # StrongARM latch, nodes precharged high
-        "MLT" + s: ("n", "t" + s, "dl3", "VSS", "VSS"),
-        "MLI1" + s: ("n", "p" + s, "l1" + s, "t" + s, "VSS"),
-        "MLI2" + s: ("n", "q" + s, "l2" + s, "t" + s, "VSS"),
-        "MLNA" + s: ("n", "a" + s, "b" + s, "p" + s, "VSS"),
-        "MLNB" + s: ("n", "b" + s, "a" + s, "q" + s, "VSS"),
-        "MLPA" + s: ("p", "a" + s, "b" + s, "VDD", "VDD"),
-        "MLPB" + s: ("p", "b" + s, "a" + s, "VDD", "VDD"),
-        "MPA" + s: ("p", "a" + s, "dl3", "VDD", "VDD"),
-        "MPB" + s: ("p", "b" + s, "dl3", "VDD", "VDD"),
-        "MPP" + s: ("p", "p" + s, "dl3", "VDD", "VDD"),
-        "MPQ" + s: ("p", "q" + s, "dl3", "VDD", "VDD"),
-        # F = not a, H = not b
-        "MOPF" + s: ("p", "f" + s, "a" + s, "VDD", "VDD"),
-        "MONF" + s: ("n", "f" + s, "a" + s, "VSS", "VSS"),
-        "MOPH" + s: ("p", "h" + s, "b" + s, "VDD", "VDD"),
-        "MONH" + s: ("n", "h" + s, "b" + s, "VSS", "VSS"),
-    }
+    } | strongarm(s, "l1" + s, "l2" + s)
 
 
 def preamp_bias():
@@ -254,11 +241,11 @@ AUTOZERO = {
     "MLT": (4.0, 0.13, 4), "MLI1": (1.0, 0.13, 1), "MLI2": (1.0, 0.13, 1),
     "MLNA": (2.0, 0.13, 2), "MLNB": (2.0, 0.13, 2), "MLPA": (2.0, 0.13, 2), "MLPB": (2.0, 0.13, 2),
     "MPA": (0.5, 0.13, 1), "MPB": (0.5, 0.13, 1), "MPP": (0.5, 0.13, 1), "MPQ": (0.5, 0.13, 1),
-    "MOPF": (1.0, 0.13, 1), "MONF": (0.5, 0.13, 1), "MOPH": (1.0, 0.13, 1), "MONH": (0.5, 0.13, 1),
+    "MOPF": (1.5, 0.13, 1), "MONF": (0.5, 0.13, 1), "MOPH": (1.5, 0.13, 1), "MONH": (0.5, 0.13, 1),
     "MBP": (1.0, 0.5, 1), "RB": (0.5, 105.0),
     "MXN1": (2.0, 0.13, 2), "MXN2": (2.0, 0.13, 2), "MXN3": (2.0, 0.13, 2), "MXN4": (2.0, 0.13, 2),
     "MXP1": (1.2, 0.13, 1), "MXP2": (1.2, 0.13, 1), "MXP3": (1.2, 0.13, 1), "MXP4": (1.2, 0.13, 1),
-    "MVP": (2.0, 0.13, 2), "MVN": (1.0, 0.13, 1),
+    "MVP": (4.0, 0.13, 4), "MVN": (1.0, 0.13, 1),
 }
 
 PREAMP = {

@@ -2,17 +2,18 @@
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 import tomllib
 from multiprocessing import Pool
 from pathlib import Path
 
 import forms
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import sa  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 ROOT = forms.ROOT
@@ -59,26 +60,9 @@ def header(corner, seed=None):
 
 
 def folder(tag):
-    RUNS.mkdir(parents=True, exist_ok=True)
-    d = Path(tempfile.mkdtemp(prefix=tag + "_", dir=RUNS))
-    init = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(init, d / ".spiceinit")
-    with open(d / ".spiceinit", "a") as f:
-        f.write("set num_threads=1\n")
     if not LOAD.is_file():
         raise RunError(f"{LOAD} is missing: run `make load`")
-    shutil.copy(LOAD, d / "bitline_load.spice")
-    return d
-
-
-def parse(text):
-    out = {}
-    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
-        try:
-            out[m.group(1).lower()] = float(m.group(2))
-        except ValueError:
-            pass
-    return out
+    return sa.folder(tag, RUNS)
 
 
 def deck(bench, dut, corner, seed=None, params=None):
@@ -104,7 +88,7 @@ def run(bench, dut, corner, seed=None, params=None, keep=False):
     (d / "run.log").write_text(log)
     if r.returncode != 0 or "simulation interrupted" in log or "doAnalyses: TRAN:  Timestep too small" in log:
         raise RunError(f"ngspice failed in {d} (exit {r.returncode}):\n{log[-1500:]}")
-    out = parse(r.stdout)
+    out = sa.parse(r.stdout)
     out["_log"] = r.stdout
     out["_wall_s"] = wall
     if not keep:
