@@ -309,16 +309,16 @@ unchanged, so CI's figures do not move. Step 4c draws the form chosen here.
 ### Forms
 Every form keeps the detector's pins and the output form of the architecture (F and H rest low,
 exactly one rises, ISVALID is the AOI22 of the four). The three new forms share the enable logic.
-az = NOR(SE, sed) ends the storage one gate after SE rises; the VPRE switches open at sed, and the
-bitline switches close one gate later, so the input side opens before the bitline arrives. The
-latch fires three inverters after that, and its last stage is a NOR with seb, so the latch resets
-as soon as SE falls. Whatever conducts while SE is low runs on a mirror of the current through a
+az = NOR(SE, sed) ends the storage one gate after SE rises. The VPRE switches open at sed, and the
+bitline switches close one gate later. The input side is therefore open before the bitline
+arrives. The latch fires three inverters after that. Its last stage is a NOR with seb, so the
+latch resets as soon as SE falls. Whatever conducts while SE is low runs on a mirror of the current through a
 kit rppd resistor, never on a device held at its own switching point (review D4).
 
 | form | how the offset is stored | devices | bias |
 |---|---|---|---|
 | step-4 StrongARM | not stored; VPRE sampled on a MOS capacitor and stepped down by a MOS capacitor | 82 MOS | none |
-| auto-zeroed front end | per comparator, a gain stage (NMOS on a PMOS mirror) is held at its balance point by a transmission gate from output to input, fed through CIN whose far plate sits on VPRE while SE is low and on the bitline after; a twin stage on VPRE alone gives the reference; both outputs reach a StrongARM latch through 6.3 fF capacitors whose latch side is held at VDD while stored | 127 MOS, 16 cap_cmim, 1 rppd | PMOS diode on a 105 um rppd, 9.5 uA at tt |
+| auto-zeroed front end | per comparator, a gain stage (NMOS on a PMOS mirror) is held at its balance point by a transmission gate from output to input, fed through CIN (11.4 fF) whose far plate sits on VPRE while SE is low and on the bitline after; a twin stage on VPRE alone gives the reference; both outputs reach a StrongARM latch through 6.3 fF capacitors whose latch side is held at VDD while stored | 127 MOS, 16 cap_cmim, 1 rppd | PMOS diode on a 105 um rppd, 9.5 uA at tt |
 | auto-zeroed front end, high bias | the same, with a 35 um rppd | 127 MOS, 16 cap_cmim, 1 rppd | 20.0 uA at tt |
 | preamplifier with output storage | per comparator, an NMOS pair on a mirror tail with triode PMOS loads; its bitline input is switched from VPRE to the bitline, its reference input holds VPRE and is stepped down; its outputs reach a StrongARM latch through 4.1 fF capacitors whose latch side is held at VDD while stored | 87 MOS, 12 cap_cmim, 1 rppd | NMOS diode on a 150 um rppd, 9.7 uA at tt |
 
@@ -327,7 +327,7 @@ it follows VDD and not the devices. Because the smallest cap_cmim is 2.13 fF and
 only 2.5 % of VDD, the step goes through a divider: CA (2.13 fF) from an enable node onto a node m
 that is held at a rail while SE is low, CB (11.4 fF in the auto-zeroed forms, 4.1 fF in the
 preamplifier) from m to VSS, and CS (2.13 fF) from m onto the input node. In the auto-zeroed forms
-the step lifts the gain stage's input by 26.4 mV at the same moment as the bitline reaches CIN, so
+the step lifts the gain stage's input by about 26 mV (by hand) as the bitline reaches CIN, so
 the bitline must fall by VDD x CA/(CA + CB + CS in series with CIN) x CS/CIN = 31.4 mV at 1.2 V
 before the stage tips to F. In the preamplifier the step lowers the held reference.
 
@@ -363,9 +363,10 @@ refusals of bad input.
 
 ### Results
 The table is printed by `python3 passrule.py` from results/storage_*.json, written by storage.py on
-the working tree committed as 853ef3e, with the read times from `python3 storage.py FORM cost` on
+the working tree committed as bcd01f7, with the read times from `python3 storage.py FORM cost` on
 one core of an otherwise idle machine. The fire times quoted below come from `python3 storage.py
-FORM timing` at commit 1e5fa6f. The window's lower edge is the held bitline's largest kick over the
+FORM timing` in the same runs. The same step-4 deck timed 4.10 and 4.60 times the amplifier alone
+in two such runs, so the read-time column holds to about 10 %. The window's lower edge is the held bitline's largest kick over the
 seven corners plus 3 mV, from the form's own one-fall reads. Settling is the threshold after a
 read where the comparator said F, and after one where it said H, less a single read's, at ss_cold
 and ff_hot. The height is an estimate at 8.0 um width: 1.49 um per MOS device (the drawn
@@ -374,14 +375,14 @@ pk_sense_amp and pk_fault_detector together), plus each capacitor's square with 
 
 | form | comparator | window (mV) | nominal, 17 corners (mV) | 40 samples (mV) | window met | settling after F / H (mV) | settled | sequences | detector's kick at ff_cold (mV) | least ISVALID at the read time (% of VDD) | idle, worst corner (uA) | read time against the amplifier alone | height (um) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| step-4 StrongARM | BL | 16.6 to 47 | 13.5 to 24.5 | ss_cold: -12.5 to 38.5; ff_hot: -41.5 to 72.5 | no | ss_cold: +0.0 / +0.0; ff_hot: +1.0 / +0.0 | yes | no (4 of 12 wrong) | 5.55 | 100.0 | 0.7 (ff_hot) | 4.10 | 121 |
-| step-4 StrongARM | BLB | 16.6 to 47 | 13.5 to 24.5 | ss_cold: -7.5 to 42.5; ff_hot: -27.5 to 72.5 | no | ss_cold: -1.0 / -1.0; ff_hot: +1.0 / +0.0 | yes | no (4 of 12 wrong) | 5.55 | 100.0 | 0.7 (ff_hot) | 4.10 | 121 |
-| auto-zeroed front end | BL | 11.8 to 47 | 26.5 to 40.5 | ss_cold: undecided (2 undecided); ff_hot: -1.5 to 70.5 | no | ss_cold: +54.0 / -7.0; ff_hot: +0.0 / -2.0 | no | no (6 of 12 wrong) | 0.02 | 10.8 | 42.3 (ff_cold) | 6.79 | 216 |
-| auto-zeroed front end | BLB | 11.8 to 47 | 26.5 to 40.5 | ss_cold: undecided (2 undecided); ff_hot: -5.5 to 77.5 | no | ss_cold: +54.0 / -7.0; ff_hot: +0.0 / -2.0 | no | no (6 of 12 wrong) | 0.02 | 10.8 | 42.3 (ff_cold) | 6.79 | 216 |
-| auto-zeroed front end, high bias | BL | 11.8 to 47 | 26.5 to 39.5 | ss_cold: 16.5 to 39.5; ff_hot: 11.5 to 58.5 | no | ss_cold: +30.0 / -4.0; ff_hot: -1.0 / -1.0 | no | no (5 of 12 wrong) | 0.02 | 87.6 | 91.2 (ff_cold) | 6.43 | 207 |
-| auto-zeroed front end, high bias | BLB | 11.8 to 47 | 26.5 to 39.5 | ss_cold: 14.5 to 42.5; ff_hot: 7.5 to 62.5 | no | ss_cold: +30.0 / -4.0; ff_hot: -1.0 / -1.0 | no | no (5 of 12 wrong) | 0.02 | 87.6 | 91.2 (ff_cold) | 6.43 | 207 |
-| preamplifier with output storage | BL | 11.9 to 47 | undecided | ss_cold: undecided (39 undecided); ff_hot: -52.5 to 91.5 | no | ss_cold: undecided; ff_hot: +3.0 / +2.0 | no | no (6 of 12 wrong) | 0.87 | -5.5 | 42.2 (ff_hot) | 5.24 | 156 |
-| preamplifier with output storage | BLB | 11.9 to 47 | undecided | ss_cold: undecided (38 undecided); ff_hot: -15.5 to 75.5 | no | ss_cold: undecided; ff_hot: +2.0 / +2.0 | no | no (6 of 12 wrong) | 0.87 | -5.5 | 42.2 (ff_hot) | 5.24 | 156 |
+| step-4 StrongARM | BL | 16.6 to 47 | 13.5 to 24.5 | ss_cold: -12.5 to 38.5; ff_hot: -41.5 to 72.5 | no | ss_cold: +0.0 / +0.0; ff_hot: +1.0 / +0.0 | yes | no (4 of 12 wrong) | 5.55 | 100.0 | 0.7 (ff_hot) | 4.60 | 121 |
+| step-4 StrongARM | BLB | 16.6 to 47 | 13.5 to 24.5 | ss_cold: -7.5 to 42.5; ff_hot: -27.5 to 72.5 | no | ss_cold: -1.0 / -1.0; ff_hot: +1.0 / +0.0 | yes | no (4 of 12 wrong) | 5.55 | 100.0 | 0.7 (ff_hot) | 4.60 | 121 |
+| auto-zeroed front end | BL | 11.8 to 47 | 26.5 to 40.5 | ss_cold: undecided (1 undecided); ff_hot: -2.5 to 70.5 | no | ss_cold: +54.0 / -7.0; ff_hot: +0.0 / -2.0 | no | no (6 of 12 wrong) | 0.02 | 32.6 | 42.3 (ff_cold) | 6.36 | 216 |
+| auto-zeroed front end | BLB | 11.8 to 47 | 26.5 to 40.5 | ss_cold: undecided (2 undecided); ff_hot: -6.5 to 77.5 | no | ss_cold: +54.0 / -7.0; ff_hot: +0.0 / -2.0 | no | no (6 of 12 wrong) | 0.02 | 32.6 | 42.3 (ff_cold) | 6.36 | 216 |
+| auto-zeroed front end, high bias | BL | 11.8 to 47 | 26.5 to 39.5 | ss_cold: 16.5 to 39.5; ff_hot: 10.5 to 58.5 | no | ss_cold: +30.0 / -4.0; ff_hot: -1.0 / +0.0 | no | no (4 of 12 wrong) | 0.02 | 99.4 | 91.2 (ff_cold) | 5.77 | 207 |
+| auto-zeroed front end, high bias | BLB | 11.8 to 47 | 26.5 to 39.5 | ss_cold: 14.5 to 42.5; ff_hot: 7.5 to 62.5 | no | ss_cold: +30.0 / -4.0; ff_hot: -1.0 / -1.0 | no | no (4 of 12 wrong) | 0.02 | 99.4 | 91.2 (ff_cold) | 5.77 | 207 |
+| preamplifier with output storage | BL | 11.9 to 47 | undecided | ss_cold: undecided (39 undecided); ff_hot: -52.5 to 91.5 | no | ss_cold: undecided; ff_hot: +3.0 / +2.0 | no | no (6 of 12 wrong) | 0.87 | -5.9 | 42.2 (ff_hot) | 4.99 | 156 |
+| preamplifier with output storage | BLB | 11.9 to 47 | undecided | ss_cold: undecided (38 undecided); ff_hot: -15.5 to 75.5 | no | ss_cold: undecided; ff_hot: +2.0 / +2.0 | no | no (6 of 12 wrong) | 0.87 | -5.9 | 42.2 (ff_hot) | 4.99 | 156 |
 
 The supply current with SE low at every corner and crossing, bias included (uA, from VDD). The
 current from VPRE is under 0.03 uA in every new form and at most 0.32 uA in the step-4 comparator,
@@ -392,7 +393,7 @@ whose column in the table above adds the two.
 | tt | 0.00 | 29.7 | 61.8 | 30.4 |
 | ss_hot | 0.01 | 21.0 | 41.3 | 22.5 |
 | ss_cold | 0.00 | 20.5 | 43.1 | 20.4 |
-| ff_hot | 0.37 | 41.7 | 84.3 | 42.2 |
+| ff_hot | 0.37 | 41.7 | 84.4 | 42.2 |
 | ff_cold | 0.00 | 42.3 | 91.2 | 41.2 |
 | sf | 0.00 | 31.2 | 65.0 | 29.1 |
 | fs | 0.00 | 28.5 | 59.0 | 31.8 |
@@ -405,11 +406,11 @@ whose column in the table above adds the two.
 | ss_cold_bcs | 0.00 | 23.7 | 48.4 | 24.2 |
 | ss_hot_bcs | 0.01 | 24.1 | 45.7 | 26.3 |
 | ff_cold_wcs | 0.00 | 36.2 | 80.3 | 34.8 |
-| ff_hot_wcs | 0.37 | 36.0 | 75.2 | 35.9 |
+| ff_hot_wcs | 0.37 | 36.0 | 75.3 | 35.9 |
 
 ### Hand checks
 The threshold step and the bias current were each held at one point against a hand calculation
-(`python3 hand.py`, results/hand.json, on the working tree committed as 853ef3e). The bias by hand is the
+(`python3 hand.py`, results/hand.json, on the working tree committed as bcd01f7). The bias by hand is the
 voltage across the resistor in the operating point over 260 ohm per square times its squares; the
 simulated figure is the supply current of the bias branch alone. tests/test_detector_study.py
 repeats the auto-zeroed form's threshold and both bias currents and requires 20 % agreement, and
@@ -432,16 +433,19 @@ within 4 %, because the signal stage and its twin take the same switch charge.
   beside the amplifier on schematic) and settles within 1 mV, but over 40 samples its thresholds
   run from -41.5 to 72.5 mV.
 - The auto-zeroed front end at the idle budget (at most 42.3 uA) decides too late at ss_cold. Its
-  latch fires 246 ps after the bitline switch closes there, and ISVALID reaches only 10.8 % of VDD
-  by the read time. After an F at ss_cold its next threshold is 54 mV higher than a single read's,
-  because the plates return too late at that corner for the stage to settle before the next read.
+  latch fires 246 ps after the bitline switch closes there, and ISVALID reaches only 32.6 % of VDD
+  by the read time. After an F at ss_cold its next threshold is 54 mV higher than a single read's.
+  In exploratory probes of this step (scripts not kept), the plates returned so late at that
+  corner that the stage was still settling when the next read began.
 - At about three times the bias current (20.0 uA in the bias branch, 91.2 uA in all at ff_cold) the
-  auto-zeroed front end decides at every corner but ss_cold (87.6 %), settles within 1 mV at
-  ff_hot, and holds the window at ss_cold (14.5 to 42.5 mV against 11.8 to 47 mV). At ff_hot its
+  auto-zeroed front end decides at every corner (ISVALID at least 99.4 % of VDD at the read time),
+  settles within 1 mV at ff_hot, and holds the window at ss_cold (14.5 to 42.5 mV against 11.8 to
+  47 mV). After an F at ss_cold, though, its next threshold is still 30 mV high. At ff_hot its
   40 samples spread from 7.5 to 62.5 mV. Its latch fires only 113 ps after the bitline switch
-  closes at ff_hot (246 ps at ss_cold), so the gain stage has not yet lifted the signal far above
-  the latch's own offset. The fire delay is a chain of inverters, which is about twice as fast at
-  ff_hot as at ss_cold, and a later fire would miss the read time at ss_cold.
+  closes at ff_hot (246 ps at ss_cold), because the fire delay is a chain of inverters. In
+  exploratory runs of this step (scripts not kept), turning on one device group's mismatch at a
+  time put most of the spread at ff_hot in the latch's devices, and firing later missed the read
+  time at ss_cold.
 - The preamplifier with output storage does not decide at ss_cold (39 of 40 samples undecided)
   and spreads from -52.5 to 91.5 mV at ff_hot. The most likely cause is that its gain of a few
   does not cover the latch's offset; this was not traced further.
@@ -449,20 +453,20 @@ within 4 %, because the signal stage and its twin take the same switch charge.
   follows a one-fall read at ss_cold: the reads where both or neither bitline falls then read valid
   1 by the read bench's rule, although ISVALID is 0 at the read time. The first read's ISVALID has
   not fallen in the 400 ps of SE low (review D7). The new forms reset the latch from seb, so the
-  remaining delay is in the AOI22 and the ISVALID driver.
-- The detectors' kick is small in the auto-zeroed forms (0.02 mV at ff_cold), because the bitline
-  sees only a 0.3 um switch onto CIN's far plate, which sits at the bitline's own level.
-- Every new form reads 5 to 7 times slower than the amplifier alone in the same deck on schematic
-  (the step-4 comparator 4.1 times). The extracted run cost of the chosen form against 2.0 s is
-  step 4c's.
+  remaining delay is most likely in the AOI22 and the ISVALID driver.
+- The detectors' kick is small in the auto-zeroed forms (0.02 mV at ff_cold). The bitline sees
+  only a 0.3 um switch onto CIN's far plate, which sits at the bitline's own level.
+- Every new form reads 5.0 to 6.4 times slower than the amplifier alone in the same deck on
+  schematic (the step-4 comparator 4.6 times). The extracted run cost of the chosen form
+  against 2.0 s is step 4c's.
 
 ### The choice
 No form meets the window on schematic, so by the architecture's rule step 4c draws the best one:
 the auto-zeroed front end at the higher bias (benches/study/detector/chosen/). It holds the
-window at ss_cold, settles at ff_hot and has the least kick. Its misses stay written down with
-their figures: the window at ff_hot (7.5 to 62.5 mV over 40 samples), settling after an F at
-ss_cold (+30 mV), ISVALID at the read time at ss_cold (87.6 % of VDD), the sequences at ss_cold,
-and two own budgets, idle current (91.2 uA against 50 uA per slice) and size (about 207 um against
+window at ss_cold, decides by the read time at every corner, settles at ff_hot and has the least
+kick. Its misses stay written down with their figures: the window at ff_hot (7.5 to 62.5 mV over 40 samples), settling after an F at
+ss_cold (+30 mV), the both-fall and neither-fall reads that follow a one-fall read at ss_cold, and
+two own budgets, idle current (91.2 uA against 50 uA per slice) and size (about 207 um against
 121.12 um, aiming under 60 um). The budgets stay as they are (review D6). The valid rows stay in
 signoff/pending.
 
