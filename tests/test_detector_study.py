@@ -197,3 +197,14 @@ def test_timing_without_its_figures_fails(monkeypatch, tmp_path):
 def test_unknown_form_fails():
     with pytest.raises(forms.FormError, match="nokit"):
         forms.netlist("nokit")
+
+
+def test_height_pitch_from_the_drawn_netlists():
+    # 36.82 um + 121.12 um over 19 + 82 devices
+    assert passrule.um_per_device() == pytest.approx(157.94 / 101, rel=1e-6)
+
+
+def test_height_without_a_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(passrule, "NETLISTS", tmp_path)
+    with pytest.raises(passrule.ResultError, match="missing"):
+        passrule.height("autozero")

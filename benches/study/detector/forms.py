@@ -98,7 +98,7 @@ def strongarm(s, plus, minus):
 
 
 def autozero_side(s, sig):
-    """Auto-zeroed front end: capacitor input, one gain stage held at balance, PMOS-input latch."""
+    """Auto-zeroed front end: capacitor input, a gain stage held at balance and its twin, StrongARM latch."""
     return {
         # input plate: VPRE while stored, bitline while sensing, VPRE again once decided
         "MXV" + s: ("p", "pl" + s, "sed", "VPRE", "VDD"),

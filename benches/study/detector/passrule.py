@@ -18,9 +18,19 @@ DECIDED_PCT = 90.0
 IDLE_BUDGET_UA = 50.0
 COST_BUDGET_S = 2.0
 STEP4_HEIGHT_UM = 121.12
-# Height per device at 8.0 um width, from the drawn cells: pk_sense_amp 36.82 um for 24 devices,
-# pk_fault_detector 121.12 um for 82 devices, guard rings and routing included
-UM_PER_DEVICE = (36.82 + 121.12) / (24 + 82)
+AMP_HEIGHT_UM = 36.82
+NETLISTS = forms.ROOT / "netlist"
+
+
+def um_per_device():
+    """Height per device at 8.0 um width of the two drawn cells, guard rings and routing included."""
+    count = 0
+    for name in ("pk_sense_amp", "pk_fault_detector"):
+        path = NETLISTS / f"{name}.spice"
+        if not path.is_file():
+            raise ResultError(f"{path} is missing: run `make netlist`")
+        count += sum(1 for line in path.read_text().splitlines() if line.startswith("X"))
+    return (AMP_HEIGHT_UM + STEP4_HEIGHT_UM) / count
 CELL_WIDTH_UM = 8.0
 CAP_SPACE_UM = 0.6
 RPPD_PITCH_UM = 1.0
@@ -171,7 +181,7 @@ def height(form, table=None):
             area += (size + CAP_SPACE_UM) ** 2
         elif kind == "r":
             area += size[1] * RPPD_PITCH_UM
-    return mos * UM_PER_DEVICE + area / CELL_WIDTH_UM
+    return mos * um_per_device() + area / CELL_WIDTH_UM
 
 
 def judge(form, results=RESULTS):

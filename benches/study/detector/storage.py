@@ -208,9 +208,11 @@ ITEMS = ("window", "settle", "reads", "idle", "cost", "timing")
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="storage.py")
     ap.add_argument("form", choices=["step4", *forms.FORMS])
-    ap.add_argument("items", nargs="*", default=list(ITEMS))
+    ap.add_argument("items", nargs="*", help="default: every item but cost, which wants an idle core")
     ap.add_argument("--samples", type=int, default=len(SEEDS))
     a = ap.parse_args(argv)
+    if not a.items:
+        a.items = [i for i in ITEMS if i != "cost" and not (i == "timing" and a.form == "step4")]
     for item in a.items:
         if item not in ITEMS:
             raise SystemExit(f"storage.py: unknown item {item!r}; items are {', '.join(ITEMS)}")

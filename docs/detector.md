@@ -353,10 +353,10 @@ xschem.
 | passrule.py | judges each item and prints the table below |
 | hand.py | the threshold step and the bias current by hand against the simulation (results/hand.json) |
 
-You run one form with `python3 storage.py FORM` in benches/study/detector (FD_WORKERS sets the
-number of ngspice runs at a time), time its read with `python3 storage.py FORM cost` on an idle
-core, time its bitline switch and latch fire with `python3 storage.py FORM timing`, and print the
-table with `python3 passrule.py`. Mismatch samples use seeds 1 to 40 with the
+You run every item of one form with `python3 storage.py FORM` in benches/study/detector
+(FD_WORKERS sets the number of ngspice runs at a time). The read cost is left out there, because
+it wants an idle core: you time it with `python3 storage.py FORM cost`. You print the table with
+`python3 passrule.py`. Mismatch samples use seeds 1 to 40 with the
 kit's mismatch sections for MOS, rppd and cap_cmim; the crossings with wcs or bcs passives take the
 kit's res and cap corners. tests/test_detector_study.py holds the judge, the hand checks and the
 refusals of bad input.
@@ -369,20 +369,20 @@ FORM timing` in the same runs. The same step-4 deck timed 4.10 and 4.60 times th
 in two such runs, so the read-time column holds to about 10 %. The window's lower edge is the held bitline's largest kick over the
 seven corners plus 3 mV, from the form's own one-fall reads. Settling is the threshold after a
 read where the comparator said F, and after one where it said H, less a single read's, at ss_cold
-and ff_hot. The height is an estimate at 8.0 um width: 1.49 um per MOS device (the drawn
-pk_sense_amp and pk_fault_detector together), plus each capacitor's square with 0.6 um spacing and
-1.0 um of height per 8 um of rppd.
+and ff_hot. The height is an estimate at 8.0 um width: 1.56 um per MOS device (the drawn
+pk_sense_amp and pk_fault_detector together, 157.94 um for their 101 devices), plus each
+capacitor's square with 0.6 um spacing and 1.0 um of height per 8 um of rppd.
 
 | form | comparator | window (mV) | nominal, 17 corners (mV) | 40 samples (mV) | window met | settling after F / H (mV) | settled | sequences | detector's kick at ff_cold (mV) | least ISVALID at the read time (% of VDD) | idle, worst corner (uA) | read time against the amplifier alone | height (um) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | step-4 StrongARM | BL | 16.6 to 47 | 13.5 to 24.5 | ss_cold: -12.5 to 38.5; ff_hot: -41.5 to 72.5 | no | ss_cold: +0.0 / +0.0; ff_hot: +1.0 / +0.0 | yes | no (4 of 12 wrong) | 5.55 | 100.0 | 0.7 (ff_hot) | 4.60 | 121 |
 | step-4 StrongARM | BLB | 16.6 to 47 | 13.5 to 24.5 | ss_cold: -7.5 to 42.5; ff_hot: -27.5 to 72.5 | no | ss_cold: -1.0 / -1.0; ff_hot: +1.0 / +0.0 | yes | no (4 of 12 wrong) | 5.55 | 100.0 | 0.7 (ff_hot) | 4.60 | 121 |
-| auto-zeroed front end | BL | 11.8 to 47 | 26.5 to 40.5 | ss_cold: undecided (1 undecided); ff_hot: -2.5 to 70.5 | no | ss_cold: +54.0 / -7.0; ff_hot: +0.0 / -2.0 | no | no (6 of 12 wrong) | 0.02 | 32.6 | 42.3 (ff_cold) | 6.36 | 216 |
-| auto-zeroed front end | BLB | 11.8 to 47 | 26.5 to 40.5 | ss_cold: undecided (2 undecided); ff_hot: -6.5 to 77.5 | no | ss_cold: +54.0 / -7.0; ff_hot: +0.0 / -2.0 | no | no (6 of 12 wrong) | 0.02 | 32.6 | 42.3 (ff_cold) | 6.36 | 216 |
-| auto-zeroed front end, high bias | BL | 11.8 to 47 | 26.5 to 39.5 | ss_cold: 16.5 to 39.5; ff_hot: 10.5 to 58.5 | no | ss_cold: +30.0 / -4.0; ff_hot: -1.0 / +0.0 | no | no (4 of 12 wrong) | 0.02 | 99.4 | 91.2 (ff_cold) | 5.77 | 207 |
-| auto-zeroed front end, high bias | BLB | 11.8 to 47 | 26.5 to 39.5 | ss_cold: 14.5 to 42.5; ff_hot: 7.5 to 62.5 | no | ss_cold: +30.0 / -4.0; ff_hot: -1.0 / -1.0 | no | no (4 of 12 wrong) | 0.02 | 99.4 | 91.2 (ff_cold) | 5.77 | 207 |
-| preamplifier with output storage | BL | 11.9 to 47 | undecided | ss_cold: undecided (39 undecided); ff_hot: -52.5 to 91.5 | no | ss_cold: undecided; ff_hot: +3.0 / +2.0 | no | no (6 of 12 wrong) | 0.87 | -5.9 | 42.2 (ff_hot) | 4.99 | 156 |
-| preamplifier with output storage | BLB | 11.9 to 47 | undecided | ss_cold: undecided (38 undecided); ff_hot: -15.5 to 75.5 | no | ss_cold: undecided; ff_hot: +2.0 / +2.0 | no | no (6 of 12 wrong) | 0.87 | -5.9 | 42.2 (ff_hot) | 4.99 | 156 |
+| auto-zeroed front end | BL | 11.8 to 47 | 26.5 to 40.5 | ss_cold: undecided (1 undecided); ff_hot: -2.5 to 70.5 | no | ss_cold: +54.0 / -7.0; ff_hot: +0.0 / -2.0 | no | no (6 of 12 wrong) | 0.02 | 32.6 | 42.3 (ff_cold) | 6.36 | 226 |
+| auto-zeroed front end | BLB | 11.8 to 47 | 26.5 to 40.5 | ss_cold: undecided (2 undecided); ff_hot: -6.5 to 77.5 | no | ss_cold: +54.0 / -7.0; ff_hot: +0.0 / -2.0 | no | no (6 of 12 wrong) | 0.02 | 32.6 | 42.3 (ff_cold) | 6.36 | 226 |
+| auto-zeroed front end, high bias | BL | 11.8 to 47 | 26.5 to 39.5 | ss_cold: 16.5 to 39.5; ff_hot: 10.5 to 58.5 | no | ss_cold: +30.0 / -4.0; ff_hot: -1.0 / +0.0 | no | no (4 of 12 wrong) | 0.02 | 99.4 | 91.2 (ff_cold) | 5.77 | 217 |
+| auto-zeroed front end, high bias | BLB | 11.8 to 47 | 26.5 to 39.5 | ss_cold: 14.5 to 42.5; ff_hot: 7.5 to 62.5 | no | ss_cold: +30.0 / -4.0; ff_hot: -1.0 / -1.0 | no | no (4 of 12 wrong) | 0.02 | 99.4 | 91.2 (ff_cold) | 5.77 | 217 |
+| preamplifier with output storage | BL | 11.9 to 47 | undecided | ss_cold: undecided (39 undecided); ff_hot: -52.5 to 91.5 | no | ss_cold: undecided; ff_hot: +3.0 / +2.0 | no | no (6 of 12 wrong) | 0.87 | -5.9 | 42.2 (ff_hot) | 4.99 | 163 |
+| preamplifier with output storage | BLB | 11.9 to 47 | undecided | ss_cold: undecided (38 undecided); ff_hot: -15.5 to 75.5 | no | ss_cold: undecided; ff_hot: +2.0 / +2.0 | no | no (6 of 12 wrong) | 0.87 | -5.9 | 42.2 (ff_hot) | 4.99 | 163 |
 
 The supply current with SE low at every corner and crossing, bias included (uA, from VDD). The
 current from VPRE is under 0.03 uA in every new form and at most 0.32 uA in the step-4 comparator,
@@ -466,7 +466,7 @@ the auto-zeroed front end at the higher bias (benches/study/detector/chosen/). I
 window at ss_cold, decides by the read time at every corner, settles at ff_hot and has the least
 kick. Its misses stay written down with their figures: the window at ff_hot (7.5 to 62.5 mV over 40 samples), settling after an F at
 ss_cold (+30 mV), the both-fall and neither-fall reads that follow a one-fall read at ss_cold, and
-two own budgets, idle current (91.2 uA against 50 uA per slice) and size (about 207 um against
+two own budgets, idle current (91.2 uA against 50 uA per slice) and size (about 217 um against
 121.12 um, aiming under 60 um). The budgets stay as they are (review D6). The valid rows stay in
 signoff/pending.
 

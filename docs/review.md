@@ -36,7 +36,7 @@ order of work builds the part).
 | D3 the amplifier misses delay over mismatch at ss_hot with its wires at wcs | The amplifier was relaid at its cause (commit 6a6435a, "Layout of pk_sense_amp"): the tail switch's sources reach the VSS rail on four columns, its row holds two VSS tracks, the Via2 cuts of tail, VSS, VDD and SE come in pairs where they fit, and the output inverters sit under the north edge. MON_1 and MON_2 were widened to 1.6 um to keep the losing output's margin. At ss_hot with the wires at wcs the read takes 233.42 ps without mismatch and at most 246.59 ps over the 80 fixed samples, none wrong (`make crossings-amp` at commit 6a6435a; "Corner crossings", section The locked slow corner at its own wiring). tests/test_crossings.py runs the same reads in CI as an ordinary test, and the 'tool:' row under delay_mismatch is dropped. | answered |
 | D4 a self-biased auto-zero stage cannot settle at ss_cold within the idle budget | Every new form of the study runs what conducts while SE is low on a mirror of the current through a kit rppd resistor; the bias current by hand (voltage across the resistor over its squares) agrees with the simulation within 3 % (results/hand.json, tests/test_detector_study.py). With SE low the auto-zeroed front end draws at most 42.3 uA at the lower bias and 91.2 uA at the higher one (ff_cold), over all 17 corners and crossings. The higher bias settles within 1 mV at ff_hot, but at ss_cold the threshold after an F is still 30 mV above a single read's (54 mV at the lower bias), because the latch decides late there and the stage is held at its balance point again only shortly before the next read (same section). | open: settling after an F at ss_cold is missed by every auto-zeroed sizing studied |
 | D5 a 3.0 s read run does not keep CI within 60 minutes | The budget of 2.0 s for the extracted amplifier and detector read stands; step 4b measured only the schematic ratios (row D2). | later: step 4c |
-| D6 the fallback let binding rows stand out of reach for missing own budgets | The study applies the rule as written: no form meets the window, settling and sequence items, so the best form is drawn in step 4c and its misses are written down with their figures, including the own budgets it misses (idle 91.2 uA against 50 uA, estimated height about 207 um against 121.12 um). No budget was changed, and only the specification's rows may later be declared out of reach. | answered for step 4b |
+| D6 the fallback let binding rows stand out of reach for missing own budgets | The study applies the rule as written: no form meets the window, settling and sequence items, so the best form is drawn in step 4c and its misses are written down with their figures, including the own budgets it misses (idle 91.2 uA against 50 uA, estimated height about 217 um against 121.12 um). No budget was changed, and only the specification's rows may later be declared out of reach. | answered for step 4b |
 | D7 the settling case tested the harmless history | The study's settling item measures the threshold after a read where the comparator said F and after one where it said H, and its sequences item reads a both-fall, a neither-fall and a repeated read 400 ps after a one-fall read, at ss_cold and ff_hot (benches/study/detector/window.sp and reads.sp). Every form, the step-4 comparator included, leaves ISVALID high at the start of the both-fall and neither-fall reads at ss_cold, so those reads read valid 1 by the read bench's rule although ISVALID is 0 at the read time; ff_hot passes in every form (same section). | open: ISVALID does not return to 0 within 400 ps of SE low at ss_cold in any form; the slice's own rows (step 5) hold it |
 
 ## Listed misses and known weaknesses
