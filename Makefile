@@ -80,7 +80,7 @@ build/extracted/pk_bitcell_6t.spice: build/gds/pk_bitcell_6t.gds netlist/pk_bitc
 
 # Bitline load of a 512-word column (review L4).
 load: $(VIEWS)/bitline_load.spice
-$(VIEWS)/bitline_load.spice: picketcells/load.py $(VIEWS)/sizes.toml build/extracted/pk_bitcell_6t.spice build/gds/pk_bitcell_6t.gds | $(VENV)/installed
+$(VIEWS)/bitline_load.spice: picketcells/load.py picketcells/extraction.py $(VIEWS)/sizes.toml build/extracted/pk_bitcell_6t.spice build/gds/pk_bitcell_6t.gds | $(VENV)/installed
 	$(PYTHON) -m picketcells.load --sizes $(VIEWS)/sizes.toml --out $@
 
 # The layout reads the sizes just generated, as the netlist does.

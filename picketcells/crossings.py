@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from picketcells import load
+from picketcells.extraction import WIRING, ExtractionError, kit_dir, read_layout, read_subckt, run_magic, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "crossings.toml"
@@ -220,8 +220,8 @@ def label_names(flat_gds, gds, nodes=None):
     by one. nodes, the Magic nodes of the nominal pass, picks that one."""
     def texts(path):
         try:
-            _, layout, top = load._read_layout(path, None)
-        except load.LoadError as err:
+            _, layout, top = read_layout(path, None)
+        except ExtractionError as err:
             raise CrossingError(str(err)) from err
         found = {}
         for index in layout.layer_indexes():
@@ -269,8 +269,8 @@ def styled_script(script, style):
 def elements(spice, kind):
     """The C elements of a flat extraction as {node pair: F}, or its R elements as [(node, node, ohm)]."""
     try:
-        found = load.read_subckt(spice, "flat")
-    except load.LoadError as err:
+        found = read_subckt(spice, "flat")
+    except ExtractionError as err:
         raise CrossingError(str(err)) from err
     found = [e for e in found if e.name[0].upper() == kind]
     if not found:
@@ -287,8 +287,8 @@ def elements(spice, kind):
 def terminals(spice):
     """{device: its nodes} of a flat extraction."""
     try:
-        found = load.read_subckt(spice, "flat")
-    except load.LoadError as err:
+        found = read_subckt(spice, "flat")
+    except ExtractionError as err:
         raise CrossingError(str(err)) from err
     return {e.name: tuple(n.rstrip("#") for n in e.nodes) for e in found if e.name[0].upper() in "XM"}
 
@@ -328,14 +328,14 @@ def extract_styles(cells, style, build):
     rc/extract.tcl its resistance pass, each on its flattened layout."""
     found = {}
     for name in dict.fromkeys(("nom", style)):
-        magic_style = load.WIRING[name].magic_style
+        magic_style = WIRING[name].magic_style
         for kind, source in (("C", Path(cells) / "extract.tcl"), ("R", Path(cells) / "rc" / "extract.tcl")):
             if not source.is_file():
                 raise CrossingError(f"{source} does not exist")
             folder = Path(build) / f"{name}_{kind.lower()}"
             try:
-                load.run_magic(styled_script(source.read_text(), magic_style), folder, magic_style, load.kit_dir())
-            except load.LoadError as err:
+                run_magic(styled_script(source.read_text(), magic_style), folder, magic_style, kit_dir())
+            except ExtractionError as err:
                 raise CrossingError(str(err)) from err
             found[name, kind] = elements(folder / "flat.spice", kind)
             if (name, kind) == ("nom", "R"):
@@ -429,7 +429,7 @@ def wiring_edit(tables, style, ports):
                 if len(tokens) < 4:
                     raise CrossingError(f"extracted element '{line}' has no value")
                 try:
-                    value = load.spice_value(tokens[3])
+                    value = spice_value(tokens[3])
                 except ValueError as err:
                     raise CrossingError(f"extracted element '{line}': value {tokens[3]} is not a number") from err
                 if kind == "rw" and value < open_ohm:

@@ -13,8 +13,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from picketcells.extraction import (KIT, NUMBER, WIRING, Element, ExtractionError, Wiring, find_tool, kit_dir,
+                                    read_layout, read_subckt, run_magic, spice_value)
+
 REPO_ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
 CELL = "pk_bitcell_6t"
 
 WORDS = 512
@@ -38,24 +40,6 @@ PR_BOUNDARY = (189, 4)
 
 STACK_CELLS = 3
 STACK_C_TOL = 0.10
-
-
-@dataclass(frozen=True)
-class Wiring:
-    """One Magic extraction style; rsheet is `resist (allm3)/metal3 N` of ihp-sg13g2-extract.tech."""
-
-    name: str
-    magic_style: str
-    rsheet_mohm: float
-    tech_line: str
-
-
-WIRING = {
-    "nom": Wiring("nom", "ngspice()", 88.0, "resist (allm3)/metal3 88"),
-    "wcs": Wiring("wcs", "ngspice(hrhc)", 103.0, "resist (allm3)/metal3 103"),
-    "bcs": Wiring("bcs", "ngspice(lrlc)", 73.0, "resist (allm3)/metal3 73"),
-}
-# The kit gives no temperature coefficient for Metal3 in these files; R is not scaled with T.
 
 
 @dataclass(frozen=True)
@@ -210,25 +194,6 @@ def vpre_v(vdd_v: float, sizes: Sizes) -> tuple[float, str]:
     return vdd_v - below, f"vdd - {below:g} V (default: sizes.toml has no vpre_below_vdd_v)"
 
 
-def kit_dir(kit: str = KIT) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LoadError("PDK_ROOT is not set")
-    if kit != KIT:
-        raise LoadError(f"kit {kit!r} is not the project's process; only {KIT} is used")
-    path = Path(root) / kit
-    if not path.is_dir():
-        raise LoadError(f"kit {path} does not exist")
-    return path
-
-
-def _tool(name: str) -> str:
-    found = shutil.which(name)
-    if not found:
-        raise LoadError(f"{name} is not on PATH")
-    return found
-
-
 def check_tech_lines(kit: Path) -> Path:
     """The quoted Metal3 sheet resistances must still be the kit's, else this file is stale."""
     tech = kit / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
@@ -242,84 +207,6 @@ def check_tech_lines(kit: Path) -> Path:
 
 
 # ---------------------------------------------------------------- SPICE netlists
-
-_NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-_VALUE = re.compile(rf"^{_NUMBER}(meg|[tgkmunpfa])?$", re.IGNORECASE)
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15, "a": 1e-18, None: 1.0}
-
-
-def spice_value(text: str) -> float:
-    match = _VALUE.match(text)
-    if not match:
-        raise ValueError(text)
-    suffix = match.group(2).lower() if match.group(2) else None
-    return float(match.group(1)) * _SUFFIX[suffix]
-
-
-@dataclass(frozen=True)
-class Element:
-    name: str
-    nodes: tuple[str, ...]
-    model: str
-    value: float
-    params: dict
-
-
-def _parse_element(line: str) -> Element:
-    tokens = line.split()
-    kind = tokens[0][0].upper()
-    if kind in "RC":
-        if len(tokens) < 4:
-            raise ValueError("too few fields")
-        return Element(tokens[0], (tokens[1], tokens[2]), "", spice_value(tokens[3]), {})
-    if kind in "XM":
-        first = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
-        positional, named = tokens[1:first], tokens[first:]
-        if any("=" not in t for t in named):
-            raise ValueError("a node follows a parameter")
-        if len(positional) < 2:
-            raise ValueError("no nodes or no model")
-        params = {}
-        for item in named:
-            key, _, text = item.partition("=")
-            if not key or not text:
-                raise ValueError(f"parameter '{item}'")
-            params[key.lower()] = spice_value(text)
-        return Element(tokens[0], tuple(positional[:-1]), positional[-1], 0.0, params)
-    raise ValueError(f"element kind {kind} is not one Magic writes")
-
-
-def read_subckt(path: Path, cell: str) -> list[Element]:
-    """Elements of one .subckt, continuation lines joined and comments dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoadError(f"extracted netlist {path} does not exist: build it with "
-                        f"`make build/extracted/{cell}.spice`")
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        text = raw.split("$", 1)[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text.strip())
-    start = next((i for i, line in enumerate(lines)
-                  if line.lower().split()[:2] == [".subckt", cell.lower()]), None)
-    if start is None:
-        raise LoadError(f"{path} holds no `.subckt {cell}`")
-    end = next((i for i in range(start + 1, len(lines)) if lines[i].lower().split()[0] == ".ends"), None)
-    if end is None:
-        raise LoadError(f"{path}: `.subckt {cell}` has no `.ends`")
-    elements = []
-    for line in lines[start + 1:end]:
-        try:
-            elements.append(_parse_element(line))
-        except (ValueError, IndexError) as err:
-            raise LoadError(f"{path}: cannot parse the line '{line}' ({err})") from err
-    return elements
-
 
 def is_piece(node: str, net: str) -> bool:
     """A piece of a net split by the R extraction: NET, NET__label..., or Magic's own NET.t0."""
@@ -394,30 +281,6 @@ def read_extracted(path: Path) -> Extracted:
 
 # ---------------------------------------------------------------- drawing
 
-def _klayout_db():
-    try:
-        import klayout.db as db
-    except ImportError as err:
-        raise LoadError("the klayout Python module is missing: run with build/venv/bin/python") from err
-    return db
-
-
-def _read_layout(path: Path, cell: str | None = CELL):
-    """The layout and its cell, or its top cell when cell is None."""
-    db = _klayout_db()
-    if not Path(path).is_file():
-        raise LoadError(f"layout {path} does not exist: build it with `make build/gds/{cell or CELL}.gds`")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise LoadError(f"layout {path} cannot be read: {err}") from err
-    top = layout.top_cell() if cell is None else layout.cell(cell)
-    if top is None:
-        raise LoadError(f"layout {path} has no cell {cell or 'at the top'}")
-    return db, layout, top
-
-
 def _bl_texts(db, layout, top) -> list:
     texts = []
     for index in layout.layer_indexes():
@@ -435,7 +298,7 @@ def _bl_texts(db, layout, top) -> list:
 
 def read_geometry(path: Path) -> Geometry:
     """Bitcell height (prBoundary) and the width of the BL Metal3 pin."""
-    db, layout, top = _read_layout(path)
+    db, layout, top = read_layout(path, CELL)
     boundary = layout.find_layer(*PR_BOUNDARY)
     if boundary is None or top.bbox_per_layer(boundary).empty():
         raise LoadError(f"layout {path} has no prBoundary ({PR_BOUNDARY[0]}/{PR_BOUNDARY[1]})")
@@ -464,7 +327,7 @@ def write_stack(gds: Path, out: Path) -> Path:
     Every other label is dropped, so Magic names those nets itself and the BL net starts at the
     bottom of the stack, as the pin of a column does.
     """
-    db, layout, top = _read_layout(gds)
+    db, layout, top = read_layout(gds, CELL)
     boundary = layout.find_layer(*PR_BOUNDARY)
     box = top.bbox_per_layer(boundary)
     height = box.height()
@@ -553,7 +416,7 @@ set num_threads=1
 
 
 def _run_ngspice(run_dir: Path, deck: str, kit: Path, keys: tuple[str, ...]) -> dict[str, float]:
-    ngspice = _tool("ngspice")
+    ngspice = find_tool("ngspice")
     spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise LoadError(f"{spiceinit} does not exist")
@@ -570,7 +433,7 @@ def _run_ngspice(run_dir: Path, deck: str, kit: Path, keys: tuple[str, ...]) -> 
         raise LoadError(f"ngspice failed in {run_dir} (exit {proc.returncode}); see ngspice.log")
     values = {}
     for key in keys:
-        match = re.search(rf"^{key} {_NUMBER}\s*$", proc.stdout, re.MULTILINE)
+        match = re.search(rf"^{key} {NUMBER}\s*$", proc.stdout, re.MULTILINE)
         if not match:
             raise LoadError(f"ngspice in {run_dir} printed no '{key}' line; see ngspice.log")
         values[key] = float(match.group(1))
@@ -700,27 +563,6 @@ def stack_bl(run_dir: Path) -> tuple[float, tuple[float, float, float]]:
     return c_total, (r01, r12, r02)
 
 
-def run_magic(script: str, run_dir: Path, style: str, kit: Path) -> None:
-    """One Magic extraction script in a fresh run folder, which must select the style and finish."""
-    magic = _tool("magic")
-    magicrc = kit / "libs.tech" / "magic" / f"{kit.name}.magicrc"
-    if not magicrc.is_file():
-        raise LoadError(f"{magicrc} does not exist")
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    (run_dir / "extract.tcl").write_text(script)
-    env = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.parent))
-    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), "extract.tcl"],
-                          cwd=run_dir, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (run_dir / "extract.log").write_text(log)
-    if f'Extraction style is now "{style}"' not in log:
-        raise LoadError(f"magic in {run_dir} did not select style {style}; see extract.log")
-    if proc.returncode != 0 or "SCRIPT FINISHED" not in log:
-        raise LoadError(f"magic in {run_dir} did not finish (exit {proc.returncode}); see extract.log")
-
-
 def magic_stack(wiring: Wiring, stack_gds: Path, kit: Path, build: Path) -> Stack:
     run_dir = build / f"stack_{wiring.name}"
     run_magic(_magic_script(stack_gds.resolve(), wiring.magic_style), run_dir, wiring.magic_style, kit)
@@ -837,37 +679,41 @@ def render(result: Result) -> str:
 
 def compute(sizes: Sizes, extracted_path: Path, gds_path: Path, build: Path,
             kit_name: str = KIT, corners: tuple[Corner, ...] = CORNERS) -> Result:
-    kit = kit_dir(kit_name)
-    check_tech_lines(kit)
-    extracted = read_extracted(extracted_path)
-    geometry = read_geometry(gds_path)
-    print(f"picketcells.load: access device {extracted.access.name}, w {extracted.access.w_um:g} um, "
-          f"l {extracted.access.l_um:g} um; wire {extracted.cwire_f * 1e15:.4f} fF per word", flush=True)
+    # Raise extraction faults as LoadError, the error both runs report
+    try:
+        kit = kit_dir(kit_name)
+        check_tech_lines(kit)
+        extracted = read_extracted(extracted_path)
+        geometry = read_geometry(gds_path)
+        print(f"picketcells.load: access device {extracted.access.name}, w {extracted.access.w_um:g} um, "
+              f"l {extracted.access.l_um:g} um; wire {extracted.cwire_f * 1e15:.4f} fF per word", flush=True)
 
-    # Stack at each wiring style
-    stack_gds = write_stack(gds_path, build / "stack" / f"{CELL}_stack.gds")
-    stacks = {}
-    for name, wiring in WIRING.items():
-        stacks[name] = magic_stack(wiring, stack_gds, kit, build)
-        print(f"picketcells.load: stack {wiring.magic_style}: {stacks[name].c_word_f * 1e15:.4f} fF "
-              f"and {stacks[name].r_word_ohm:.4f} ohm per word", flush=True)
-    check_stack_c(stacks["nom"], extracted.cwire_f)
+        # Stack at each wiring style
+        stack_gds = write_stack(gds_path, build / "stack" / f"{CELL}_stack.gds")
+        stacks = {}
+        for name, wiring in WIRING.items():
+            stacks[name] = magic_stack(wiring, stack_gds, kit, build)
+            print(f"picketcells.load: stack {wiring.magic_style}: {stacks[name].c_word_f * 1e15:.4f} fF "
+                  f"and {stacks[name].r_word_ohm:.4f} ohm per word", flush=True)
+        check_stack_c(stacks["nom"], extracted.cwire_f)
 
-    # Drain at each corner
-    loads = []
-    vpre_note = ""
-    for corner in corners:
-        vpre, vpre_note = vpre_v(corner.vdd_v, sizes)
-        c_op = drain_c_op(corner, extracted.access, vpre, kit, build)
-        c_ac = drain_c_ac(corner, extracted.access, vpre, kit, build)
-        check_agreement(c_op, c_ac, what=f"corner {corner.name}")
-        stack = stacks[corner.wiring]
-        loads.append(CornerLoad(
-            corner=corner, vpre_v=vpre, cd_op_f=c_op, cd_ac_f=c_ac, cwire_nom_f=extracted.cwire_f,
-            cwire_word_f=extracted.cwire_f * stack.c_f / stacks["nom"].c_f,
-            rword_ohm=stack.r_word_ohm, rword_nom_ohm=stacks["nom"].r_word_ohm))
-        print(f"picketcells.load: corner {corner.name}: drain {c_op * 1e15:.4f} fF", flush=True)
-    return Result(loads, vpre_note, vpre_below_v(sizes), extracted, geometry, stacks)
+        # Drain at each corner
+        loads = []
+        vpre_note = ""
+        for corner in corners:
+            vpre, vpre_note = vpre_v(corner.vdd_v, sizes)
+            c_op = drain_c_op(corner, extracted.access, vpre, kit, build)
+            c_ac = drain_c_ac(corner, extracted.access, vpre, kit, build)
+            check_agreement(c_op, c_ac, what=f"corner {corner.name}")
+            stack = stacks[corner.wiring]
+            loads.append(CornerLoad(
+                corner=corner, vpre_v=vpre, cd_op_f=c_op, cd_ac_f=c_ac, cwire_nom_f=extracted.cwire_f,
+                cwire_word_f=extracted.cwire_f * stack.c_f / stacks["nom"].c_f,
+                rword_ohm=stack.r_word_ohm, rword_nom_ohm=stacks["nom"].r_word_ohm))
+            print(f"picketcells.load: corner {corner.name}: drain {c_op * 1e15:.4f} fF", flush=True)
+        return Result(loads, vpre_note, vpre_below_v(sizes), extracted, geometry, stacks)
+    except ExtractionError as err:
+        raise LoadError(str(err)) from err
 
 
 # ---------------------------------------------------------------- the corner crossings
@@ -969,7 +815,7 @@ def check_locked(locked) -> None:
 
 
 def crossings_main(args: argparse.Namespace, command: str) -> int:
-    # Import here: the crossings module imports this one.
+    # Import here, so that the load file alone does not lean on the crossings module.
     from picketcells.crossings import CrossingError, read_corners
 
     # Drop the last table first, so that a run that stops leaves none behind to be read as this one.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from picketcells import load
+from picketcells import extraction, load
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "pk_bitcell_6t.spice"
@@ -80,7 +80,7 @@ def generated(tmp_path_factory):
     param = PARAM_LINE.search(text)
     assert param, "no .param line in the generated file"
     assert sorted(corners) == sorted(c.name for c in load.CORNERS), "a corner line is missing"
-    assert sorted(stacks) == sorted(load.WIRING), "a stack line is missing"
+    assert sorted(stacks) == sorted(extraction.WIRING), "a stack line is missing"
     return text, corners, stacks, [float(x) for x in param.groups()]
 
 
@@ -168,7 +168,7 @@ def test_agreement_check_fed_two_numbers():
 
 
 def test_stack_check_fed_two_numbers():
-    nominal = load.WIRING["nom"]
+    nominal = extraction.WIRING["nom"]
     near = load.Stack(nominal, 3 * 0.95e-15, (1.0, 1.0, 1.0))
     far = load.Stack(nominal, 3 * 0.88e-15, (1.0, 1.0, 1.0))
     assert abs(load.check_stack_c(near, 1.0e-15)) < 0.10
@@ -183,7 +183,7 @@ def test_resistance_of_a_small_network():
     # Legs of 35 ohm from three taps on a line of 1 ohm per segment: the line comes out alone
     tree = [("t0", "n0", 35.0), ("t1", "n1", 35.0), ("t2", "n2", 35.0), ("n0", "n1", 1.0), ("n1", "n2", 1.0)]
     pairs = tuple(load.resistance(tree, *p) for p in (("t0", "t1"), ("t1", "t2"), ("t0", "t2")))
-    assert load.Stack(load.WIRING["nom"], 1e-15, pairs).r_word_ohm == pytest.approx(1.0)
+    assert load.Stack(extraction.WIRING["nom"], 1e-15, pairs).r_word_ohm == pytest.approx(1.0)
     with pytest.raises(load.LoadError, match="not connected"):
         load.resistance([("a", "b", 1.0), ("c", "d", 1.0)], "a", "d")
 

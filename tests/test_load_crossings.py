@@ -1,6 +1,9 @@
 """Bitline load at the corner crossings"""
+import ast
 import inspect
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -37,6 +40,66 @@ def _rows(text):
 
 def test_compute_defaults_to_the_locked_corners():
     assert inspect.signature(load.compute).parameters["corners"].default is load.CORNERS
+
+
+# ---------------------------------------------------------------- imports
+
+def _targets(path):
+    """{imported module or module.name: enclosing function or None} of every import of a source file."""
+    found = {}
+
+    def visit(node, function):
+        for child in ast.iter_child_nodes(node):
+            if isinstance(child, ast.Import):
+                found.update({alias.name: function for alias in child.names})
+            elif isinstance(child, ast.ImportFrom):
+                base = ".".join(filter(None, ["picketcells" if child.level else "", child.module]))
+                found.update({f"{base}.{alias.name}": function for alias in child.names})
+            visit(child, child.name if isinstance(child, (ast.FunctionDef, ast.AsyncFunctionDef)) else function)
+
+    visit(ast.parse(Path(path).read_text()), None)
+    return found
+
+
+def _reaching(targets, module):
+    return {target: function for target, function in targets.items()
+            if target == module or target.startswith(module + ".")}
+
+
+def test_the_import_reader_sees_imports_inside_functions(tmp_path):
+    source = tmp_path / "planted.py"
+    source.write_text("import os\n\n\ndef run():\n    from picketcells.load import compute\n"
+                      "    from . import crossings\n")
+    assert _targets(source) == {"os": None, "picketcells.load.compute": "run", "picketcells.crossings": "run"}
+
+
+def test_load_and_crossings_make_no_import_circle():
+    from picketcells import crossings, extraction
+
+    graph = {module.__name__: _targets(module.__file__) for module in (load, crossings, extraction)}
+    for name, targets in graph.items():
+        print(f"{name}: {sorted(t for t in targets if t.startswith('picketcells'))}", flush=True)
+    assert not _reaching(graph["picketcells.crossings"], "picketcells.load")
+    assert not _reaching(graph["picketcells.extraction"], "picketcells.load")
+    assert not _reaching(graph["picketcells.extraction"], "picketcells.crossings")
+    assert _reaching(graph["picketcells.load"], "picketcells.extraction")
+    assert _reaching(graph["picketcells.crossings"], "picketcells.extraction")
+
+    # The crossings run of load reads the crossings file with the crossings module's own reader
+    assert _reaching(graph["picketcells.load"], "picketcells.crossings") == {
+        "picketcells.crossings.CrossingError": "crossings_main", "picketcells.crossings.read_corners": "crossings_main"}
+
+
+@pytest.mark.parametrize("module, other", [("picketcells.load", "picketcells.crossings"),
+                                           ("picketcells.crossings", "picketcells.load")])
+def test_importing_one_module_leaves_the_other_unloaded(module, other):
+    code = f"import sys, {module}; print(sorted(m for m in sys.modules if m.startswith('picketcells')))"
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    loaded = ast.literal_eval(done.stdout)
+    print(f"import {module}: {loaded}", flush=True)
+    assert other not in loaded
+    assert "picketcells.extraction" in loaded
 
 
 # ---------------------------------------------------------------- the bounds

@@ -91,8 +91,11 @@ def cell(table, mm_off=(), extra="", drop=(), conn=None):
 
 def header(corner, seed=None):
     c = CORNERS[corner]
-    section = f"mos_{c['process']}" + ("_mismatch" if seed else "")
-    return (f".lib cornerMOSlv.lib {section}\n.option seed={seed or 1} reltol=1e-4\n"
+    tail = "_mismatch" if seed else ""
+    return (f".lib cornerMOSlv.lib mos_{c['process']}{tail}\n"
+            f".lib cornerRES.lib res_{c.get('res', 'typ')}{tail}\n"
+            f".lib cornerCAP.lib cap_{c.get('cap', 'typ')}{tail}\n"
+            f".option seed={seed or 1} reltol=1e-4\n"
             f".temp {c['temp']}\n.param vdd={c['vdd']}\n")
 
 

@@ -56,7 +56,9 @@ off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, whi
 |---|---|
 | picketcells/sizing.py | hand sizing, which writes sizes.toml and stamps the schematics |
 | picketcells/load.py | bitline load of a 512-word column from the extracted pk_bitcell_6t, written to benches/bitline_load.spice |
-| picketcells/tech, primitives, export, cells | technology grids, laygo2 templates, GDS export, cell generators |
+| picketcells/crossings.py | reruns of signoff's Magic passes at a corner's wiring, for the corner crossings |
+| picketcells/extraction.py | the Magic runner and the netlist readers that load.py and crossings.py share |
+| picketcells/tech, primitives, export, cells | technology grids, laygo2 templates (transistor rows, rings, MIM capacitors, rppd chains), GDS export, cell generators |
 | xschem/, netlist/, lef/ | schematics and symbols, netlists written by xschem, LEF views |
 | benches/ | ngspice decks that signoff runs, and the study scripts |
 | signoff/ | configuration, corner crossings, lock copy, pending list |
