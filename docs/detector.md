@@ -479,6 +479,37 @@ signoff/pending.
   segrid were removed in this step; git keeps them, and the figures above that name them were
   committed with those scripts in commit 29af088.
 
+### First layout of the chosen form
+Step 4c's first layout of the chosen form was not signed off, so the cell in signoff is still the
+step-4 comparator. The generator, its schematic and the runs named below are on the branch
+wip/step4c, whose last commit is 59c54c6. What it showed:
+
+- The form routes in 8.0 um only with each comparator given its own copy of the timing, so that
+  its control nets stay in its half of the cell, and with the pass-throughs raised to Metal5
+  between the edges. The caps keep the study's areas in shapes that fit beside them (CIN 2.2 x
+  3.315 um, CB and CIW 1.8 x 4.05 um, and 1.145 um squares, the least that meets MIM.f). The cell
+  is about 316 um tall, against 121.12 um for step 4 and the 60 um aimed at.
+- It passes DRC, LVS, extraction and LEF in signoff (`signoff run signoff/readpath.toml --only
+  drc,lvs,lef,pex` on the branch), but it does not work after extraction. On the last commit of
+  the branch the detector bench at tt reads th_bl_mv 49.25 and finds no threshold for BLB, which
+  says F at every level; on the read bench BL's kick is 11.1 to 14.0 mV at tt and ff_hot and
+  ISVALID is wrong on every BL-fall and neither-fall read.
+- The cause is the wiring of the high-impedance nodes. After extraction g and k carry about
+  10 fF, d and r 9 to 11 fF and ld and lr about 6 fF, against 2 to 3 fF of devices in the
+  schematic. In the 300 ps before the latch fires the gain stages then develop 35 to 47 mV
+  between d and r instead of about 135 mV, the latch inputs see 10 to 20 mV instead of about
+  120 mV, and the StrongARM latch sits near its balance for about 200 ps, where its own layout
+  offset decides. Halving RB from 17.5 to 8.75 um, four times the study's bias current, moved
+  the latch inputs by less than 2 mV, so the node capacitance and the kickback of the latch
+  inputs hold the integration, not the bias.
+- Control nets that run beside those nodes moved them by 10 to 60 mV each: 0.4 to 1.6 fF from
+  az2, azb2 or dl3 into one twin and not the other. The branch's router keeps them apart, also
+  diagonally, but a layout that works must also mirror each twin pair of the front end about the
+  cell's middle, as the step-4 cell did for its latch, and cut the wiring on those nodes.
+- The extracted read of amplifier and detector took 55 s on one core at the deck's 2 ps step and
+  20 s at 10 ps (commit 519a6c5, tt, BLB falling), with the kicks within 0.3 mV and ISVALID at
+  the read time within 1.1 % of VDD of the 2 ps run, against the 2.0 s budget (review D5).
+
 ## Benches
 | bench | deck | what it prints | rows |
 |---|---|---|---|

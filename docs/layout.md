@@ -207,3 +207,51 @@ The layout drawn earlier in step 4 carried about 14 fF on a and b and 7.3 and 8.
 ## Sizes
 - picketcells.cells.fault_detector.load_sizes reads [pk_fault_detector.NAME] with w_um, l_um and ng.
 - A missing sizes file, invalid TOML, a missing device, a bad ng, or a size that fits nowhere stops the build with the file's or the overflow's figures, and no GDS is written.
+
+# Capacitor and resistor primitives
+
+The offset-storage detector of step 4c needs MIM capacitors and a bias resistor, so the primitives
+hold one of each, in picketcells/primitives/passive.py. Both draw the kit's own SG13_dev PCells
+and add only the wiring that brings their terminals down to the cell's routing. No cell of the
+signed-off library uses them yet.
+
+## MIM capacitor
+`mim_cap(tech, name, w_nm, l_nm, x, side, top_x, bottom_x)` draws a `cmim` PCell and returns a
+subcell whose origin is its footprint's lower-left corner. The bottom plate (Metal5) lands by
+Via4 on a Metal4 pad; the top plate reaches a Metal4 pad through a TopMetal1 strap, a TopVia1 and
+a Metal5 island 0.21 um from the plate, west or east of it (`side`). Each pad is 0.2 x 0.72 um,
+centred on a column of the Metal3 and Metal4 grid (`top_x`, `bottom_x`), so that a column of the
+same net runs straight through it. The primitive draws nothing below Metal4.
+
+| side (um) | footprint (um) | stacking pitch (um) | value at the typical corner (fF) |
+|---|---|---|---|
+| 2.7 x 2.7 | 5.05 x 3.90 | 4.16 | 11.37 |
+| 2.0 x 2.0 | 4.35 x 3.20 | 3.44 | 6.32 |
+| 1.145 x 1.145 | 3.495 x 2.345 | 3.28 | 2.15 |
+
+- Note that the kit's PCell draws its TopMetal1 1.26 um wide on plates of 2.0 um and less, under
+  TM1.a (1.64 um). The strap widens it, so every cap drawn here passes the kit's DRC.
+- A square cap of 1.14 um, the PCell's least side, has 1.2996 um2 of MIM, under MIM.f (1.30 um2).
+  The least square side is 1.145 um.
+- The stacking pitch is set by the TopMetal1 spacing (TM1.b), or for 2.0 um plates by the wide
+  Metal5 spacing of M5.e (0.24 um). The kit's deck does not flag 0.235 um there; the primitive
+  keeps 0.24 um anyway.
+- Magic extracts the top plate as the cap_cmim's first terminal, and w along x.
+
+## rppd chain
+`rppd_chain(tech, name, w_nm, l_nm, segments, nets)` draws an rppd of total length l as equal
+vertical segments side by side on a 0.68 um pitch (w + 0.18 um, the least that keeps Gat.b at the
+heads), joined head to head in Metal1. It returns the two ends as tracks with their Via1 drawn.
+With an even count both ends sit at the bottom, the east one a Metal2 pitch lower. Ten segments of
+3.5 um make a 35 um rppd 7.02 x 4.955 um.
+
+- LVS merges the segments into one rppd of the total length (netgen's series rule), so the
+  schematic holds a single device.
+- The extracted netlist keeps every segment with its two heads. For 35 um in ten segments the
+  chain reads 19,173 ohm in ngspice against 17,913 ohm for one rppd of 35 um, 7 % more.
+
+## Tests
+tests/test_passive.py compares each cap's drawn MIM with the kit's area and edge terms and with
+an ngspice run of cap_cmim at the same size (within 0.2 %), the chain's drawn segments with one
+rppd of the total length, checks the PCell geometry in a written GDS, and refuses sizes under the
+kit's minimum, off the grid, or a length that does not split into the segments.

@@ -32,7 +32,7 @@ order of work builds the part).
 | C1 corner crossings never in the plan | signoff/crossings.toml defines ten crossings (slow and cold at high supply, fast and hot at low supply, sf and fs at both temperatures at low supply, ss with bcs and ff with wcs passives at both temperatures), and `make -k crossings` runs them outside CI ("Corner crossings"). pk_sense_amp: read and back-to-back benches at every crossing after extraction, with its wires moved to each crossing's wiring style from signoff's own two Magic passes; offset over 40 samples at ss_hot_bcs, the crossing of least margin (8.98 mV for the step-3 amplifier, 7.62 mV for the amplifier relaid in the repair of D3). pk_bitcell_6t: read SNM, hold SNM, write margin and read current at every crossing (least write margin 19.5 % of VDD at sf_cold_lv, least read SNM 18.3 % at ff_hot_wcs); the bitline bench at the four passives crossings; the load at each crossing's wiring inside the bench's bounds. pk_fault_detector: the detector bench at every crossing and locked corner, on signoff's extraction and at each corner's own wiring, 12.75 to 45.25 mV with both comparators deciding everywhere; least margin 3.75 mV above the held bitline's kick at ff_cold_wcs (tests/test_detector_crossings.py). No crossing fails. The locked ss_hot corner with its own wcs wiring, which signoff never simulates, missed delay over mismatch (14 of 80 samples over 250 ps, slowest 257.44 ps) until the repair of D3 (slowest 246.59 ps). tests/test_crossings.py, tests/test_bitcell_crossings.py and tests/test_load_crossings.py hold the readers, pickers, wiring edit and bound checks. | answered for the crossings of pk_sense_amp, pk_bitcell_6t and pk_fault_detector, and for ss_hot at its own wiring since the repair of D3; each later block adds its table, and unbuilt:study:crossings stays pending until the last one |
 | C2 a named layout target fails on a fresh clone | Every GDS rule names its generated sizes file outright, and the extracted bitcell its limits file; tests/test_make.py plans each file target with `make -n` on a fresh copy (the sizes step comes first) and builds one GDS for real in a clean folder; each generator run alone still names a missing sizes file (tests/test_layout.py). | answered |
 | D1 the step-4 detector's mismatch misses the window | Step 4b's offset-storage study on schematic ("pk_fault_detector: threshold study, layout and benches", section Offset-storage study; benches/study/detector/storage.py and passrule.py, results at commit bcd01f7). Beside the amplifier on the pi loads, over 40 samples at ss_cold and ff_hot, the step-4 comparator spreads from -41.5 to 72.5 mV, the auto-zeroed front end at the idle budget from -6.5 to 77.5 mV (and leaves up to 2 samples undecided at ss_cold), the auto-zeroed front end at the higher bias from 7.5 to 62.5 mV, and the preamplifier with output storage from -52.5 to 91.5 mV (39 undecided at ss_cold), against a window of about 12 to 47 mV. No form meets the window on schematic; step 4c draws the auto-zeroed front end at the higher bias. | open: valid_both_fall and valid_on_read stay pending; step 4c and the slice carry the 40-sample reads |
-| D2 the step-4 detector makes the slice's read too slow for CI | The study times each form's schematic read beside the amplifier against the amplifier alone in the same deck on one idle core (`python3 storage.py FORM cost`): 4.60 times for the step-4 comparator, 6.36 and 5.77 for the auto-zeroed front end at its two bias currents, 4.99 for the preamplifier, each to about 10 % (same section, results at commit bcd01f7). The extracted run against the 2.0 s budget is step 4c's. | later: step 4c times the extracted read |
+| D2 the step-4 detector makes the slice's read too slow for CI | The study times each form's schematic read beside the amplifier against the amplifier alone in the same deck on one idle core (`python3 storage.py FORM cost`): 4.60 times for the step-4 comparator, 6.36 and 5.77 for the auto-zeroed front end at its two bias currents, 4.99 for the preamplifier, each to about 10 % (same section, results at commit bcd01f7). The first layout of the chosen form, not signed off, read in 55 s on one core after extraction at the deck's 2 ps step and 20 s at 10 ps ("pk_fault_detector: threshold study, layout and benches", section First layout of the chosen form). | open: no signed-off layout of the form yet |
 | D3 the amplifier misses delay over mismatch at ss_hot with its wires at wcs | The amplifier was relaid at its cause (commit 6a6435a, "Layout of pk_sense_amp"): the tail switch's sources reach the VSS rail on four columns, its row holds two VSS tracks, the Via2 cuts of tail, VSS, VDD and SE come in pairs where they fit, and the output inverters sit under the north edge. MON_1 and MON_2 were widened to 1.6 um to keep the losing output's margin. At ss_hot with the wires at wcs the read takes 233.42 ps without mismatch and at most 246.59 ps over the 80 fixed samples, none wrong (`make crossings-amp` at commit 6a6435a; "Corner crossings", section The locked slow corner at its own wiring). tests/test_crossings.py runs the same reads in CI as an ordinary test, and the 'tool:' row under delay_mismatch is dropped. | answered |
 | D4 a self-biased auto-zero stage cannot settle at ss_cold within the idle budget | Every new form of the study runs what conducts while SE is low on a mirror of the current through a kit rppd resistor; the bias current by hand (voltage across the resistor over its squares) agrees with the simulation within 3 % (results/hand.json, tests/test_detector_study.py). With SE low the auto-zeroed front end draws at most 42.3 uA at the lower bias and 91.2 uA at the higher one (ff_cold), over all 17 corners and crossings. The higher bias settles within 1 mV at ff_hot, but at ss_cold the threshold after an F is still 30 mV above a single read's (54 mV at the lower bias), because the latch decides late there and the stage is held at its balance point again only shortly before the next read (same section). | open: settling after an F at ss_cold is missed by every auto-zeroed sizing studied |
 | D5 a 3.0 s read run does not keep CI within 60 minutes | The budget of 2.0 s for the extracted amplifier and detector read stands; step 4b measured only the schematic ratios (row D2). | later: step 4c |
