@@ -488,7 +488,7 @@ wip/step4c, whose last commit is 59c54c6. What it showed:
   its control nets stay in its half of the cell, and with the pass-throughs raised to Metal5
   between the edges. The caps keep the study's areas in shapes that fit beside them (CIN 2.2 x
   3.315 um, CB and CIW 1.8 x 4.05 um, and 1.145 um squares, the least that meets MIM.f). The cell
-  is about 316 um tall, against 121.12 um for step 4 and the 60 um aimed at.
+  is 313.4 um tall, against 121.12 um for step 4 and the 60 um aimed at.
 - It passes DRC, LVS, extraction and LEF in signoff (`signoff run signoff/readpath.toml --only
   drc,lvs,lef,pex` on the branch), but it does not work after extraction. On the last commit of
   the branch the detector bench at tt reads th_bl_mv 49.25 and finds no threshold for BLB, which
