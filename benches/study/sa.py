@@ -89,14 +89,17 @@ def cell(table, mm_off=(), extra="", drop=(), conn=None):
     return "\n".join(lines) + "\n"
 
 
-def header(corner, seed=None):
-    c = CORNERS[corner]
+def models(c, seed=None):
+    """Model sections, seed and temperature of one corner's table (process, res, cap, temp)."""
     tail = "_mismatch" if seed else ""
     return (f".lib cornerMOSlv.lib mos_{c['process']}{tail}\n"
             f".lib cornerRES.lib res_{c.get('res', 'typ')}{tail}\n"
             f".lib cornerCAP.lib cap_{c.get('cap', 'typ')}{tail}\n"
-            f".option seed={seed or 1} reltol=1e-4\n"
-            f".temp {c['temp']}\n.param vdd={c['vdd']}\n")
+            f".option seed={seed or 1} reltol=1e-4\n.temp {c['temp']}\n")
+
+
+def header(corner, seed=None):
+    return models(CORNERS[corner], seed) + f".param vdd={CORNERS[corner]['vdd']}\n"
 
 
 def bench_body(bench=BENCH):

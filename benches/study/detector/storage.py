@@ -49,14 +49,7 @@ CROSSINGS = [c for c in CORNERS if c not in LOCKED]
 
 
 def header(corner, seed=None):
-    c = CORNERS[corner]
-    tail = "_mismatch" if seed else ""
-    res = c.get("res", "typ")
-    cap = c.get("cap", "typ")
-    return (f".lib cornerMOSlv.lib mos_{c['process']}{tail}\n"
-            f".lib cornerRES.lib res_{res}{tail}\n"
-            f".lib cornerCAP.lib cap_{cap}{tail}\n"
-            f".option seed={seed or 1} reltol=1e-4\n.temp {c['temp']}\n")
+    return sa.models(CORNERS[corner], seed)
 
 
 def folder(tag):
