@@ -47,8 +47,9 @@ Sblb_far pblb blb_far fl 0 sw_bitline
 * Load of the 512-word column, slice pin (bl, blb) at the near end, least C (kickback).
 * ladder = 0 (default, the locked bench): the pi, C/2 at the pin, R, C/2 at the far end; the
 * three further sections then hold 1 mohm and no C. ladder = 1: a 4-section ladder of the same
-* R and C, which holds a 32-section ladder within 2 % where the pi reads a 20 ps kick about a
-* third low (docs/load.md, tests/test_pi_ladder.py); an own stretch row prints its kick.
+* R and C, which holds a 32-section ladder within 5.2 % on the drawn load, where the pi reads a
+* 20 ps kick about half low (53 %, "Bitline load", section Pi against a ladder); an own stretch
+* row prints its kick.
 .param ladder=0
 .param r_first={ladder > 0.5 ? rbl/4 : rbl}
 .param r_rest={ladder > 0.5 ? rbl/4 : 1m}

@@ -61,8 +61,9 @@ def test_pi_fifty_mv_time_holds(figures):
     assert figures["t50_pi_ps"] == pytest.approx(figures["t50_ladder_ps"], rel=T50_TOL)
 
 
-# A listed miss (docs/review.md, L4): the locked read bench uses the pi, which reads a 20 ps kick
-# about a third low against the ladder. The case stays in and is expected to fail until then.
+# A listed miss ("Review table", row L4): the locked read bench uses the pi, which reads a
+# 20 ps kick about half low against the ladder on the drawn load (53 %, "Bitline load", section
+# Pi against a ladder). The case stays in and is expected to fail while the bench keeps the pi.
 @pytest.mark.xfail(strict=True, reason="listed miss: the pi load understates a 20 ps kick")
 def test_pi_kick_holds(figures):
     assert figures["kick_pi_mv"] == pytest.approx(figures["kick_ladder_mv"], rel=KICK_TOL), (

@@ -4,17 +4,19 @@ pk_fault_detector tells the system whether a read was valid. It holds two compar
 each bitline, that compare the bitline with a reference a set amount below the precharge level
 VPRE. Each comparator says either "fell" (F) or "held" (H), and ISVALID is high when exactly one
 bitline fell. The comparators sit on the same bitlines as pk_sense_amp, so their inputs add to
-the amplifier's kick, and their window is half the amplifier's. Each comparator must say F at
-VPRE - 50 mV and H at VPRE with the kick on it, at all seven corners and for every sample.
+the amplifier's kick. Each comparator must say F at VPRE - 50 mV and H at VPRE with the kick on
+it, at all seven corners and for every sample.
 
 The cell is drawn and clean in DRC, LVS, extraction and LEF. After extraction both comparators
 decide by the read time at all seven corners, with thresholds of 21.75 to 32.75 mV (BL) and
-25.75 to 41.75 mV (BLB) below VPRE, and beside the amplifier ISVALID reads 1 on both one-fall
-reads and stays under 3 % of VDD on both-fall and neither-fall reads. The amplifier and the
-detector together kick at most 8.80 mV on the pi (see After extraction). The study's pass rule,
-which asks the same over 40 mismatch samples, is not met (see Pass rule). Comparators that
-store their own offset while SE is low were compared on schematic in step 4b, and none meets the
-window yet (see Offset-storage study).
+25.75 to 41.75 mV (BLB) below VPRE on the detector bench, which holds the detector alone on the
+bitlines. With pk_sense_amp on the same bitlines, as in the slice, both thresholds read lower.
+Beside the amplifier ISVALID reads 1 on both one-fall reads and stays under 3 % of VDD on
+both-fall and neither-fall reads. The amplifier and the detector together kick at most 8.80 mV
+on the pi (see After extraction). The study's pass rule, which asks the same over 40 mismatch
+samples, is not met (see Pass rule). Comparators that store their own offset while SE is low
+were compared on schematic in step 4b, and none meets the window yet (see Offset-storage
+study).
 
 Unless a section says otherwise, the figures come from schematic runs of
 netlist/pk_fault_detector.spice on the kit's models, made with the scripts in
@@ -266,8 +268,11 @@ Every threshold is printed, so both comparators have decided by the read time 10
 of it at every corner. The figures come from `signoff sim signoff/readpath.toml detector
 detector_read -j 5` at commit ad89cbc, with signoff's own extraction of the amplifier and the
 detector. Magic's extraction differs slightly from run to run, so a later run can read a
-threshold up to 2 mV apart ("Corner crossings", section pk_fault_detector). Each threshold lies above the kick on a held bitline (at most 8.80 mV, see Kick) and
-below 50 mV, so without mismatch each comparator reads a 50 mV read right at every corner. The
+threshold up to 2 mV apart ("Corner crossings", section pk_fault_detector). The thresholds are
+the detector's alone: the detector bench holds no amplifier on the bitlines. With pk_sense_amp
+beside the detector, as on the read bench and in the slice, both thresholds read lower. Each
+threshold lies above the kick on a held bitline (at most 8.80 mV, see Kick) and below 50 mV,
+so without mismatch each comparator reads a 50 mV read right at every corner. The
 BLB comparator reads 4 to 9 mV higher than the BL comparator, in line with its larger difference
 of wiring between b and a, and between q and p ("Layout of pk_fault_detector", Wiring after
 extraction). At ss_hot on a read where BL falls, ISVALID is at 84.6 % of VDD at the read time,

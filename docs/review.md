@@ -38,6 +38,7 @@ order of work builds the part).
 | D5 a 3.0 s read run does not keep CI within 60 minutes | The budget of 2.0 s for the extracted amplifier and detector read stands; step 4b measured only the schematic ratios (row D2). | later: step 4c |
 | D6 the fallback let binding rows stand out of reach for missing own budgets | The study applies the rule as written: no form meets the window, settling and sequence items, so the best form is drawn in step 4c and its misses are written down with their figures, including the own budgets it misses (idle 91.2 uA against 50 uA, estimated height about 217 um against 121.12 um). No budget was changed, and only the specification's rows may later be declared out of reach. | answered for step 4b |
 | D7 the settling case tested the harmless history | The study's settling item measures the threshold after a read where the comparator said F and after one where it said H, and its sequences item reads a both-fall, a neither-fall and a repeated read 400 ps after a one-fall read, at ss_cold and ff_hot (benches/study/detector/window.sp and reads.sp). Every form, the step-4 comparator included, leaves ISVALID high at the start of the both-fall and neither-fall reads at ss_cold, so those reads read valid 1 by the read bench's rule although ISVALID is 0 at the read time; ff_hot passes in every form (same section). | open: ISVALID does not return to 0 within 400 ps of SE low at ss_cold in any form; the slice's own rows (step 5) hold it |
+| D8 four statements claimed more than held | The pi reads a 20 ps kick about half low; the detector's thresholds are its bench's, alone on the bitlines; the pending rows valid_both_fall and pk_sense_tile name what the drawn cells fail. | answered |
 
 ## Listed misses and known weaknesses
 - `python3 hand.py` in benches/study/detector exits non-zero: the preamplifier's threshold (29.5 mV
