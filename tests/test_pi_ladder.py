@@ -1,9 +1,4 @@
-"""The pi bitline load held once against a 32-section RC ladder (design review L4).
-
-The deck is benches/study/pi_vs_ladder.sp; it reads rbl and cbl_min from benches/bitline_load.spice.
-Stated tolerances: the peak near-end kick within 10 % of the ladder's, the 50 mV time within 5 %.
-The figures are written to build/pi_ladder/figures.txt.
-"""
+"""Pi load against a 32-section ladder."""
 
 import os
 import re
