@@ -30,8 +30,8 @@ These facts do not drift between releases. Positions come from docs/layout.md, b
   tracks. With 10 fF on ISVALID the rows fd_valid_on_read, fd_valid_both_fall and
   fd_isvalid_glitch hold at the seven corners; the least margin is ISVALID at 84.6 % of VDD at
   the read time at ss_hot with BL falling ("pk_fault_detector: threshold study, layout and
-  benches", section After extraction). An offset row of the drawn cells misses the delay row and
-  ISVALID's read time at ss_hot (the pending row of pk_sense_tile).
+  benches", section After extraction). The pending row of pk_sense_tile says which rows an
+  offset row of the drawn cells misses.
 - Least SE-low time between two reads: 400 ps.
   The row read_after_opposite holds it: benches/backtoback.sp reads the opposite value first,
   keeps SE low for 400 ps, then reads 50 mV at every corner, after extraction.
